@@ -32,6 +32,10 @@ xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3
 + d0 d1 d2 d3 d4 d5 d6 ph0 ph1 ph2 ph3 ph4 ph5 ph6
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
 
+* The stopped ring and the held carrier leave nodes with no DC path; a 1 Tohm
+* shunt on every node gives the operating point one.
+.option rshunt=1e12
+
 * DC path of 100 R_in across each C_int, noiseless so it adds nothing
 rdcp xa outp 500k noisy=0
 rdcn xb outn 500k noisy=0
@@ -41,6 +45,8 @@ noise v(cp,cn) vid dec 20 1k 1meg 1
 setplot noise2
 let vn_uv = inoise_total*1e6
 echo "vn_uv = $&vn_uv"
-print all > noise_totals.txt
+setplot noise1
+set filetype=ascii
+write noise_spectra.raw
 .endc
 .end

@@ -120,6 +120,10 @@ let ugf_mhz = dm_ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 
+* estimate the integrator's lag behind an ideal integrator, one loop time constant
+let lag_ns = 1e3/(2*pi*ugf_mhz)
+echo "lag_ns = $&lag_ns"
+
 * inject the same way in the sense line
 alter vprobec acmag = 1
 ac dec 40 1e3 1e10

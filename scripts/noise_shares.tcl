@@ -15,8 +15,8 @@ set groups [dict create \
     ota         {{\.xota\.} all}]
 
 if {[catch {
-    set values [noise::read_totals [file join $env(SIGNOFF_DIR) noise_totals.txt]]
-    set shares [noise::shares $values $groups]
+    set raw [noise::read_raw [file join $env(SIGNOFF_DIR) noise_spectra.raw]]
+    set shares [noise::shares $raw $groups]
 } message]} {
     puts stderr "noise_shares: $message"
     exit 1
@@ -28,5 +28,7 @@ if {[dict get $shares r_in] <= 0} {
     exit 1
 }
 dict for {name value} $shares {
+    if {$name eq "total"} continue
     puts [format "%s_uv = %.3f" $name [expr {$value * 1e6}]]
 }
+puts [format "shares_total_uv = %.3f" [expr {[dict get $shares total] * 1e6}]]

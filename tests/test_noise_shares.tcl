@@ -8,31 +8,93 @@ set groups [dict create \
     dac_flicker {{\.xdac\.} flicker} \
     ota         {{\.xota\.} all}]
 set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lazuli_noise_[pid]]
+file mkdir $scratch
 
-# Known answer: 3-4-12 output contributions of a 13 uV total, input total 26 uV
-set values [noise::read_totals [file join $cases noise_known.txt]]
-set shares [noise::shares $values $groups]
-expect_near "input resistor share" {dict get $shares r_in} 6e-6 1e-9
-expect_near "DAC thermal share" {dict get $shares dac_thermal} 8e-6 1e-9
-expect_near "DAC flicker share" {dict get $shares dac_flicker} 24e-6 1e-9
-expect_near "other share" {dict get $shares other} 0.0 1e-12
-expect_near "OTA share" {dict get $shares ota} 0.0 1e-12
-
-# The shares add up to the input total
-expect_near "shares add up" {
-    set power 0.0
-    dict for {name value} $shares {
-        set power [expr {$power + $value ** 2}]
+# Write an ASCII rawfile: columns is a list of {name values}
+proc write_raw {path columns} {
+    set handle [open $path w]
+    puts $handle "Title: synthetic"
+    puts $handle "Plotname: Noise Spectral Density Curves"
+    puts $handle "Flags: real"
+    puts $handle "No. Variables: [llength $columns]"
+    puts $handle "No. Points: [llength [lindex $columns 0 1]]"
+    puts $handle "Variables:"
+    set k 0
+    foreach column $columns {
+        puts $handle "\t$k\t[lindex $column 0]\tvoltage-density"
+        incr k
     }
-    expr {sqrt($power)}
-} 26e-6 1e-9
+    puts $handle "Values:"
+    for {set point 0} {$point < [llength [lindex $columns 0 1]]} {incr point} {
+        set first 1
+        foreach column $columns {
+            if {$first} {
+                puts $handle " $point\t[lindex $column 1 $point]"
+                set first 0
+            } else {
+                puts $handle "\t[lindex $column 1 $point]"
+            }
+        }
+        puts $handle ""
+    }
+    close $handle
+}
+
+set raw [file join $scratch spectra.raw]
+set frequency {1e3 500.5e3 1e6}
+
+# Known answer: flat spectra, gain 100, 0.6 and 0.8 of the output density
+write_raw $raw [list \
+    [list frequency $frequency] \
+    [list inoise_spectrum {1e-8 1e-8 1e-8}] \
+    [list "onoise_n.xloop.xrinp.nr1" {0.6e-6 0.6e-6 0.6e-6}] \
+    [list "onoise_n.xloop.xrinp.nr1_body thermal noise" {0.6e-6 0.6e-6 0.6e-6}] \
+    [list "onoise_n.xloop.xdac.xa0.xsink.nsg13_lv_nmos" {5e-6 5e-6 5e-6}] \
+    [list "onoise_n.xloop.xdac.xa0.xsink.nsg13_lv_nmos_idid" {0.8e-6 0.8e-6 0.8e-6}] \
+    [list onoise_spectrum {1e-6 1e-6 1e-6}]]
+set shares [noise::shares [noise::read_raw $raw] $groups]
+expect_near "flat input resistor share" {dict get $shares r_in} [expr {0.6e-8 * sqrt(999e3)}] 1e-10
+expect_near "flat DAC thermal share" {dict get $shares dac_thermal} [expr {0.8e-8 * sqrt(999e3)}] 1e-10
+expect_near "flat total" {dict get $shares total} [expr {1e-8 * sqrt(999e3)}] 1e-10
+expect_near "device total not counted" {dict get $shares other} 0.0 1e-15
+
+# Gain that changes with frequency: the input share divides by each point's gain
+write_raw $raw [list \
+    [list frequency {0 1}] \
+    [list inoise_spectrum {1e-6 1e-6}] \
+    [list "onoise_n.xloop.xdac.xa0.xsink.nsg13_lv_nmos_flicker" {1e-6 2e-6}] \
+    [list onoise_spectrum {1e-6 2e-6}]]
+set shares [noise::shares [noise::read_raw $raw] $groups]
+expect_near "gain per frequency" {dict get $shares dac_flicker} 1e-6 1e-12
+expect_near "flicker is not thermal" {dict get $shares dac_thermal} 0.0 1e-15
 
 # A plain resistor without components counts whole
-set values [noise::read_totals [file join $cases noise_plain_resistor.txt]]
-expect_near "plain resistor" {dict get [noise::shares $values $groups] other} 10e-6 1e-9
+write_raw $raw [list \
+    [list frequency {0 1}] \
+    [list inoise_spectrum {2e-6 2e-6}] \
+    [list "onoise_r.xloop.xcinp.r1" {1e-6 1e-6}] \
+    [list onoise_spectrum {1e-6 1e-6}]]
+expect_near "plain resistor" {dict get [noise::shares [noise::read_raw $raw] $groups] other} 2e-6 1e-12
+
+# Integration: a density of 2 f over 0 to 3 integrates to 9
+expect_near "trapezoids" {noise::integrate {0 1 2 3} {0 2 4 6}} 9.0 1e-12
+expect_error "frequency order" {noise::integrate {0 2 1} {1 1 1}} "*does not increase*"
 
 # Contributions that do not add up fail
-expect_error "sum check" {noise::shares [noise::read_totals [file join $cases noise_short.txt]] $groups} "*add up*"
-expect_error "missing totals" {noise::read_totals [file join $root tests cases absent_noise.txt]} "*missing*"
-expect_error "garbled value" {noise::read_totals [file join $cases noise_garbled.txt]} "*not a number*"
-expect_error "no input total" {noise::read_totals [file join $cases noise_no_input.txt]} "*no inoise_total*"
+write_raw $raw [list \
+    [list frequency {0 1}] \
+    [list inoise_spectrum {2e-6 2e-6}] \
+    [list "onoise_n.xloop.xrinp.nr1_body thermal noise" {0.5e-6 0.5e-6}] \
+    [list onoise_spectrum {1e-6 1e-6}]]
+expect_error "sum check" {noise::shares [noise::read_raw $raw] $groups} "*add up*"
+
+# Missing and damaged spectra fail
+write_raw $raw [list [list frequency {0 1}] [list onoise_spectrum {1e-6 1e-6}]]
+expect_error "no input spectrum" {noise::shares [noise::read_raw $raw] $groups} "*no inoise_spectrum*"
+expect_error "missing spectra" {noise::read_raw [file join $scratch absent.raw]} "*missing*"
+expect_error "truncated spectra" {noise::read_raw [file join $cases noise_truncated.raw]} "*numbers, expected*"
+expect_error "garbled spectra" {noise::read_raw [file join $cases noise_garbled.raw]} "*not a number*"
+expect_error "no header" {noise::read_raw [file join $cases empty.txt]} "*no header*"
+
+file delete -force $scratch

@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each entry records a design failure met while the blocks were built, with its cause and the fix.
+Figures are from the schematic at the corner named.
+
+Bias
+----
+
+NMOS line 5 % low
+   The first bias copied I_b into a plain diode-connected NMOS unit. A DAC sink on that line,
+   with its drain at 0.33 V, carried 9.51 uA instead of 9.98 uA at tt. The diode runs at
+   Vds = Vgs, near 0.6 V, while the sinks sit at 0.3 V, and the output conductance of even a
+   10 um device moves the current by 5 %. The diode is now a composite (self-cascoded) pair
+   whose wide upper device holds the unit's drain near 0.3 V. The error against an ideal
+   0.4 V / R_b is -0.06 % at tt and within 1 % at the corners (``bias`` bench, ``ibn_error_pct``).
+
+PMOS transfer to the NMOS line
+   The master source and the four sources feeding the NMOS line sit at different drain
+   voltages (0.4 V and about 0.6 V). With 2 um units the mismatch was about 1 %. Both are now
+   8 um by 8 um devices, which cuts the channel-length modulation, so the line tracks the master.
+
+Slow start-up
+   The first start-up took 929 ns at slow_hot against the 1 us limit. The error amplifier ran
+   on 5 uA and slewed the PMOS line, which carries about 10 pF of mirror gates, and the start-up
+   pull-up was so weak that the kick came 200 ns late. The amplifier tail is now 20 uA and the
+   pull-up is shorter, which gives 283 to 554 ns over the corners.
+
+Logic and co-simulation
+-----------------------
+
+Bit order of d_cosim
+   The first top cell listed the co-simulated vectors least significant bit first, so clk2x
+   reached ph[6] and the divider never toggled. ngspice's d_cosim maps the first node of a
+   list to the most significant bit of the Verilog vector. The top cell now lists every vector
+   from its most significant bit.
+
+DAC pattern during reset
+   With swap held in reset, the DAC rested at code 3 in every clock instead of alternating 4
+   and 3, so the integrator would ramp for the whole reset. swap now toggles freely like the
+   clock divider, and the 4/3 alternation holds the integrator still until the first samples
+   are valid.
+
+Ring
+----
+
+Frozen stage creeps on
+   With the gating switch at the source of the starving device, as first planned, a stopped
+   stage output crept on by up to 0.27 V (about 0.2 code), because the starving device's gate
+   capacitance stays on the switched node and keeps conducting. The phase advance per clock at
+   30 % duty then varied by about 0.12 code with the stop position. The switch now sits between
+   the starving device and the inverter.
+
+Balanced start
+   With the ring stopped, every stage settled to the same voltage, and the ring started very
+   slowly from that balanced point. A weak minimum-size NMOS, off, leaks the first stage's node
+   toward vss, so the ring always starts from a definite state. The stopped ring has no DC path
+   at its inner nodes, so a ring bench without a supply ramp needs ``rshunt``.
+
+Rate against trim units
+   The rate does not scale in proportion to the starving current: the ratio of trim 15 to
+   trim 0 is 1.76 to 1.93 over the corners, not 29/14 = 2.07. The calibration's start table
+   must be built from measured rates.
+
+OTA
+---
+
+Tail out of saturation at slow_cold
+   The first tail ran from ibp units, which keep only 0.25 V at slow_cold. It left saturation,
+   a positive common-mode path (output, C_int, input common mode, tail) opened, and the CMFB
+   margin fell to about 31 degrees. The tail now runs from a low-overdrive local PMOS line fed
+   by two ibp units.
+
+DAC charge lost through R_in
+   During each RZ pulse the virtual ground moves by the output slope over the loop bandwidth,
+   so part of the DAC charge flows through R_in instead of C_int. The lost share is about
+   1 / (2 pi f_u R_in C_int), 3.5 % at tt and 6 % at slow_hot in the OTA bench, and it is a gain
+   error of the modulator (about 0.9 to 1.5 % of full scale at +-50 %). The plan's budget
+   counted only the finite DC gain.
