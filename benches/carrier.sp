@@ -1,0 +1,203 @@
+Carrier and PWM comparator testbench
+
+* supplies, one for each block under test
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vddp vddp 0 {vdd}
+
+* reference and bias
+vref vrefs 0 0.4
+rref vrefs vref 100
+xbias vdd 0 vref ibp ibn vcm bias
+
+* 100 MHz clock through the kit buffer, 5.0 ns high at the 50 % points
+vclk clks 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+xbuf clk clks vdd 0 sg13g2_buf_4
+
+* carrier
+xcar vddc 0 clk tri vcm ibp ibn carrier
+
+* integrator outputs through R_s = 5 kohm, at vcm + 0.11 V
+vvp vps 0 {vdd/2+0.11}
+vvn vns 0 {vdd/2+0.11}
+xrsp vps vp 0 rsil w=1u l=727.3u
+xrsn vns vn 0 rsil w=1u l=727.3u
+
+* comparator, loaded by a NOR input like the ring's gate input
+* The ring itself would triple the run time.
+xpwm vddp 0 vp vn tri vcm pwm ibp pwm
+xload ring_enb pwm 0 vdd 0 sg13g2_nor2_1
+
+* Start the servo's integrator near its working point; this run covers the
+* steady state, and the modulator testbench covers start-up.
+.ic v(xcar.hold)=0.35
+
+.control
+save v(vdd) v(tri) v(clk) v(pwm) v(vp) v(vn) v(vcm) v(xcar.hold) i(vddc) i(vddp)
+
+* settle the carrier and its level servo for 50 periods
+stop when time > 0.5u
+tran 50p 1.3u
+
+* carrier in steady state, over the last 10 periods
+meas tran vsupply avg v(vdd) from=0.4u to=0.5u
+meas tran vcmv avg v(vcm) from=0.4u to=0.5u
+meas tran trimax max v(tri) from=0.4u to=0.5u
+meas tran trimin min v(tri) from=0.4u to=0.5u
+meas tran triavg avg v(tri) from=0.4u to=0.5u
+meas tran icar avg i(vddc) from=0.4u to=0.5u
+meas tran ipwm avg i(vddp) from=0.4u to=0.5u
+let pp_v = trimax - trimin
+let idd_carrier_ua = -icar*1e6
+let idd_pwm_ua = -ipwm*1e6
+echo "idd_carrier_ua = $&idd_carrier_ua"
+echo "idd_pwm_ua = $&idd_pwm_ua"
+let mean_offset_mv = (triavg - vcmv)*1000
+echo "pp_v = $&pp_v"
+echo "mean_offset_mv = $&mean_offset_mv"
+
+* carrier minimum against the clk falling edge at the block pin
+* The minimum is taken as the midpoint of the ramp crossings 10 % above the
+* bottom, so it is the apex of the ramps as the comparator sees them.
+let vhalf = vsupply/2
+let low10 = trimin + 0.1*pp_v
+meas tran tclkf when v(clk)=$&vhalf fall=1 from=0.49u to=0.5u
+meas tran tmf when v(tri)=$&low10 fall=1 from=0.49u to=0.5u
+meas tran tmr when v(tri)=$&low10 rise=1 from=0.49u to=0.5u
+let tmin_ns = ((tmf + tmr)/2 - tclkf)*1e9
+echo "tmin_ns = $&tmin_ns"
+
+* comparator at duty 10, 30, 50, 70 and 90 %, five periods each
+* The differential input for each duty comes from this run's carrier extremes.
+let tend = 0.5u
+let centres = vector(5)
+let delays = vector(10)
+let k = 0
+let nvalid = 0
+foreach duty 10 30 50 70 90
+  let thr = trimin + $duty/100*pp_v
+  let diff = thr - vcmv - 0.11
+  let vpset = vsupply/2 + 0.11 + diff/2
+  let vnset = vsupply/2 + 0.11 - diff/2
+  alter vvp dc = $&vpset
+  alter vvn dc = $&vnset
+  let tend = tend + 50n
+  delete all
+  stop when time > $&tend
+  resume
+
+* measure in the last whole period before tend
+  let tp = tend - 20n
+  let tq = tend - 10n
+  meas tran vpv avg v(vp) from=$&tp to=$&tend
+  meas tran vnv avg v(vn) from=$&tp to=$&tend
+  meas tran vcmk avg v(vcm) from=$&tp to=$&tend
+  let thrk = vcmk + 0.11 + vpv - vnv
+  meas tran bot min v(tri) from=$&tp to=$&tq
+  meas tran top max v(tri) from=$&tp to=$&tq
+  let lowk = bot + 0.1*(top - bot)
+  meas tran tbf when v(tri)=$&lowk fall=1 from=$&tp to=$&tq
+  meas tran tbr when v(tri)=$&lowk rise=1 from=$&tp to=$&tq
+  let tbot = (tbf + tbr)/2
+  meas tran tcf when v(tri)=$&thrk fall=1 from=$&tp to=$&tbot
+  meas tran tcr when v(tri)=$&thrk rise=1 from=$&tbot to=$&tq
+
+* A pulse the comparator swallows has no edges; its figures are then left out.
+* Each edge is looked for only where the pwm level shows one, because a failed
+* measure would keep the previous level's value. A narrow pulse can rise after
+* the rising crossing, so its fall is looked for after its rise.
+  let ok = 0
+  let tcf3 = tcf + 3n
+  meas tran pwmcf find v(pwm) at=$&tcf
+  meas tran pwmhi max v(pwm) from=$&tcf to=$&tcf3
+  if pwmcf < vhalf & pwmhi > vhalf
+    meas tran tpr when v(pwm)=$&vhalf rise=1 from=$&tcf to=$&tcf3
+    let tfs = tcr
+    if tpr > tcr
+      let tfs = tpr + 20p
+    end
+    let tfs3 = tcr + 3n
+    meas tran pwmfs find v(pwm) at=$&tfs
+    meas tran pwmlo min v(pwm) from=$&tfs to=$&tfs3
+    if pwmfs > vhalf & pwmlo < vhalf
+      meas tran tpf when v(pwm)=$&vhalf fall=1 from=$&tfs to=$&tfs3
+      let ok = 1
+    end
+  end
+  if ok = 1
+    let dr = (tpr - tcf)*1e9
+    let df = (tpf - tcr)*1e9
+    let ce = ((tpr + tpf)/2 - tbot)*1e9
+    let dt = (tpf - tpr)/10n*100
+    echo "delay_rise_{$duty}_ns = $&dr"
+    echo "delay_fall_{$duty}_ns = $&df"
+    echo "centre_{$duty}_ns = $&ce"
+    echo "duty_{$duty}_pct = $&dt"
+    let delays[2*k] = dr
+    let delays[2*k+1] = df
+    let centres[k] = ce
+    let nvalid = nvalid + 1
+  else
+    echo "pwm pulse at duty $duty % has no edges"
+  end
+  let k = k + 1
+end
+if nvalid = 5
+  let delay_spread_ns = maximum(delays) - minimum(delays)
+  let centre_spread_ns = maximum(centres) - minimum(centres)
+  echo "delay_spread_ns = $&delay_spread_ns"
+  echo "centre_spread_ns = $&centre_spread_ns"
+end
+
+* level servo phase margin from a step response
+* The loop is switched, so it has no small-signal operating point. The clock's
+* high time steps from 5.0 to 5.2 ns, which asks the servo for 4 % less sink
+* current. The integrator state (hold) then follows K/(s^2 + 2 zeta wn s + wn^2),
+* the closed loop of L(s) = K (1 + s/wz)/s^2. Its overshoot gives zeta, and
+* L(s) gives the phase margin atan(2 zeta x) with x^2 = 2 zeta^2 + sqrt(4 zeta^4 + 1).
+* Poles beyond this model add overshoot, so they lower the estimate too.
+let vmid = vsupply/2 + 0.11
+alter vvp dc = $&vmid
+alter vvn dc = $&vmid
+let tstep = tend + 100n
+delete all
+stop when time > $&tstep
+resume
+let t0 = tstep - 50n
+meas tran hold0 avg v(xcar.hold) from=$&t0 to=$&tstep
+alter @vclk[pulse] = [ 0 $&vsupply 0 50p 50p 5.15n 10n ]
+delete all
+resume
+
+* average hold over each period, then find its peak and final value
+let nper = 40
+let havg = vector(nper)
+let hpeak = 0
+let ipeak = 0
+let i = 0
+while i < nper
+  let ta = tstep + i*10n
+  let tb = ta + 10n
+  meas tran hk avg v(xcar.hold) from=$&ta to=$&tb
+  let havg[i] = hk
+  if hk > hpeak
+    let hpeak = hk
+    let ipeak = i
+  end
+  let i = i + 1
+end
+let hfin = mean(havg[30,39])
+let os = (hpeak - hfin)/(hfin - hold0)
+let hold_step_mv = (hfin - hold0)*1000
+echo "hold_step_mv = $&hold_step_mv"
+
+* convert only a true overshoot, a peak well ahead of the final window
+if os > 0 & ipeak < 25
+  let zeta = -ln(os)/sqrt(pi^2 + ln(os)^2)
+  let xsq = 2*zeta^2 + sqrt(4*zeta^4 + 1)
+  let pm_deg = atan(2*zeta*sqrt(xsq))*180/pi
+  echo "pm_deg = $&pm_deg"
+end
+.endc
+
+.end
