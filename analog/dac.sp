@@ -2,12 +2,14 @@
 .subckt dac vdd vss clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp
 
 * clkq driver, the same two inverters as the carrier's clk driver
+* 1u/2u minimum L: same driver as the carrier, sets the window edges
 xqn1 qb clkq vss vss sg13_lv_nmos w=1u l=0.13u
 xqp1 qb clkq vdd vdd sg13_lv_pmos w=2u l=0.13u
 xqn2 q qb vss vss sg13_lv_nmos w=1u l=0.13u
 xqp2 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * swap complement
+* small: swap settles in the split phase, far from the window
 xsn1 swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp1 swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -37,6 +39,7 @@ xe5 vdd vss d5 vp vn ibp dac_nrz
 xe6 vdd vss d6 vp vn ibp dac_nrz
 
 * comparator input lift, 4 units (21 uA) per side plus the NRZ mean of 3.5 uA
+* ibp units: the lift tracks R_s through I_b
 xlp vp ibp vdd vdd sg13_lv_pmos w=2u l=2u m=4
 xln vn ibp vdd vdd sg13_lv_pmos w=2u l=2u m=4
 .ends dac
@@ -45,12 +48,13 @@ xln vn ibp vdd vdd sg13_lv_pmos w=2u l=2u m=4
 .subckt dac_half vdd vss q qb d rest ip in ibn
 
 * window mux: bit while clkq is high, resting side otherwise
+* near-minimum gates: light load on the shared clkq driver
 xtwn sel q d vss sg13_lv_nmos w=0.3u l=0.13u
 xtwp sel qb d vdd sg13_lv_pmos w=0.6u l=0.13u
 xtrn sel qb rest vss sg13_lv_nmos w=0.3u l=0.13u
 xtrp sel q rest vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* switch drivers
+* switch drivers, 0.3u/0.6u: a steering gate is a few fF
 xin1 selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip1 selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xin2 selp selb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -66,11 +70,12 @@ xsink tail ibn vss vss sg13_lv_nmos w=4.5u l=10u
 
 * NRZ unit: 1 uA to vp while d is high
 .subckt dac_nrz vdd vss d vp vn ibp
+* near-minimum inverter for the complement bit
 xdn db d vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdp db d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * a fifth of a unit: 10 mV per code into R_s = 5 kohm
 xsrc top ibp vdd vdd sg13_lv_pmos w=0.4u l=2u
-* PMOS steering: low gate pulls the current to its side
+* PMOS steering, 0.5u: 1 uA needs no more, little charge into vp and vn
 xsvp vp db top vdd sg13_lv_pmos w=0.5u l=0.13u
 xsvn vn d top vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends dac_nrz

@@ -2,11 +2,10 @@ Modulator DC transfer at three input levels
 .include $ROOT/analog/lazuli_gate.sp
 .csparam supply={vdd}
 
-* Relax the tolerances for this long run only: it runs in about half the time,
-* and the codes it measures are counts that do not move with them. A stopped ring
-* leaves its stage nodes with no DC path, so a 1 Tohm shunt on every node keeps
-* the matrix well conditioned.
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* Relax reltol for this long run only: it runs in about 60 % of the time, and the
+* codes it measures are counts. A stopped ring leaves its stage nodes with no DC
+* path, so a 1 Tohm shunt on every node keeps the matrix well conditioned.
+.option reltol=1e-3 rshunt=1e12
 
 * supply ramp over 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
