@@ -77,3 +77,21 @@ DAC charge lost through R_in
    1 / (2 pi f_u R_in C_int), 3.5 % at tt and 6 % at slow_hot in the OTA bench, and it is a gain
    error of the modulator (about 0.9 to 1.5 % of full scale at +-50 %). The plan's budget
    counted only the finite DC gain.
+
+Modulator run
+-------------
+
+Timestep too small
+   The transistor run of the whole modulator stops with ngspice's "timestep too small" at a
+   time that moves with every change of tolerance or circuit (0.24 to 1.77 us). A dump of the
+   last accepted points shows the PWM comparator's output stage in mid-transition at the stop.
+   Neither a node shunt, a larger transient iteration limit, a smaller gmin, trapezoidal
+   integration nor first-order Gear removed it at one failing point. A tighter reltol (1e-4)
+   passed that point but doubles the run time. The comparator's output stage is the first
+   suspect.
+
+Run time
+   The run is slower than planned. With reltol 1e-3 the tt run had not finished 2.8 us after
+   60 minutes with seven other runs on the machine, against the plan's 40 minutes. The DAC holds
+   about 190 transistors, mostly in its per-half-cell multiplexers, which is the first place to
+   save.

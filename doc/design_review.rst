@@ -78,7 +78,8 @@ First review
      - The modulator run is close to a 30-minute run limit.
      - serious
      - ``minutes = 60`` on the modulator bench, only the needed nodes saved.
-     - The README's results give each bench's run time at one corner on one core.
+     - The README's results give each bench's run time at one corner on one core. The modulator
+       run had not finished after 60 minutes, so this finding is still open.
 
 Second review
 -------------

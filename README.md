@@ -25,7 +25,40 @@ VREF / R_b and R_b is four R_in units in series.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/lazuli_gate.toml` on the schematic (no
+layout is extracted yet), with the logic as RTL in co-simulation. Noise is an estimate from
+.noise, because ngspice's transient is noiseless. The run time is that of one bench at one
+corner on one core.
+
+| Bench | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Run time |
+|---|---|---|---|---|---|---|---|
+| `modulator` | error_pct, power_mw | no value | no value | no value | no value | 0.75 % at tt, 1.5 %, 3 mW | over 60 min |
+| `noise` | vn_uv (uV rms) | 25.1 | 31.1 | 22.1 | 19.1 | at most 35 | 20 s |
+| `ota` | pm_deg | 70.0 | 79.1 | 70.8 | 58.7 | at least 55 | 35 s |
+| `ota` | gain_db | 70.7 | 66.7 | 71.9 | 71.6 | at least 50 | |
+| `ota` | ugf_mhz | 265 | 158 | 365 | 455 | design 200 | |
+| `ota` | cm_pm_deg | 64.6 | 69.8 | 61.0 | 59.6 | at least 45 | |
+| `ota` | lag_ns | 0.60 | 1.00 | 0.44 | 0.35 | own row, at most 0.1 | |
+| `ring` | inl_pct | 0.078 | 0.338 | 0.128 | 0.216 | at most 0.5, extracted | 4 min |
+| `ring` | freq_mhz at the reset trim (6) | 46.0 | 35.4 | 41.1 | 61.9 | 42.9 to 46.9 after calibration | |
+| `bias` | startup_ns | 329 | 554 | 319 | 282 | at most 1000 | 20 s |
+| `bias` | pm_deg | 60.3 | 63.9 | 60.3 | 55.7 | at least 45 | |
+| `carrier` | pm_deg | 50.7 | 59.4 | 58.6 | 65.8 | at least 45 | 3 min |
+| `carrier` | pp_v | 0.50 | 0.32 | 0.45 | 0.82 | | |
+| `carrier` | comparator delay at 50 % duty, rise / fall (ns) | 0.98 / 0.78 | 1.29 / 1.20 | 0.91 / 1.05 | 0.71 / 0.52 | | |
+
+The whole modulator on transistors does not yet give a figure. At tt the run had not finished
+after 60 minutes, with seven other runs beside it, and five of the eight corner and mismatch runs
+stop with ngspice's "timestep too small" during a transition of the PWM comparator. An earlier
+run of the same top cell, with earlier versions of the carrier and the comparator, converted the
+-50 % level to a mean code of 2.484 against 2.5 (0.39 % of full scale) before it stopped in the
+same way. The loop therefore closes with the right sign, but no DC row is met yet.
+
+The rows of the model (SNDR and its agreement with the transistors), the logic bench and the
+logic's flow are not built yet, and `signoff/pending` lists them with every other open item.
+The DAC sink units hold 90 um2 of gate each, and the noise bench splits the total into its
+sources: at tt the input resistors give 12.9 uV, the DAC 15.8 uV thermal and 6.9 uV flicker,
+and the OTA 10.7 uV.
 
 ## Set-up
 
