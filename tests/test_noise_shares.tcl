@@ -93,8 +93,8 @@ expect_error "sum check" {noise::shares [noise::read_raw $raw] $groups} "*add up
 write_raw $raw [list [list frequency {0 1}] [list onoise_spectrum {1e-6 1e-6}]]
 expect_error "no input spectrum" {noise::shares [noise::read_raw $raw] $groups} "*no inoise_spectrum*"
 expect_error "missing spectra" {noise::read_raw [file join $scratch absent.raw]} "*missing*"
-expect_error "truncated spectra" {noise::read_raw [file join $cases noise_truncated.raw]} "*numbers, expected*"
-expect_error "garbled spectra" {noise::read_raw [file join $cases noise_garbled.raw]} "*not a number*"
+expect_error "truncated spectra" {noise::read_raw [file join $cases noise_spectra_truncated.txt]} "*numbers, expected*"
+expect_error "garbled spectra" {noise::read_raw [file join $cases noise_spectra_garbled.txt]} "*not a number*"
 expect_error "no header" {noise::read_raw [file join $cases empty.txt]} "*no header*"
 
 file delete -force $scratch

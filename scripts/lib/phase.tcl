@@ -1,5 +1,7 @@
 # Gated ring phase
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval phase {
     variable stages 7
     variable codes_per_cycle 14
@@ -72,34 +74,7 @@ proc phase::read_windows {path} {
 
 # Read a wrdata table of (time, value) pairs into rows {time v1 v2 ...}
 proc phase::read_wave {path columns} {
-    set rows {}
-    set number 0
-    set width [expr {2 * $columns}]
-    foreach line [split [slurp $path] \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != $width} {
-            error "$path:$number: expected $width fields, found [llength $fields]"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path:$number: not a number: $field"
-            }
-        }
-        set row [list [lindex $fields 0]]
-        foreach {time value} $fields {
-            lappend row $value
-        }
-        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
-            error "$path:$number: time does not increase"
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] < 2} {
-        error "$path: no data"
-    }
-    return $rows
+    return [wrdata::read_table $path $columns]
 }
 
 # Unwrapped ring angle of every row, from the fundamental of the stage voltages.
