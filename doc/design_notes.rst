@@ -95,3 +95,18 @@ Run time
    60 minutes with seven other runs on the machine, against the plan's 40 minutes. The DAC holds
    about 190 transistors, mostly in its per-half-cell multiplexers, which is the first place to
    save.
+
+Carrier and comparator
+----------------------
+
+Bent ramps
+   Early carriers with the switches at tri bent the ramps by 20 % or more, and any resistor
+   into tri bent them too. The switches now steer the source and sink currents at their drains
+   behind fixed-gate cascodes, and the level servo senses tri with a pair directly.
+
+Slow comparator
+   The comparator's delay is 0.5 to 1.35 ns over the corners (``carrier`` bench), so the PWM
+   pulse centre sits 0.6 to 1.3 ns after the carrier minimum, and 1 ns pulses (10 % and 90 %
+   duty) are lost at some corners. Its diode-loaded first stage gives a gain near 0.4 within
+   the range that the degeneration must keep linear. It needs a higher-gain first stage, and
+   the RZ window must then be aligned to the pulse centre rather than to the carrier minimum.
