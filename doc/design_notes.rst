@@ -110,3 +110,17 @@ Slow comparator
    duty) are lost at some corners. Its diode-loaded first stage gives a gain near 0.4 within
    the range that the degeneration must keep linear. It needs a higher-gain first stage, and
    the RZ window must then be aligned to the pulse centre rather than to the carrier minimum.
+
+Noise bench
+-----------
+
+No operating point
+   The first noise bench failed its operating point, because the stopped ring and the held
+   carrier leave nodes with no DC path. A 1 Tohm shunt on every node (``rshunt``) gives them one.
+
+Shares scaled from the output
+   The first shares were the output contributions scaled by the input total. The integrator's
+   gain falls above 122 kHz, so that overweighted flicker and gave 10.6 uV for the input
+   resistors instead of the 12.9 uV of 4kTR. The shares are now each contribution's output
+   spectrum divided by the gain at every frequency and integrated, and the groups must add up to
+   the input total within 2 %.
