@@ -65,4 +65,22 @@ xrc2 vcm vss vss rsil w=0.5u l=2920u
 * decoupling split to both rails: vcm follows vdd/2
 xcm1 vdd vcm cap_cmim w=20u l=20u
 xcm2 vcm vss cap_cmim w=20u l=20u
+
+* wire estimates, 1 fF a net
+cwx x vss 1f
+cwrb1 rb1 vss 1f
+cwrb2 rb2 vss 1f
+cwrb3 rb3 vss 1f
+cwrb4 rb4 vss 1f
+cwmir mir vss 1f
+cwtail tail vss 1f
+cwtb tb vss 1f
+cwnd1 nd1 vss 1f
+cwnd2 nd2 vss 1f
+cwstart start vss 1f
+
+* wire estimates, bias lines to every block
+cwibp ibp vss 60f
+cwibn ibn vss 60f
+cwvcm vcm vss 40f
 .ends bias_core

@@ -1,33 +1,25 @@
 * Gated ring oscillator
-.subckt ring vdd vss gate run trim0 trim1 trim2 trim3 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6
+.subckt ring vdd vss gate run trim0 trim1 trim2 trim3 trim4 trim5 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6
 
 * trim unit
-* bias unit: 5 uA from the PMOS line
-xmpu nu ibp vdd vdd sg13_lv_pmos w=2u l=2u
-* 19 fingers: 0.26 uA per trim unit, sets the ring rate
-xmnu nu nu vss vss sg13_lv_nmos w=19u l=2u ng=19
+xmpu nu ibp vdd vdd sg13_lv_pmos w=2u l=2u $ bias unit: 5 uA from the PMOS line
+xmnu nu nu vss vss sg13_lv_nmos w=38u l=2u ng=38 $ 38 fingers: 0.13 uA per trim unit sets the rate step near 3 %
 
-* trim
-* 14 units: trim base
-xmnb pl nu tb vss sg13_lv_nmos w=14u l=2u ng=14
-* always on: matches the drop of the trim switches
-xmsb tb vdd vss vss sg13_lv_nmos w=2u l=0.13u
-* 1 unit: trim0
-xmn0 pl nu t0 vss sg13_lv_nmos w=1u l=2u ng=1
-* minimum L: switch
-xms0 t0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u
-* 2 units: trim1
+* trim, base 20 units and six binary bits
+xmnb pl nu tb vss sg13_lv_nmos w=20u l=2u ng=20 $ base: fast silicon at -40 C and 1.08 V stays below the band at code 0
+xmsb tb vdd vss vss sg13_lv_nmos w=1u l=0.13u $ always on: matches the drop of the trim switches
+xmn0 pl nu t0 vss sg13_lv_nmos w=1u l=2u
+xms0 t0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u $ minimum L: switch
 xmn1 pl nu t1 vss sg13_lv_nmos w=2u l=2u ng=2
-* minimum L: switch
 xms1 t1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u
-* 4 units: trim2
 xmn2 pl nu t2 vss sg13_lv_nmos w=4u l=2u ng=4
-* minimum L: switch
 xms2 t2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u
-* 8 units: trim3
 xmn3 pl nu t3 vss sg13_lv_nmos w=8u l=2u ng=8
-* wider: carries 8 units
-xms3 t3 trim3 vss vss sg13_lv_nmos w=2u l=0.13u
+xms3 t3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u
+xmn4 pl nu t4 vss sg13_lv_nmos w=16u l=2u ng=16
+xms4 t4 trim4 vss vss sg13_lv_nmos w=2u l=0.13u $ wider: carries 16 units
+xmn5 pl nu t5 vss sg13_lv_nmos w=32u l=2u ng=32
+xms5 t5 trim5 vss vss sg13_lv_nmos w=4u l=0.13u $ wider: carries 32 units
 
 * starving lines
 * same as a stage's starving device: the stages source the trim current
@@ -69,6 +61,30 @@ xs3 vdd vss n2 n3 pl nl en enb ph3 ring_stage
 xs4 vdd vss n3 n4 pl nl en enb ph4 ring_stage
 xs5 vdd vss n4 n5 pl nl en enb ph5 ring_stage
 xs6 vdd vss n5 n6 pl nl en enb ph6 ring_stage
+
+* wire estimates, 1 fF a net
+cwnu nu vss 1f
+cwtb tb vss 1f
+cwt0 t0 vss 1f
+cwt1 t1 vss 1f
+cwt2 t2 vss 1f
+cwt3 t3 vss 1f
+cwt4 t4 vss 1f
+cwt5 t5 vss 1f
+cwpl pl vss 1f
+cwnl nl vss 1f
+cweo eo vss 1f
+cwenb enb vss 1f
+cwen en vss 1f
+
+* wire estimates, phases to the logic, 60 um
+cwph0 ph0 vss 12f
+cwph1 ph1 vss 12f
+cwph2 ph2 vss 12f
+cwph3 ph3 vss 12f
+cwph4 ph4 vss 12f
+cwph5 ph5 vss 12f
+cwph6 ph6 vss 12f
 .ends ring
 
 * Current-starved stage with its phase buffer
@@ -99,12 +115,22 @@ xmp2 x out pm vdd sg13_lv_pmos w=0.3u l=0.13u
 xmn2 x out nm vss sg13_lv_nmos w=0.3u l=0.13u
 * small input stack: light load on the ring node
 xmn1 nm out vss vss sg13_lv_nmos w=0.3u l=0.13u
-* equal to the stack: sets the hysteresis
-xmp3 pm x vss vdd sg13_lv_pmos w=0.3u l=0.13u
-* equal to the stack: sets the hysteresis
-xmn3 nm x vdd vss sg13_lv_nmos w=0.3u l=0.13u
+* L 0.5 um: a softer feedback keeps the snap within what the solver resolves
+xmp3 pm x vss vdd sg13_lv_pmos w=0.3u l=0.5u
+* same as xmp3
+xmn3 nm x vdd vss sg13_lv_nmos w=0.3u l=0.5u
 * minimum L: drives a flip-flop input
 xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u
 * minimum L: drives a flip-flop input
 xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* wire estimates, 1 fF a net
+cwout out vss 1f
+cwmp mp vss 1f
+cwdp dp vss 1f
+cwdn dn vss 1f
+cwmn mn vss 1f
+cwpm pm vss 1f
+cwnm nm vss 1f
+cwx x vss 1f
 .ends ring_stage

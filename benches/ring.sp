@@ -19,10 +19,14 @@ vt0 ts0 0 {vdd*(code%2)}
 vt1 ts1 0 {vdd*(floor(code/2)%2)}
 vt2 ts2 0 {vdd*(floor(code/4)%2)}
 vt3 ts3 0 {vdd*(floor(code/8)%2)}
+vt4 ts4 0 {vdd*(floor(code/16)%2)}
+vt5 ts5 0 {vdd*(floor(code/32)%2)}
 xbt0 trim0 ts0 vdd 0 sg13g2_buf_2
 xbt1 trim1 ts1 vdd 0 sg13g2_buf_2
 xbt2 trim2 ts2 vdd 0 sg13g2_buf_2
 xbt3 trim3 ts3 vdd 0 sg13g2_buf_2
+xbt4 trim4 ts4 vdd 0 sg13g2_buf_2
+xbt5 trim5 ts5 vdd 0 sg13g2_buf_2
 
 * run high until the bursts start
 vrun runs 0 pulse(0 {vdd} 1n 50p 50p {tfree-1n-50p} 1 1)
@@ -40,7 +44,7 @@ vg8 g8 g7 pulse(0 {vdd} {tfree+7*burst+5n-4.0n-25p} 50p 50p {8n-50p} 10n {clocks
 vg9 g9 g8 pulse(0 {vdd} {tfree+8*burst+5n-4.5n-25p} 50p 50p {9n-50p} 10n {clocks})
 xbgate gate g9 vdd 0 sg13g2_buf_2
 
-xring vddr 0 gate run trim0 trim1 trim2 trim3 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring
+xring vddr 0 gate run trim0 trim1 trim2 trim3 trim4 trim5 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring
 
 * flip-flop inputs of the logic
 xl0 q0 ph0 vdd 0 sg13g2_buf_1
@@ -87,7 +91,7 @@ end
 wrdata ring_wave.txt v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4) v(xring.n5) v(xring.n6) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 
 * free-running frequency at both ends of the trim
-foreach trim 0 15
+foreach trim 0 63
   alterparam code = $trim
   reset
   tran 100p 140n

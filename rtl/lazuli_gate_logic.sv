@@ -1,20 +1,32 @@
-// Frequency-to-digital converter and clocks
+// Frequency-to-digital converter, clocks and ring calibration
 
-module lazuli_gate_logic #(
-    parameter logic [3:0] TRIM_RESET = 4'd6
-) (
+module lazuli_gate_logic (
     input  logic       clk2x,
     input  logic       rst_n,
     input  logic [6:0] ph,
     output logic [6:0] dac,
     output logic [2:0] code,
-    output logic [3:0] trim,
+    output logic [5:0] trim,
     output logic       run,
     output logic       clk,
     output logic       clkq,
     output logic       swap,
     output logic       ready
 );
+
+    // Calibration: 49 transitions in 8 clocks is 43.75 MHz, the ring's base is 20 units
+    localparam int unsigned TARGET   = 49;
+    localparam int unsigned BASE     = 20;
+    localparam int unsigned WINDOW   = 8;
+    localparam int unsigned SETTLE   = 2;
+    localparam int unsigned MAX_STEP = 2;
+
+    typedef enum logic [2:0] {
+        START,
+        SETTLING,
+        COUNTING,
+        CONVERTING
+    } state_t;
 
     logic       clk_div;
     logic       clkq_div;
@@ -24,6 +36,17 @@ module lazuli_gate_logic #(
     logic [6:0] previous;
     logic [1:0] valid;
     logic [6:0] transitions;
+    logic [2:0] new_transitions;
+    state_t     state;
+    logic [1:0] wait_count;
+    logic [2:0] window_count;
+    logic [5:0] tally;
+    logic [5:0] next_tally;
+    logic [1:0] steps;
+    logic       first_window;
+    logic [5:0] deficit;
+    logic [6:0] step;
+    logic [6:0] stepped;
 
     // The divider and swap have no reset, so the clocks, the carrier and the
     // DAC's 4/3 alternation run while rst_n is low. Any power-up state of
@@ -53,16 +76,103 @@ module lazuli_gate_logic #(
 
     assign reset_done = reset_sync[1];
 
-    // Sample the ring phases
+    // Sample the ring phases every clock
     always_ff @(posedge clk_div or negedge reset_done) begin
         if (!reset_done) begin
             sample   <= '0;
             previous <= '0;
-            valid    <= '0;
         end else begin
             sample   <= ph;
             previous <= sample;
-            valid    <= {valid[0], 1'b1};
+        end
+    end
+
+    // Count the phases that moved since the last sample
+    assign new_transitions = 3'(ph[0] ^ sample[0]) + 3'(ph[1] ^ sample[1]) + 3'(ph[2] ^ sample[2])
+                           + 3'(ph[3] ^ sample[3]) + 3'(ph[4] ^ sample[4]) + 3'(ph[5] ^ sample[5])
+                           + 3'(ph[6] ^ sample[6]);
+    assign next_tally = tally + 6'(new_transitions);
+
+    // Start code from the trim-0 count
+    // Each entry is one code below the code at which a ring in the middle of
+    // that count reaches 49, with the rate taken as units to the power 0.852
+    // (measured from 14 to 26 units at tt and on fast silicon). A ring faster
+    // than the table starts from code 0 and steps up.
+    function automatic logic [5:0] start_code(input logic [5:0] count);
+        logic [3:0] index;
+        logic [5:0] table_code [16];
+        table_code = '{6'd24, 6'd22, 6'd20, 6'd18, 6'd16, 6'd15, 6'd13, 6'd12,
+                       6'd11, 6'd10, 6'd9,  6'd8,  6'd7,  6'd6,  6'd5,  6'd0};
+        if (count < 6'd24)      index = 4'd0;
+        else if (count > 6'd38) index = 4'd15;
+        else                    index = 4'(count - 6'd24);
+        return table_code[index];
+    endfunction
+
+    // Step up by the codes that the missing transitions ask for, rounded down:
+    // one code adds about 0.852 / (BASE + trim) of the rate, and 3/128 stands in for 1 / (0.852 x 49).
+    assign deficit = 6'(TARGET) - next_tally;
+    assign step    = 7'((13'(BASE + trim) * 13'(deficit) * 13'd3) >> 7);
+    assign stepped = 7'(trim) + ((step == 7'd0) ? 7'd1 : step);
+
+    // Calibrate the ring, then convert
+    always_ff @(posedge clk_div or negedge reset_done) begin
+        if (!reset_done) begin
+            state        <= START;
+            run          <= 1'b0;
+            trim         <= '0;
+            wait_count   <= '0;
+            window_count <= '0;
+            tally        <= '0;
+            steps        <= '0;
+            first_window <= 1'b1;
+            valid        <= '0;
+        end else begin
+            case (state)
+                START: begin
+                    run        <= 1'b1;
+                    wait_count <= 2'd1;
+                    state      <= SETTLING;
+                end
+
+                // The last edge waited for takes the reference sample
+                SETTLING: begin
+                    wait_count <= wait_count - 2'd1;
+                    if (wait_count == 2'd1) begin
+                        tally        <= '0;
+                        window_count <= '0;
+                        state        <= COUNTING;
+                    end
+                end
+
+                COUNTING: begin
+                    tally        <= next_tally;
+                    window_count <= window_count + 3'd1;
+                    if (window_count == 3'(WINDOW - 1)) begin
+                        first_window <= 1'b0;
+                        if (next_tally >= 6'(TARGET)) begin
+                            run   <= 1'b0;
+                            state <= CONVERTING;
+                        end else if (first_window) begin
+                            trim       <= start_code(next_tally);
+                            wait_count <= 2'(SETTLE);
+                            state      <= SETTLING;
+                        end else if (steps < 2'(MAX_STEP) && trim != '1) begin
+                            trim       <= (stepped > 7'd63) ? 6'd63 : stepped[5:0];
+                            steps      <= steps + 2'd1;
+                            wait_count <= 2'(SETTLE);
+                            state      <= SETTLING;
+                        end else begin
+                            run   <= 1'b0;
+                            state <= CONVERTING;
+                        end
+                    end
+                end
+
+                CONVERTING: valid <= {valid[0], 1'b1};
+
+                default: state <= START;
+            endcase
         end
     end
 
@@ -80,9 +190,5 @@ module lazuli_gate_logic #(
         if (!reset_done) code <= 3'd0;
         else             code <= 3'(dac[0] + dac[1] + dac[2] + dac[3] + dac[4] + dac[5] + dac[6]);
     end
-
-    // Fixed trim until the calibration is built
-    assign trim = TRIM_RESET;
-    assign run  = 1'b0;
 
 endmodule

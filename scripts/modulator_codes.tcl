@@ -24,3 +24,12 @@ dict for {name result} [dict get $summary levels] {
     puts [format "state_change_%s_mv = %.3f" $name [expr {1e3 * [dict get $result state_change]}]]
 }
 puts [format "error_pct = %.4f" [dict get $summary worst]]
+
+# Print the run's own wall time
+if {[catch {
+    set minutes [codes::run_minutes [file join $env(SIGNOFF_DIR) run_start.txt] [file join $env(SIGNOFF_DIR) run_stop.txt]]
+} message]} {
+    puts stderr "modulator_codes: $message"
+    exit 1
+}
+puts [format "run_minutes = %.2f" $minutes]

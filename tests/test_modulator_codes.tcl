@@ -106,4 +106,15 @@ expect_error "levels without a level" {codes::read_levels [file join $root tests
 expect_error "levels with a bad value" {codes::read_levels [file join $root tests cases levels_garbled.txt]} "*not a number*"
 expect_error "missing levels" {codes::read_levels [file join $scratch absent.txt]} "*missing*"
 
+# Run time from the wall-clock stamps
+set start_file [file join $scratch start.txt]
+set stop_file [file join $scratch stop.txt]
+write_levels $start_file {1766225000.250000000}
+write_levels $stop_file {1766225090.250000000}
+expect_near "run of 90 s" {codes::run_minutes $start_file $stop_file} 1.5 1e-9
+expect_error "stamps in the wrong order" {codes::run_minutes $stop_file $start_file} "*stops before*"
+expect_error "missing stamp" {codes::run_minutes $start_file [file join $scratch absent.txt]} "*missing*"
+write_levels $stop_file {Sun Dec 20}
+expect_error "garbled stamp" {codes::run_minutes $start_file $stop_file} "*not a time stamp*"
+
 file delete -force $scratch

@@ -145,3 +145,27 @@ proc codes::summary {rows definition bits} {
     }
     return [dict create worst $worst levels $results]
 }
+
+# Read a wall-clock stamp in seconds, as written by date +%s.%N
+proc codes::read_stamp {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {![string is double -strict $text]} {
+        error "$path: not a time stamp '$text'"
+    }
+    return $text
+}
+
+# Minutes between two stamp files
+proc codes::run_minutes {start_path stop_path} {
+    set start [read_stamp $start_path]
+    set stop [read_stamp $stop_path]
+    if {$stop < $start} {
+        error "run stops before it starts ($start, $stop)"
+    }
+    return [expr {($stop - $start) / 60.0}]
+}
