@@ -1,7 +1,7 @@
 Gated ring phase against PWM duty
 
-* reset trim and timing
-.param code=6 clocks=10 warmup=2 tfree=90n
+* trim near the calibrated rate at tt, and timing
+.param code=20 clocks=10 warmup=2 tfree=90n
 .param burst={clocks*10n}
 .csparam clocks={clocks} warmup={warmup} tfree={tfree} burst={burst} supply={vdd}
 
@@ -65,7 +65,7 @@ let half = supply/2
 let tstop = tfree + 9*burst + 1n
 tran 100p $&tstop
 
-* free-running period at the reset trim
+* free-running period at that trim
 meas tran free_start when v(ph0)=$&half rise=2
 meas tran free_end when v(ph0)=$&half rise=3
 let freq_mhz = 1e-6/(free_end - free_start)

@@ -62,6 +62,23 @@ Rate against trim units
    trim 0 is 1.76 to 1.93 over the corners, not 29/14 = 2.07. The calibration's start table
    must be built from measured rates.
 
+Trim range misses fast silicon
+   With the wire estimates in place, a sweep of the free-running rate against trim (ring alone,
+   run high) gave 47.0 MHz at trim 0 on ff, bcs, -40 C and 1.08 V, above the 46.9 MHz band, so
+   no code could calibrate that ring. The step at trim 0 was also 6 %, too coarse for a band
+   that is 9 % wide when an 8-clock count is uncertain by one transition. The trim unit is now
+   half as large (a 38-finger diode), the base is 20 units and the trim has six bits. The same
+   sweep gives a rate proportional to the units to the power 0.852 at tt (33.0 MHz at 14 old
+   units, 55.9 MHz at 26), which the calibration's start table uses.
+
+Phase buffer stalls the solver
+   Two whole-modulator runs that stopped with "timestep too small" (slow_cold at 0.297 us
+   without wire estimates, tt at 0.144 us with them) both ended with the first stage's phase
+   buffer in its regenerative snap, and the inputs of the logic were steady at that time. The
+   same tt run passes that point when the buffer's feedback devices are 0.5 um long instead of
+   0.13 um, which softens the snap. The same run also passes with no feedback at all, so the
+   longer feedback devices keep the hysteresis that the buffer is there for.
+
 OTA
 ---
 
@@ -89,6 +106,26 @@ Timestep too small
    integration nor first-order Gear removed it at one failing point. A tighter reltol (1e-4)
    passed that point but doubles the run time. The comparator's output stage is the first
    suspect.
+
+Truncation tolerance with XSPICE devices
+   ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which here are only
+   the bridges and the co-simulated logic. With xtrtol = 7 the first 0.7 us of the modulator
+   bench takes 13,218 time points at tt instead of 28,616, and 11,815 at slow_cold instead of
+   25,770. The bench sets it.
+
+Time reversal in the co-simulation
+   With the larger steps, ngspice now and then rejects a step after Icarus has already advanced
+   by 2 to 3 ps, and the shim prints "Error: time reversal" (four times in 0.7 us at tt), which
+   voids the run. The shim tolerates a reversal of one tick of the simulation's time precision,
+   so the co-simulation wrapper's precision is 10 ps instead of 1 ps. The logic has no delays of
+   its own, and clk and clkq are quantised alike. The first 0.3 us at tt then runs with no
+   reversal.
+
+Bridge edges
+   The dac_bridge outputs first switched in 10 ps, faster than any kit cell, and every such
+   edge forced small steps on every net that it reached. The kit's flip-flop (sg13g2_dfrbp_1)
+   driving a buffer input gives 64 ps rise and 48 ps fall from 10 to 90 % at tt, so the bridges
+   now ramp over 80 ps and 60 ps.
 
 Run time
    The run is slower than planned. With reltol 1e-3 the tt run had not finished 2.8 us after

@@ -1,5 +1,5 @@
 // Co-simulation wrapper of the logic
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module lazuli_gate_cosim (
     input  logic [8:0]  in_bits,
