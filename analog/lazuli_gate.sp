@@ -54,19 +54,8 @@ xbd6 d6_b d6 vdd vss sg13g2_buf_2
 .subckt lazuli_gate_loop vdd vss vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3
 + d0 d1 d2 d3 d4 d5 d6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 xa xb outp outn cp cn tri pwm
 
-* input resistors, the R_in unit of R_b
-xrinp vinp xa vss rsil w=1u l=727.3u
-xrinn vinn xb vss rsil w=1u l=727.3u
-
-* integrating capacitors, 2.6 pF
-xcinp xa outp cap_cmim w=41.6u l=41.6u
-xcinn xb outn cap_cmim w=41.6u l=41.6u
-
-* series resistors to the comparator, 10 mV per NRZ code
-xrsp outn cp vss rsil w=1u l=727.3u
-xrsn outp cn vss rsil w=1u l=727.3u
-
 * analog blocks
+xint vss vinp vinn xa xb outp outn cp cn integrator
 xbias vdd vss vref ibp ibn vcm bias
 xota vdd vss xb xa outp outn vcm ibp ota
 xcarrier vdd vss clk tri vcm ibp ibn carrier

@@ -32,6 +32,12 @@ xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3
 + d0 d1 d2 d3 d4 d5 d6 ph0 ph1 ph2 ph3 ph4 ph5 ph6
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
 
+* lift the comparator inputs to about 110 uA per side
+* Temporary: the DAC still lifts by 25 uA. Remove these four lines with the DAC's own 110 uA lift.
+xliftbias vdd 0 vref lift_ibp lift_ibn lift_vcm bias
+xliftp cp lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
+xliftn cn lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
+
 * The stopped ring and the held carrier leave nodes with no DC path; a 1 Tohm
 * shunt on every node gives the operating point one.
 .option rshunt=1e12

@@ -1,9 +1,10 @@
-OTA integrator loop stability and DC gain
+OTA integrator loop stability, DC gain, start-up and lag
 
 * power both integrators
-vdd vdd 0 {vdd}
+* The operating point uses the DC value and the transient ramps from zero.
+vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
 
-* build the first integrator, for the gain and the differential loop
+* build the first integrator, for the gain, the differential loop and the lag
 * vsup carries the OTA supply current alone
 vsup vdd vdd_ota 0
 vref vref_src 0 dc 0.4
@@ -15,21 +16,26 @@ vinp src_p 0 dc 0.7 ac 0
 vinn src_n 0 dc 0.7 ac 0
 rsrcp src_p res_p 10
 rsrcn src_n res_n 10
-xrinp res_p inn 0 rsil w=1u l=727.3u
-xrinn res_n inp 0 rsil w=1u l=727.3u
+xint 0 res_p res_n inn inp load_p load_n cmp_p cmp_n integrator
 
-* integrate on C_int
+* give each C_int a DC path
 * 100 R_in across each C_int sets the operating point and leaves the loop open above 120 kHz.
-xcintp inn load_p cap_cmim w=41.6u l=41.6u
-xcintn inp load_n cap_cmim w=41.6u l=41.6u
-rdcp inn load_p 500k
-rdcn inp load_n 500k
+* vleakp and vleakn measure its current for the lag.
+rdcp inn leak_p 500k
+rdcn inp leak_n 500k
+vleakp leak_p load_p 0
+vleakn leak_n load_n 0
 
-* hold the DAC in its split state, NRZ bits alternating
-vclkq clkq 0 0
+* drive one RZ pulse of code 5 through the kit's clock buffer
+* The bits put five units on one side. clkq stays low until the lag run sets its 5 ns pulse.
+vclkq clkq_src 0 pwl(0 0 10n 0 10.05n 0 15n 0 15.05n 0)
+xbclkq clkq clkq_src vdd 0 sg13g2_buf_4
+cwclkq clkq 0 24f
 vswap swap 0 0
-vbit bit 0 {vdd}
-xdac vdd 0 clkq swap bit 0 bit 0 bit 0 bit inn inp cmp_n cmp_p ibn ibp dac
+vone one 0 {vdd}
+xdac vdd 0 clkq swap one one one one one 0 0 dac_p dac_n cmp_n cmp_p ibn ibp dac
+vdacp dac_p inn 0
+vdacn dac_n inp 0
 
 * amplify
 xota vdd_ota 0 inp inn outp outn vcm ibp ota
@@ -40,13 +46,14 @@ iprobep 0 outp dc 0 ac 0
 vproben load_n outn dc 0 ac 0
 iproben outn 0 dc 0 ac 0
 
-* connect R_s to the comparator side
-xrsp load_n cmp_p 0 rsil w=1u l=727.3u
-xrsn load_p cmp_n 0 rsil w=1u l=727.3u
-
 * load with the comparator, its carrier input held 0.1 V above the carrier's mean
 vtri tri 0 {vdd/2 + 0.21}
 xpwm vdd 0 cmp_p cmp_n tri vcm pwm ibp pwm
+
+* lift the comparator inputs to about 110 uA per side
+* Temporary: the DAC still lifts by 25 uA. Remove these two lines with the DAC's own 110 uA lift.
+xliftp cmp_p ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
+xliftn cmp_n ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
 
 * build the second integrator, its OTA opened at the CMFB input
 vref2 vref2_src 0 dc 0.4
@@ -56,17 +63,17 @@ vinp2 src2_p 0 dc 0.7
 vinn2 src2_n 0 dc 0.7
 rsrcp2 src2_p res2_p 10
 rsrcn2 src2_n res2_n 10
-xrinp2 res2_p inn2 0 rsil w=1u l=727.3u
-xrinn2 res2_n inp2 0 rsil w=1u l=727.3u
-xcintp2 inn2 outp2 cap_cmim w=41.6u l=41.6u
-xcintn2 inp2 outn2 cap_cmim w=41.6u l=41.6u
+xint2 0 res2_p res2_n inn2 inp2 outp2 outn2 cmp2_p cmp2_n integrator
 rdcp2 inn2 outp2 500k
 rdcn2 inp2 outn2 500k
-xdac2 vdd 0 clkq swap bit 0 bit 0 bit 0 bit inn2 inp2 cmp2_n cmp2_p ibn2 ibp2 dac
+vzero zero 0 0
+xdac2 vdd 0 zero zero one zero one zero one zero one inn2 inp2 cmp2_n cmp2_p ibn2 ibp2 dac
 xopen vdd 0 inp2 inn2 outp2 outn2 vcm2 ibp2 sense sensegate ota_core
-xrsp2 outn2 cmp2_p 0 rsil w=1u l=727.3u
-xrsn2 outp2 cmp2_n 0 rsil w=1u l=727.3u
 xpwm2 vdd 0 cmp2_p cmp2_n tri vcm2 pwm2 ibp2 pwm
+
+* Temporary lift, as in the first integrator
+xliftp2 cmp2_p ibp2 vdd vdd sg13_lv_pmos w=2u l=2u m=16
+xliftn2 cmp2_n ibp2 vdd vdd sg13_lv_pmos w=2u l=2u m=16
 
 * probe the common-mode loop in the CMFB sense line
 vprobec sense sensegate dc 0 ac 0
@@ -78,9 +85,11 @@ op
 let idd_ua = i(vsup)*1e6
 let vocm_v = (v(outp) + v(outn))/2
 let vicm_v = (v(inp) + v(inn))/2
+let vcp_v = (v(cmp_p) + v(cmp_n))/2
 echo "idd_ua = $&idd_ua"
 echo "vocm_v = $&vocm_v"
 echo "vicm_v = $&vicm_v"
+echo "vcp_v = $&vcp_v"
 
 * measure the DC gain at the OTA pins, loop closed through 100 R_in
 alter vinp acmag = 0.5
@@ -120,10 +129,6 @@ let ugf_mhz = dm_ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 
-* estimate the integrator's lag behind an ideal integrator, one loop time constant
-let lag_ns = 1e3/(2*pi*ugf_mhz)
-echo "lag_ns = $&lag_ns"
-
 * inject the same way in the sense line
 alter vprobec acmag = 1
 ac dec 40 1e3 1e10
@@ -146,5 +151,52 @@ let cm_pm_deg = 180 + cm_phase
 let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+
+* ramp the supply
+save i(vsup) v(vdd)
+tran 1n 1200n
+
+* time the OTA supply current into 1 % of its final value
+meas tran idd_final avg i(vsup) from=1100n to=1200n
+let lo = 0.99*idd_final
+let hi = 1.01*idd_final
+meas tran t_lo when i(vsup)=lo cross=last
+let t_hi = 0
+meas tran t_hi when i(vsup)=hi cross=last
+let startup = t_lo
+if t_hi > t_lo
+  let startup = t_hi
+end
+let startup_ns = (startup - 10n)*1e9
+echo "startup_ns = $&startup_ns"
+
+* hold the supply and fire one RZ pulse, 5 ns wide, from the operating point
+let supply = v(vdd)[length(v(vdd)) - 1]
+alter @vdd[pwl] = [ 0 $&supply 1e-6 $&supply ]
+alter @vclkq[pwl] = [ 0 0 10e-9 0 10.05e-9 $&supply 15e-9 $&supply 15.05e-9 0 ]
+save i(vdacp) i(vdacn) i(vleakp) i(vleakn) v(cmp_p) v(cmp_n)
+tran 0.05n 24n
+
+* centroid of the integrator's input current against that of the slope at cp - cn
+* The bench's DC path counts as input, because the modulator has no such path.
+* An ideal integrator's slope is its input current, so the centroids differ by the lag.
+let t_from = 8n
+let t_to = 22n
+let iin = i(vdacp) - i(vdacn) + i(vleakp) - i(vleakn)
+let tiin = time*iin
+meas tran q_in integ iin from=$&t_from to=$&t_to
+meas tran tq_in integ tiin from=$&t_from to=$&t_to
+let vc = v(cmp_p) - v(cmp_n)
+meas tran vc_from find vc at=$&t_from
+meas tran vc_to find vc at=$&t_to
+meas tran vc_integ integ vc from=$&t_from to=$&t_to
+let centre_in = tq_in/q_in
+let centre_out = (t_to*vc_to - t_from*vc_from - vc_integ)/(vc_to - vc_from)
+let lag_signed_ns = (centre_out - centre_in)*1e9
+let lag_ns = abs(lag_signed_ns)
+let step_mv = (vc_to - vc_from)*1e3
+echo "lag_signed_ns = $&lag_signed_ns"
+echo "lag_ns = $&lag_ns"
+echo "pulse_step_mv = $&step_mv"
 .endc
 .end

@@ -78,6 +78,27 @@ DAC charge lost through R_in
    error of the modulator (about 0.9 to 1.5 % of full scale at +-50 %). The plan's budget
    counted only the finite DC gain.
 
+Lag of one loop time constant
+   The first integrator followed an ideal one 0.35 to 1.0 ns late over the corners, against the
+   0.1 ns budget of the RZ window, and the ``ota`` bench printed the lag as 1/(2 pi UGF), which no
+   cancellation could change. An rsil resistor R_z in series with each C_int now cancels the lag,
+   and the lag is measured from an RZ pulse at the comparator inputs. A fixed R_z follows R C of
+   the kit while the lag followed the unity gain, which the V-to-I bias set through VREF / R_b,
+   so one R_z could not fit both slow corners. The tail now copies a beta multiplier on rsil
+   whose PMOS run at the input pair's L and current density, so the pair's gm follows 1/R and
+   the unity gain follows 1/(R C). With R_z at 302 ohm the offset at the comparator inputs is
+   -0.005 to +0.022 ns over the corners.
+
+Phase margin taken by R_z
+   R_z and the capacitance of the virtual ground add a pole to the feedback factor, which cost
+   9 degrees at fast_cold (66 to 57). Nearly twice the output stage's current and width won back only
+   1.7 degrees, because the feedback factor, not the output pole, took the phase (15 degrees
+   near the 330 MHz crossover, against 8 degrees for the OTA itself). The input pair now holds
+   100 um2 instead of 140 um2, which lightens the virtual ground, and the output devices are
+   0.35 um long, which lightens the first stage's output. The margin at fast_cold is 68 degrees.
+   The smaller pair raises the OTA's noise share from 10.7 to 12.2 uV at tt (15.0 uV at
+   slow_hot).
+
 Modulator run
 -------------
 

@@ -77,6 +77,17 @@ write_raw $raw [list \
     [list onoise_spectrum {1e-6 1e-6}]]
 expect_near "plain resistor" {dict get [noise::shares [noise::read_raw $raw] $groups] other} 2e-6 1e-12
 
+# Resistors inside the integrator subcircuit: R_in keeps its group, R_z counts as other
+write_raw $raw [list \
+    [list frequency {0 1}] \
+    [list inoise_spectrum {1e-6 1e-6}] \
+    [list "onoise_n.xloop.xint.xrinn.nr1" {0.6e-6 0.6e-6}] \
+    [list "onoise_n.xloop.xint.xrzn.nr1" {0.8e-6 0.8e-6}] \
+    [list onoise_spectrum {1e-6 1e-6}]]
+set shares [noise::shares [noise::read_raw $raw] $groups]
+expect_near "input resistor in the integrator" {dict get $shares r_in} 0.6e-6 1e-12
+expect_near "lag resistor is other" {dict get $shares other} 0.8e-6 1e-12
+
 # Integration: a density of 2 f over 0 to 3 integrates to 9
 expect_near "trapezoids" {noise::integrate {0 1 2 3} {0 2 4 6}} 9.0 1e-12
 expect_error "frequency order" {noise::integrate {0 2 1} {1 1 1}} "*does not increase*"
