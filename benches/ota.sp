@@ -1,7 +1,7 @@
 OTA integrator loop stability, DC gain, start-up and lag
 
 * power both integrators
-* The operating point uses the DC value and the transient ramps from zero.
+* The AC runs use the DC value. The start-up run sets it to zero so that the ramp starts cold.
 vdd vdd 0 dc {vdd} pwl(0 0 10n 0 110n {vdd})
 
 * build the first integrator, for the gain, the differential loop and the lag
@@ -82,6 +82,8 @@ iprobec 0 sense dc 0 ac 0
 .control
 * find the operating point
 op
+let supply = v(vdd)
+set supply_v = "$&supply"
 let idd_ua = i(vsup)*1e6
 let vocm_v = (v(outp) + v(outn))/2
 let vicm_v = (v(inp) + v(inn))/2
@@ -152,8 +154,9 @@ let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 
-* ramp the supply
-save i(vsup) v(vdd)
+* ramp the supply from zero
+alter vdd dc = 0
+save i(vsup)
 tran 1n 1200n
 
 * time the OTA supply current into 1 % of its final value
@@ -171,9 +174,9 @@ let startup_ns = (startup - 10n)*1e9
 echo "startup_ns = $&startup_ns"
 
 * hold the supply and fire one RZ pulse, 5 ns wide, from the operating point
-let supply = v(vdd)[length(v(vdd)) - 1]
-alter @vdd[pwl] = [ 0 $&supply 1e-6 $&supply ]
-alter @vclkq[pwl] = [ 0 0 10e-9 0 10.05e-9 $&supply 15e-9 $&supply 15.05e-9 0 ]
+alter vdd dc = $supply_v
+alter @vdd[pwl] = [ 0 $supply_v 1e-6 $supply_v ]
+alter @vclkq[pwl] = [ 0 0 10e-9 0 10.05e-9 $supply_v 15e-9 $supply_v 15.05e-9 0 ]
 save i(vdacp) i(vdacn) i(vleakp) i(vleakn) v(cmp_p) v(cmp_n)
 tran 0.05n 24n
 
