@@ -33,7 +33,7 @@ xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
 
 * lift the comparator inputs to about 110 uA per side
-* Temporary: the DAC still lifts by 25 uA. Remove these four lines with the DAC's own 110 uA lift.
+* Temporary: the DAC still lifts by 25 uA. Remove these three devices with the DAC's own 110 uA lift.
 xliftbias vdd 0 vref lift_ibp lift_ibn lift_vcm bias
 xliftp cp lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
 xliftn cn lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
