@@ -17,9 +17,11 @@ vclkq clkq 0 0
 vswap swap 0 0
 vrun run 0 0
 vt0 trim0 0 0
-vt1 trim1 0 {vdd}
+vt1 trim1 0 0
 vt2 trim2 0 {vdd}
 vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+vt5 trim5 0 0
 vd0 d0 0 {vdd}
 vd1 d1 0 {vdd}
 vd2 d2 0 {vdd}
@@ -28,9 +30,15 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
 
-xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3
+xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3 trim4 trim5
 + d0 d1 d2 d3 d4 d5 d6 ph0 ph1 ph2 ph3 ph4 ph5 ph6
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
+
+* lift the comparator inputs to about 110 uA per side
+* Temporary: the DAC still lifts by 25 uA. Remove these three devices with the DAC's own 110 uA lift.
+xliftbias vdd 0 vref lift_ibp lift_ibn lift_vcm bias
+xliftp cp lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
+xliftn cn lift_ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
 
 * The stopped ring and the held carrier leave nodes with no DC path; a 1 Tohm
 * shunt on every node gives the operating point one.
