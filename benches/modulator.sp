@@ -37,13 +37,13 @@ xdut vdd 0 vinp vinn vref clk2x rst_n code0 code1 code2 ready lazuli_gate
 save i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.tri) v(xdut.pwm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6)
 + v(xdut.xloop.xdac.xa0.selp) v(xdut.xloop.xdac.xb0.selp) v(xdut.xa) v(xdut.xb)
-+ v(xdut.run) v(xdut.ready) v(xdut.ph0) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2)
++ v(xdut.run) v(ready) v(xdut.ph0) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2)
 + v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 
 * time the run on the wall clock
-shell date +%s.%N > run_start.txt
+shell 'date +%s.%N > run_start.txt'
 tran 0.5n 3300n
-shell date +%s.%N > run_stop.txt
+shell 'date +%s.%N > run_stop.txt'
 rusage all
 
 * supply power over the measured windows
@@ -64,7 +64,7 @@ echo "ring_mhz = $&ring_mhz"
 
 * calibration: final trim, ready, and the free-running rate in the last count
 let half = supply/2
-meas tran t_ready when v(xdut.ready)=$&half rise=1
+meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_run when v(xdut.run)=$&half fall=1
 let t_from = t_run - 60n
 meas tran t_ph1 when v(xdut.ph0)=$&half rise=1 from=$&t_from to=$&t_run
@@ -77,7 +77,7 @@ meas tran b2 find v(xdut.trim2) at=3300n
 meas tran b3 find v(xdut.trim3) at=3300n
 meas tran b4 find v(xdut.trim4) at=3300n
 meas tran b5 find v(xdut.trim5) at=3300n
-let trim = (b0 > half) + 2*(b1 > half) + 4*(b2 > half) + 8*(b3 > half) + 16*(b4 > half) + 32*(b5 > half)
+let trim = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half)
 echo "cal_mhz = $&cal_mhz"
 echo "ready_clocks = $&ready_clocks"
 echo "trim = $&trim"

@@ -49,6 +49,9 @@ rdcp xa outp 500k noisy=0
 rdcn xb outn 500k noisy=0
 
 .control
+* vn_uv is ngspice's own integral. The post script integrates the spectra on their own
+* grid by trapezoids, and its shares add up to its shares_total_uv, not to vn_uv, which
+* reads a few percent higher.
 noise v(cp,cn) vid dec 20 1k 1meg 1
 setplot noise2
 let vn_uv = inoise_total*1e6
