@@ -106,19 +106,11 @@ xmns dn en mn vss sg13_lv_nmos w=0.3u l=0.13u
 * small area, short L: little charge on the switched node
 xmnt mn nl vss vss sg13_lv_nmos w=0.2u l=0.25u
 
-* phase buffer with hysteresis
-* small input stack: light load on the ring node
-xmp1 pm out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* small input stack: light load on the ring node
-xmp2 x out pm vdd sg13_lv_pmos w=0.3u l=0.13u
-* small input stack: light load on the ring node
-xmn2 x out nm vss sg13_lv_nmos w=0.3u l=0.13u
-* small input stack: light load on the ring node
-xmn1 nm out vss vss sg13_lv_nmos w=0.3u l=0.13u
-* L 0.5 um: a softer feedback keeps the snap within what the solver resolves
-xmp3 pm x vss vdd sg13_lv_pmos w=0.3u l=0.5u
-* same as xmp3
-xmn3 nm x vdd vss sg13_lv_nmos w=0.3u l=0.5u
+* phase buffer
+* A stopped stage holds its node still, so a plain buffer reads it as a steady level. A
+* Schmitt trigger here stopped ngspice's step control at its snap in three modulator runs.
+xmp1 x out vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small: light load on the ring node
+xmn1 x out vss vss sg13_lv_nmos w=0.3u l=0.13u
 * minimum L: drives a flip-flop input
 xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u
 * minimum L: drives a flip-flop input
@@ -130,7 +122,5 @@ cwmp mp vss 1f
 cwdp dp vss 1f
 cwdn dn vss 1f
 cwmn mn vss 1f
-cwpm pm vss 1f
-cwnm nm vss 1f
 cwx x vss 1f
 .ends ring_stage
