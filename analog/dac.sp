@@ -1,81 +1,88 @@
 * RZ and NRZ feedback DAC
 .subckt dac vdd vss clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp
 
-* clkq driver, the same two inverters as the carrier's clk driver
-* 1u/2u minimum L: same driver as the carrier, sets the window edges
-xqn1 qb clkq vss vss sg13_lv_nmos w=1u l=0.13u
-xqp1 qb clkq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xqn2 q qb vss vss sg13_lv_nmos w=1u l=0.13u
-xqp2 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* invert clkq for the rest switches
+* clkq and qb are the only clocks of the units, so every unit opens and closes its window on the same two edges.
+xqn qb clkq vss vss sg13_lv_nmos w=2u l=0.13u
+xqp qb clkq vdd vdd sg13_lv_pmos w=2u l=0.13u $ window set by clkq at the switches, not by this balance
 
-* swap complement
-* small: swap settles in the split phase, far from the window
-xsn1 swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsp1 swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u
+* invert swap
+xsn swapb swap vss vss sg13_lv_nmos w=2u l=0.13u $ drives 21 um of crossbar gate
+xsp swapb swap vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* RZ units: half A rests on ip unless swapped, half B on in
-xa0 vdd vss q qb d0 swapb ip in ibn dac_half
-xb0 vdd vss q qb d0 swap ip in ibn dac_half
-xa1 vdd vss q qb d1 swapb ip in ibn dac_half
-xb1 vdd vss q qb d1 swap ip in ibn dac_half
-xa2 vdd vss q qb d2 swapb ip in ibn dac_half
-xb2 vdd vss q qb d2 swap ip in ibn dac_half
-xa3 vdd vss q qb d3 swapb ip in ibn dac_half
-xb3 vdd vss q qb d3 swap ip in ibn dac_half
-xa4 vdd vss q qb d4 swapb ip in ibn dac_half
-xb4 vdd vss q qb d4 swap ip in ibn dac_half
-xa5 vdd vss q qb d5 swapb ip in ibn dac_half
-xb5 vdd vss q qb d5 swap ip in ibn dac_half
-xa6 vdd vss q qb d6 swapb ip in ibn dac_half
-xb6 vdd vss q qb d6 swap ip in ibn dac_half
+* steer the rest lines, exchanged at every clk edge
+xrap ip swapb resta vss sg13_lv_nmos w=21u l=0.13u $ 70 uA at the drop of a data switch
+xran in swap resta vss sg13_lv_nmos w=21u l=0.13u
+xrbp ip swap restb vss sg13_lv_nmos w=21u l=0.13u
+xrbn in swapb restb vss sg13_lv_nmos w=21u l=0.13u
 
-* NRZ units into the comparator inputs
-xe0 vdd vss d0 vp vn ibp dac_nrz
-xe1 vdd vss d1 vp vn ibp dac_nrz
-xe2 vdd vss d2 vp vn ibp dac_nrz
-xe3 vdd vss d3 vp vn ibp dac_nrz
-xe4 vdd vss d4 vp vn ibp dac_nrz
-xe5 vdd vss d5 vp vn ibp dac_nrz
-xe6 vdd vss d6 vp vn ibp dac_nrz
+* build the units
+xu0 vdd vss clkq qb d0 ip in vp vn resta restb ibn ibp dac_unit
+xu1 vdd vss clkq qb d1 ip in vp vn resta restb ibn ibp dac_unit
+xu2 vdd vss clkq qb d2 ip in vp vn resta restb ibn ibp dac_unit
+xu3 vdd vss clkq qb d3 ip in vp vn resta restb ibn ibp dac_unit
+xu4 vdd vss clkq qb d4 ip in vp vn resta restb ibn ibp dac_unit
+xu5 vdd vss clkq qb d5 ip in vp vn resta restb ibn ibp dac_unit
+xu6 vdd vss clkq qb d6 ip in vp vn resta restb ibn ibp dac_unit
 
-* comparator input lift, 4 units (21 uA) per side plus the NRZ mean of 3.5 uA
-* ibp units: the lift tracks R_s through I_b
-xlp vp ibp vdd vdd sg13_lv_pmos w=2u l=2u m=4
-xln vn ibp vdd vdd sg13_lv_pmos w=2u l=2u m=4
+* lift the comparator inputs
+* 17.5 ibp units per side and the NRZ mean of 3.5 units give 110 mV across R_s = 1 kohm.
+xlp vp ibp vdd vdd sg13_lv_pmos w=2u l=2u m=17
+xlph vp ibp liftp vdd sg13_lv_pmos w=2u l=2u $ two units in series: half a unit
+xlpl liftp ibp vdd vdd sg13_lv_pmos w=2u l=2u
+xln vn ibp vdd vdd sg13_lv_pmos w=2u l=2u m=17
+xlnh vn ibp liftn vdd sg13_lv_pmos w=2u l=2u
+xlnl liftn ibp vdd vdd sg13_lv_pmos w=2u l=2u
+
+* wire estimates for a 50 um row of switches beside the sink array
+cwclkq clkq vss 10f $ estimate, clkq inside the block
+cwqb qb vss 10f $ estimate
+cwresta resta vss 10f $ estimate
+cwrestb restb vss 10f $ estimate
+cwswapb swapb vss 1f $ estimate
+cwliftp liftp vss 1f $ estimate
+cwliftn liftn vss 1f $ estimate
 .ends dac
 
-* RZ half unit: 10 uA to ip while sel is high
-.subckt dac_half vdd vss q qb d rest ip in ibn
+* One unit: two RZ half-cells and an NRZ cell
+.subckt dac_unit vdd vss clkq qb d ip in vp vn resta restb ibn ibp
 
-* window mux: bit while clkq is high, resting side otherwise
-* near-minimum gates: light load on the shared clkq driver
-xtwn sel q d vss sg13_lv_nmos w=0.3u l=0.13u
-xtwp sel qb d vdd sg13_lv_pmos w=0.6u l=0.13u
-xtrn sel qb rest vss sg13_lv_nmos w=0.3u l=0.13u
-xtrp sel q rest vdd sg13_lv_pmos w=0.6u l=0.13u
+* invert the bit for both DACs
+xdn db d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdp db d vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* switch drivers, 0.3u/0.6u: a steering gate is a few fF
-xin1 selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u
-xip1 selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xin2 selp selb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xip2 selp selb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* sink half of I_b in each half-cell
+xsa taila ibn vss vss sg13_lv_nmos w=4.5u l=10u $ the bias unit, 45 um2: 90 um2 a unit against flicker
+xsb tailb ibn vss vss sg13_lv_nmos w=4.5u l=10u
 
-* steering pair: 1u keeps the drop near 10 mV at the 0.35 V virtual ground
-xswp ip selp tail vss sg13_lv_nmos w=1u l=0.13u
-xswn in selb tail vss sg13_lv_nmos w=1u l=0.13u
+* hold the sink drains
+* Both window edges leave the clock switches of a half-cell briefly off together. The 16 fF
+* keeps the sink in saturation meanwhile and sets the charge per code to I_b x T/2 at tt.
+xca taila vss cap_cmim w=3.2u l=3.2u
+xcb tailb vss cap_cmim w=3.2u l=3.2u
 
-* unit sink, 45 um2: flicker share within budget
-xsink tail ibn vss vss sg13_lv_nmos w=4.5u l=10u
-.ends dac_half
+* join both halves while clkq is high
+xwa data clkq taila vss sg13_lv_nmos w=2u l=0.13u
+xwb data clkq tailb vss sg13_lv_nmos w=2u l=0.13u
 
-* NRZ unit: 1 uA to vp while d is high
-.subckt dac_nrz vdd vss d vp vn ibp
-* near-minimum inverter for the complement bit
-xdn db d vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdp db d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* a fifth of a unit: 10 mV per code into R_s = 5 kohm
-xsrc top ibp vdd vdd sg13_lv_pmos w=0.4u l=2u
-* PMOS steering, 0.5u: 1 uA needs no more, little charge into vp and vn
-xsvp vp db top vdd sg13_lv_pmos w=0.5u l=0.13u
-xsvn vn d top vdd sg13_lv_pmos w=0.5u l=0.13u
-.ends dac_nrz
+* rest each half on its own line while clkq is low
+xra resta qb taila vss sg13_lv_nmos w=2u l=0.13u
+xrb restb qb tailb vss sg13_lv_nmos w=2u l=0.13u
+
+* steer by the bit
+* The bit settles in the first quarter of the clock, while no current flows here.
+xdi ip d data vss sg13_lv_nmos w=8u l=0.13u $ 20 uA with a 4 mV drop
+xdo in db data vss sg13_lv_nmos w=8u l=0.13u
+
+* steer one ibp unit into vp or vn for the whole clock
+xnrz top ibp vdd vdd sg13_lv_pmos w=2u l=2u
+xnp vp db top vdd sg13_lv_pmos w=0.5u l=0.13u
+xnn vn d top vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* wire estimates inside the unit
+cwdb db vss 2f $ estimate
+cwtaila taila vss 4f $ estimate, sink to switch row
+cwtailb tailb vss 4f $ estimate
+cwdata data vss 1f $ estimate
+cwtop top vss 1f $ estimate
+.ends dac_unit

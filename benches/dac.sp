@@ -39,15 +39,15 @@ xbclkq clkq clkq_source vdd 0 sg13g2_buf_4
 vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 xbswap swap swap_source vdd 0 sg13g2_buf_2
 
-* thermometer code, one step every two clocks from 0 at 40 ns to 7 at 180 ns
+* thermometer code, one step every three clocks from 0 at 40 ns to 7 at 250 ns
 * Each bit lags the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all.
-vd0 d0_source 0 pulse(0 {vdd} 59.95n 100p 100p 1u 2u)
-vd1 d1_source 0 pulse(0 {vdd} 80.15n 100p 100p 1u 2u)
-vd2 d2_source 0 pulse(0 {vdd} 100.35n 100p 100p 1u 2u)
-vd3 d3_source 0 pulse(0 {vdd} 120.55n 100p 100p 1u 2u)
-vd4 d4_source 0 pulse(0 {vdd} 140.75n 100p 100p 1u 2u)
-vd5 d5_source 0 pulse(0 {vdd} 160.95n 100p 100p 1u 2u)
-vd6 d6_source 0 pulse(0 {vdd} 181.15n 100p 100p 1u 2u)
+vd0 d0_source 0 pulse(0 {vdd} 69.95n 100p 100p 1u 2u)
+vd1 d1_source 0 pulse(0 {vdd} 100.15n 100p 100p 1u 2u)
+vd2 d2_source 0 pulse(0 {vdd} 130.35n 100p 100p 1u 2u)
+vd3 d3_source 0 pulse(0 {vdd} 160.55n 100p 100p 1u 2u)
+vd4 d4_source 0 pulse(0 {vdd} 190.75n 100p 100p 1u 2u)
+vd5 d5_source 0 pulse(0 {vdd} 220.95n 100p 100p 1u 2u)
+vd6 d6_source 0 pulse(0 {vdd} 251.15n 100p 100p 1u 2u)
 xbd0 d0 d0_source vdd 0 sg13g2_buf_2
 xbd1 d1 d1_source vdd 0 sg13g2_buf_2
 xbd2 d2 d2_source vdd 0 sg13g2_buf_2
@@ -72,56 +72,67 @@ cwvn vn 0 16f
 xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
 
 .control
-save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(clkq) v(xdut.xa0.selp) v(xdut.xb0.selp)
-tran 0.5n 200n
+save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(clkq) v(xdut.qb)
+tran 0.5n 280n
 rusage all
 let points = length(time)
 echo "time_points = $&points"
 
 * ideal charge per code, I_b x T
 let period = 10n
-meas tran replica_current avg i(vreplica) from=20n to=200n
-let unit_ua = -replica_current*1e6
+meas tran replica_current avg i(vreplica) from=20n to=280n
 let ideal = -replica_current*period
-echo "ideal_unit_ua = $&unit_ua"
+let ideal_unit_ua = -replica_current*1e6
+echo "ideal_unit_ua = $&ideal_unit_ua"
 
 * charge drawn from ip less that from in, one clock at a time
+* Each clock is taken from 1 ns before its edge, where the split state is quiet.
+* The window runs from the rising to the falling crossing of clkq and qb, the
+* gates of the two clock switches in every half-cell.
 let drawn = i(vin) - i(vip)
-let total = -(i(vip) + i(vin))
+let window = v(clkq) - v(xdut.qb)
 let differential = v(vp) - v(vn)
-let level = (v(vp) + v(vn))/2
-meas tran supply_level avg v(vdd) from=0 to=200n
-let half = supply_level/2
-let window = abs(v(xdut.xa0.selp) - v(xdut.xb0.selp))
-let charges = vector(16)
-let steps = vector(16)
-let widths = vector(16)
+let charges = vector(24)
+let steps = vector(24)
+let widths = vector(24)
+let centres = vector(24)
 let clock = 0
-while clock < 16
+while clock < 24
   let t0 = (clock + 4)*period - 1n
   let t1 = t0 + period
   meas tran charge integ drawn from=$&t0 to=$&t1
   let ta = t0 + 4n
   meas tran nrz avg differential from=$&ta to=$&t1
   let tc = t0 + 2n
-  meas tran t_open when window=$&half fall=1 from=$&tc to=$&t1
-  meas tran t_close when window=$&half rise=1 from=$&t_open to=$&t1
+  meas tran t_open when window=0 rise=1 from=$&tc to=$&t1
+  meas tran t_close when window=0 fall=1 from=$&t_open to=$&t1
   let charges[clock] = charge
   let steps[clock] = nrz
   let widths[clock] = t_close - t_open
+  let centres[clock] = (t_open + t_close)/2 - t0 - 6n
   let clock = clock + 1
 end
 
-* average each code over both swap phases
+* take each code from its last two clocks, one with swap high and one low
+* The first clock of a code holds the charge of its bit edge, a first
+* difference that leaves the mean code; it is printed on its own.
 let codes = vector(8)
 let code_charges = vector(8)
 let code_steps = vector(8)
 let swaps = vector(8)
+let edges = vector(7)
 let code = 0
 while code < 8
-  let code_charges[code] = (charges[2*code] + charges[2*code + 1])/2
-  let code_steps[code] = (steps[2*code] + steps[2*code + 1])/2
-  let swaps[code] = (charges[2*code + 1] - charges[2*code])/2
+  let first = 3*code
+  let code_charges[code] = (charges[first + 1] + charges[first + 2])/2
+  let code_steps[code] = (steps[first + 1] + steps[first + 2])/2
+  let swaps[code] = (charges[first + 1] - charges[first + 2])/2
+  if code - 2*floor(code/2) > 0
+    let swaps[code] = -swaps[code]
+  end
+  if code > 0
+    let edges[code - 1] = charges[first] - charges[first + 2]
+  end
   let code = code + 1
 end
 
@@ -135,18 +146,32 @@ let offset_codes = mid/ideal
 let fitted = mean(code_charges) + slope*(codes - code_mean)
 let inl_codes = maximum(abs(code_charges - fitted))/ideal
 let swap_codes = mean(swaps)/ideal
+let edge_codes = mean(edges)/ideal
 let nrz_mv = mean((codes - code_mean)*(code_steps - mean(code_steps)))/spread*1000
-let window_ns = mean(widths)*1e9
-let window_spread_ps = (maximum(widths) - minimum(widths))*1e12
 echo "gain_error_pct = $&gain_error_pct"
 echo "offset_codes = $&offset_codes"
 echo "inl_codes = $&inl_codes"
 echo "swap_codes = $&swap_codes"
-echo "window_ns = $&window_ns"
-echo "window_spread_ps = $&window_spread_ps"
+echo "edge_codes = $&edge_codes"
 echo "nrz_mv = $&nrz_mv"
 
-* split state, clkq held low, both swap phases
+* steady unit current in the window of code 7, where every unit steers to ip
+meas tran window_current avg drawn from=273.5n to=276.5n
+let unit_error_pct = (window_current/7/(-replica_current) - 1)*100
+echo "unit_error_pct = $&unit_error_pct"
+
+* window width as the charge sees it, and as the clock switches see it
+* The centre is taken against that of the clkq source.
+let window_charge_ns = slope/(2*window_current/7)*1e9
+echo "window_charge_ns = $&window_charge_ns"
+let window_ns = mean(widths)*1e9
+let window_spread_ps = (maximum(widths) - minimum(widths))*1e12
+let window_centre_ns = mean(centres)*1e9
+echo "window_ns = $&window_ns"
+echo "window_spread_ps = $&window_spread_ps"
+echo "window_centre_ns = $&window_centre_ns"
+
+* split state, clkq held low, swap low then high
 meas tran split_low integ drawn from=19n to=29n
 meas tran split_high integ drawn from=29n to=39n
 let split_codes = (split_low + split_high)/2/ideal
@@ -155,15 +180,16 @@ echo "split_codes = $&split_codes"
 echo "split_swap_codes = $&split_swap_codes"
 
 * common-mode current, supply current and comparator input level
-meas tran total_mean avg total from=39n to=199n
+let total = -(i(vip) + i(vin))
+let level = (v(vp) + v(vn))/2
+meas tran total_mean avg total from=39n to=279n
+meas tran supply avg i(vddd) from=39n to=279n
+meas tran level_mean avg level from=39n to=279n
+meas tran supply_level avg v(vdd) from=39n to=279n
 let cm_ua = total_mean*1e6
-let unit_error_pct = (total_mean/7/(-replica_current) - 1)*100
-meas tran supply avg i(vddd) from=39n to=199n
 let idd_ua = -supply*1e6
-meas tran level_mean avg level from=39n to=199n
 let lift_mv = (level_mean - supply_level/2)*1000
 echo "cm_ua = $&cm_ua"
-echo "unit_error_pct = $&unit_error_pct"
 echo "idd_ua = $&idd_ua"
 echo "lift_mv = $&lift_mv"
 .endc
