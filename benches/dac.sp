@@ -1,6 +1,6 @@
 Feedback DAC charge per code
 
-* supplies, the DAC on its own
+* power the DAC on its own
 vdd vdd 0 {vdd}
 vddd vdd_dac 0 {vdd}
 
@@ -9,7 +9,7 @@ vref vref_source 0 0.4
 rref vref_source vref 100
 xbias vdd 0 vref ibp ibn vcm bias
 
-* replica of R_b at 0.4 V for the ideal unit current
+* copy R_b for the ideal current
 vreplica replica 0 0.4
 xrr1 replica rr1 0 rsil w=1u l=727.3u
 xrr2 rr1 rr2 0 rsil w=1u l=727.3u
@@ -17,30 +17,33 @@ xrr3 rr2 rr3 0 rsil w=1u l=727.3u
 xrr4 rr3 rr4 0 rsil w=1u l=727.3u
 xrr5 rr4 0 0 rsil w=1u l=4.51u
 
-* virtual grounds held at 0.35 V, their currents are the RZ output
+* hold the virtual grounds at 0.35 V
 vip ip 0 0.35
 vin in 0 0.35
 
-* integrator outputs at vcm through R_s = 1 kohm
+* feed vp and vn through R_s
 vop outp 0 {vdd/2}
 von outn 0 {vdd/2}
 xrsp outp vp 0 rsil w=1u l=144.4u
 xrsn outn vn 0 rsil w=1u l=144.4u
 
-* comparator load, carrier input held 0.1 V above the carrier's mean
+* load with the comparator
+* Its carrier input is held 0.1 V above the carrier's mean, so its output stays still.
 vtri tri 0 {vdd/2 + 0.21}
 xpwm vdd 0 vp vn tri vcm pwm ibp pwm
 
-* clkq high from 2.5 to 7.5 ns of every 10 ns clock, held low for the first four clocks
+* drive clkq in quadrature
+* clkq stays low for the first four clocks, which hold the split state alone.
 vclkq clkq_source 0 pulse(0 {vdd} 42.45n 100p 100p 4.9n 10n)
 xbclkq clkq clkq_source vdd 0 sg13g2_buf_4
 
-* swap toggles at every clock edge
+* toggle swap every clock
 vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 xbswap swap swap_source vdd 0 sg13g2_buf_2
 
-* thermometer code, one step every three clocks from 0 at 40 ns to 7 at 250 ns
-* Each bit lags the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all.
+* step a thermometer code
+* The code steps every three clocks, from 0 at 40 ns to 7 at 250 ns. Each bit lags
+* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all.
 vd0 d0_source 0 pulse(0 {vdd} 69.95n 100p 100p 1u 2u)
 vd1 d1_source 0 pulse(0 {vdd} 100.15n 100p 100p 1u 2u)
 vd2 d2_source 0 pulse(0 {vdd} 130.35n 100p 100p 1u 2u)
@@ -56,7 +59,8 @@ xbd4 d4 d4_source vdd 0 sg13g2_buf_2
 xbd5 d5 d5_source vdd 0 sg13g2_buf_2
 xbd6 d6 d6_source vdd 0 sg13g2_buf_2
 
-* top-cell wires, estimates from the floorplan sketch (0.2 fF per um)
+* load the top-cell wires
+* These are estimates from the floorplan sketch, 0.2 fF per um.
 cwclkq clkq 0 24f
 cwswap swap 0 20f
 cwd0 d0 0 20f
@@ -69,6 +73,7 @@ cwd6 d6 0 20f
 cwvp vp 0 16f
 cwvn vn 0 16f
 
+* place the DAC
 xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
 
 .control
@@ -78,15 +83,15 @@ rusage all
 let points = length(time)
 echo "time_points = $&points"
 
-* ideal charge per code, I_b x T
+* find the ideal charge per code
 let period = 10n
 meas tran replica_current avg i(vreplica) from=20n to=280n
 let ideal = -replica_current*period
 let ideal_unit_ua = -replica_current*1e6
 echo "ideal_unit_ua = $&ideal_unit_ua"
 
-* charge drawn from ip less that from in, one clock at a time
-* Each clock is taken from 1 ns before its edge, where the split state is quiet.
+* integrate each clock
+* The charge is that drawn from ip less that from in. Each clock is taken from 1 ns before its edge, where the split state is quiet.
 * The window runs from the rising to the falling crossing of clkq and qb, the
 * gates of the two clock switches in every half-cell.
 let drawn = i(vin) - i(vip)
@@ -113,9 +118,9 @@ while clock < 24
   let clock = clock + 1
 end
 
-* take each code from its last two clocks, one with swap high and one low
-* The first clock of a code holds the charge of its bit edge, a first
-* difference that leaves the mean code; it is printed on its own.
+* average each code over both swap phases
+* A code is taken from its last two clocks. Its first clock holds the charge of the
+* bit edge, a first difference that leaves the mean code, which is printed on its own.
 let codes = vector(8)
 let code_charges = vector(8)
 let code_steps = vector(8)
@@ -155,13 +160,19 @@ echo "swap_codes = $&swap_codes"
 echo "edge_codes = $&edge_codes"
 echo "nrz_mv = $&nrz_mv"
 
-* steady unit current in the window of code 7, where every unit steers to ip
+* weigh offset and gain error
+* This is the error at +-50 % of full scale, one code being 25 % of full scale.
+let dc_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4
+echo "dc_error_pct = $&dc_error_pct"
+
+* measure the unit current
+* Every unit steers to ip in the window of code 7.
 meas tran window_current avg drawn from=273.5n to=276.5n
 let unit_error_pct = (window_current/7/(-replica_current) - 1)*100
 echo "unit_error_pct = $&unit_error_pct"
 
-* window width as the charge sees it, and as the clock switches see it
-* The centre is taken against that of the clkq source.
+* measure the window
+* The width is taken as the charge sees it and as the clock switches see it. The centre is taken against that of the clkq source.
 let window_charge_ns = slope/(2*window_current/7)*1e9
 echo "window_charge_ns = $&window_charge_ns"
 let window_ns = mean(widths)*1e9
@@ -171,7 +182,7 @@ echo "window_ns = $&window_ns"
 echo "window_spread_ps = $&window_spread_ps"
 echo "window_centre_ns = $&window_centre_ns"
 
-* split state, clkq held low, swap low then high
+* integrate the split state
 meas tran split_low integ drawn from=19n to=29n
 meas tran split_high integ drawn from=29n to=39n
 let split_codes = (split_low + split_high)/2/ideal
@@ -179,7 +190,7 @@ let split_swap_codes = (split_high - split_low)/2/ideal
 echo "split_codes = $&split_codes"
 echo "split_swap_codes = $&split_swap_codes"
 
-* common-mode current, supply current and comparator input level
+* measure common mode and supply
 let total = -(i(vip) + i(vin))
 let level = (v(vp) + v(vn))/2
 meas tran total_mean avg total from=39n to=279n
