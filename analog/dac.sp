@@ -3,18 +3,18 @@
 
 * invert clkq for the rest switches
 * clkq and qb are the only clocks of the units, so every unit opens and closes its window on the same two edges.
-xqn qb clkq vss vss sg13_lv_nmos w=2u l=0.13u
-xqp qb clkq vdd vdd sg13_lv_pmos w=2u l=0.13u $ window set by clkq at the switches, not by this balance
+xqn qb clkq vss vss sg13_lv_nmos w=4u l=0.13u
+xqp qb clkq vdd vdd sg13_lv_pmos w=12u l=0.13u $ sized with the clkq load for a charge of I_b x T/2 per code at tt
 
 * invert swap
-xsn swapb swap vss vss sg13_lv_nmos w=2u l=0.13u $ drives 21 um of crossbar gate
+xsn swapb swap vss vss sg13_lv_nmos w=2u l=0.13u $ drives 20 um of crossbar gate
 xsp swapb swap vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * steer the rest lines, exchanged at every clk edge
-xrap ip swapb resta vss sg13_lv_nmos w=21u l=0.13u $ 70 uA at the drop of a data switch
-xran in swap resta vss sg13_lv_nmos w=21u l=0.13u
-xrbp ip swap restb vss sg13_lv_nmos w=21u l=0.13u
-xrbn in swapb restb vss sg13_lv_nmos w=21u l=0.13u
+xrap ip swapb resta vss sg13_lv_nmos w=10u l=0.13u $ 70 uA at the 7 mV drop of a data switch
+xran in swap resta vss sg13_lv_nmos w=10u l=0.13u
+xrbp ip swap restb vss sg13_lv_nmos w=10u l=0.13u
+xrbn in swapb restb vss sg13_lv_nmos w=10u l=0.13u
 
 * build the units
 xu0 vdd vss clkq qb d0 ip in vp vn resta restb ibn ibp dac_unit
@@ -55,12 +55,6 @@ xdp db d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsa taila ibn vss vss sg13_lv_nmos w=4.5u l=10u $ the bias unit, 45 um2: 90 um2 a unit against flicker
 xsb tailb ibn vss vss sg13_lv_nmos w=4.5u l=10u
 
-* hold the sink drains
-* Both window edges leave the clock switches of a half-cell briefly off together. The 16 fF
-* keeps the sink in saturation meanwhile and sets the charge per code to I_b x T/2 at tt.
-xca taila vss cap_cmim w=3.2u l=3.2u
-xcb tailb vss cap_cmim w=3.2u l=3.2u
-
 * join both halves while clkq is high
 xwa data clkq taila vss sg13_lv_nmos w=2u l=0.13u
 xwb data clkq tailb vss sg13_lv_nmos w=2u l=0.13u
@@ -71,8 +65,8 @@ xrb restb qb tailb vss sg13_lv_nmos w=2u l=0.13u
 
 * steer by the bit
 * The bit settles in the first quarter of the clock, while no current flows here.
-xdi ip d data vss sg13_lv_nmos w=8u l=0.13u $ 20 uA with a 4 mV drop
-xdo in db data vss sg13_lv_nmos w=8u l=0.13u
+xdi ip d data vss sg13_lv_nmos w=4u l=0.13u $ 20 uA with a 7 mV drop, small load on the virtual ground
+xdo in db data vss sg13_lv_nmos w=4u l=0.13u
 
 * steer one ibp unit into vp or vn for the whole clock
 xnrz top ibp vdd vdd sg13_lv_pmos w=2u l=2u
