@@ -26,6 +26,46 @@ Slow start-up
    pull-up was so weak that the kick came 200 ns late. The amplifier tail is now 20 uA and the
    pull-up is shorter, which gives 283 to 554 ns over the corners.
 
+DAC
+---
+
+Gain error of the first DAC
+   The ``dac`` bench put the first DAC's charge per code 0.79 % above I_b x T at tt, with an
+   offset of 0.009 codes at tt and 0.07 codes at slow_hot and slow_cold. Each half-cell reached
+   its steering pair through its own multiplexer and two inverters, whose rise and fall delays
+   differ, so the window of a unit depended on its bit value (5.036 ns as the charge saw it at
+   tt). More charge per code narrows the span of the mean codes, so the DAC explains about half of
+   the modulator's -1.5 % span error. The swap glitch of the select lines added 0.13 codes per
+   clock at fs/2. Every unit now opens and closes its window on clkq and one shared inverter, for
+   both bit values, and the split state rests on two shared lines that swap exchanges. The gain
+   error is -0.03 % and the offset 0.0001 codes at tt, and 1e-5 codes land at fs/2.
+
+Sink drains below the bias unit's
+   With 1 um clock switches and 2 um data switches the sink drains sat at 0.32 V, and the unit
+   current was 0.55 % below I_b at tt and 2.4 % below at slow_hot. The 4.5 um by 10 um unit loses
+   about 0.03 % of its current per millivolt under the 0.337 V at which it matches the bias's
+   composite diode. Wider switches (2 um clock, 4 um data, 10 um crossbar) hold the drains at
+   0.334 to 0.336 V. Wider still loads the virtual grounds: with 8 um data switches, a 21 um
+   crossbar and 16 fF on every sink drain the integrator's unity gain in the ``ota`` bench (R_s set
+   to 1 kohm) fell from 270 MHz with the first DAC to 235 MHz, against 255 MHz now.
+
+Short window at the slow corners
+   A clock switch whose source sits at 0.34 V conducts only once its gate passes about 0.8 V at tt
+   and 0.9 V at slow_cold, and the sink's current in the switch gaps is lost. The charge therefore
+   sees the width of clkq at that level rather than at half swing, and clkq's edges from
+   sg13g2_buf_4 take 100 to 290 ps (10 to 90 %). The charge window is 1.5 % shorter at slow_hot
+   than at tt, and with the bias unit's own -0.64 % the DAC's DC error there is 0.56 % of full
+   scale against the 0.5 % budget. With an ideal 20 ps clkq the window's spread over the four
+   corners falls from 2.6 % to 0.9 %, and with sg13g2_buf_8 driving clkq to 1.6 %. This is not
+   fixed, because clkq's driver is in the top cell.
+
+Bit-edge charge in the bench
+   The first fit of charge against code gave -0.008 codes of offset and 0.007 codes of
+   non-linearity. Each rising bit couples charge into ip and in through the gate overlap of the
+   data switches (-0.014 codes an edge now). That charge is a first difference of the code and
+   leaves the mean code, so the bench takes each code from its last two clocks and prints the edge
+   charge on its own (``edge_codes``).
+
 Logic and co-simulation
 -----------------------
 
