@@ -29,7 +29,7 @@ vleakn leak_n load_n 0
 * drive one RZ pulse of code 5 through the kit's clock buffer
 * The bits put five units on one side. clkq stays low until the lag run sets its 5 ns pulse.
 vclkq clkq_src 0 pwl(0 0 10n 0 10.05n 0 15n 0 15.05n 0)
-xbclkq clkq clkq_src vdd 0 sg13g2_buf_4
+xbclkq clkq clkq_src vdd 0 sg13g2_buf_8
 cwclkq clkq 0 24f
 vswap swap 0 0
 vone one 0 {vdd}
@@ -50,11 +50,6 @@ iproben outn 0 dc 0 ac 0
 vtri tri 0 {vdd/2 + 0.21}
 xpwm vdd 0 cmp_p cmp_n tri vcm pwm ibp pwm
 
-* lift the comparator inputs to about 110 uA per side
-* Temporary: the DAC still lifts by 25 uA. Remove these two lines with the DAC's own 110 uA lift.
-xliftp cmp_p ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
-xliftn cmp_n ibp vdd vdd sg13_lv_pmos w=2u l=2u m=16
-
 * build the second integrator, its OTA opened at the CMFB input
 vref2 vref2_src 0 dc 0.4
 rref2 vref2_src vref2 100
@@ -70,10 +65,6 @@ vzero zero 0 0
 xdac2 vdd 0 zero zero one zero one zero one zero one inn2 inp2 cmp2_n cmp2_p ibn2 ibp2 dac
 xopen vdd 0 inp2 inn2 outp2 outn2 vcm2 ibp2 sense sensegate ota_core
 xpwm2 vdd 0 cmp2_p cmp2_n tri vcm2 pwm2 ibp2 pwm
-
-* Temporary lift, as in the first integrator
-xliftp2 cmp2_p ibp2 vdd vdd sg13_lv_pmos w=2u l=2u m=16
-xliftn2 cmp2_n ibp2 vdd vdd sg13_lv_pmos w=2u l=2u m=16
 
 * probe the common-mode loop in the CMFB sense line
 vprobec sense sensegate dc 0 ac 0

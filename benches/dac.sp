@@ -1,0 +1,207 @@
+Feedback DAC charge per code
+
+* power the DAC on its own
+vdd vdd 0 {vdd}
+vddd vdd_dac 0 {vdd}
+
+* bias from a 0.4 V reference
+vref vref_source 0 0.4
+rref vref_source vref 100
+xbias vdd 0 vref ibp ibn vcm bias
+
+* copy R_b for the ideal current
+vreplica replica 0 0.4
+xrr1 replica rr1 0 rsil w=1u l=727.3u
+xrr2 rr1 rr2 0 rsil w=1u l=727.3u
+xrr3 rr2 rr3 0 rsil w=1u l=727.3u
+xrr4 rr3 rr4 0 rsil w=1u l=727.3u
+xrr5 rr4 0 0 rsil w=1u l=4.51u
+
+* hold the virtual grounds at 0.35 V
+vip ip 0 0.35
+vin in 0 0.35
+
+* feed vp and vn through R_s
+vop outp 0 {vdd/2}
+von outn 0 {vdd/2}
+xrsp outp vp 0 rsil w=1u l=144.4u
+xrsn outn vn 0 rsil w=1u l=144.4u
+
+* load with the comparator
+* Its carrier input is held 0.1 V above the carrier's mean, so its output stays still.
+vtri tri 0 {vdd/2 + 0.21}
+xpwm vdd 0 vp vn tri vcm pwm ibp pwm
+
+* drive clkq in quadrature
+* clkq stays low for the first four clocks, which hold the split state alone.
+vclkq clkq_source 0 pulse(0 {vdd} 42.45n 100p 100p 4.9n 10n)
+xbclkq clkq clkq_source vdd 0 sg13g2_buf_8
+
+* toggle swap every clock
+vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+xbswap swap swap_source vdd 0 sg13g2_buf_2
+
+* step a thermometer code
+* The code steps every three clocks, from 0 at 40 ns to 7 at 250 ns. Each bit lags
+* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all.
+vd0 d0_source 0 pulse(0 {vdd} 69.95n 100p 100p 1u 2u)
+vd1 d1_source 0 pulse(0 {vdd} 100.15n 100p 100p 1u 2u)
+vd2 d2_source 0 pulse(0 {vdd} 130.35n 100p 100p 1u 2u)
+vd3 d3_source 0 pulse(0 {vdd} 160.55n 100p 100p 1u 2u)
+vd4 d4_source 0 pulse(0 {vdd} 190.75n 100p 100p 1u 2u)
+vd5 d5_source 0 pulse(0 {vdd} 220.95n 100p 100p 1u 2u)
+vd6 d6_source 0 pulse(0 {vdd} 251.15n 100p 100p 1u 2u)
+xbd0 d0 d0_source vdd 0 sg13g2_buf_2
+xbd1 d1 d1_source vdd 0 sg13g2_buf_2
+xbd2 d2 d2_source vdd 0 sg13g2_buf_2
+xbd3 d3 d3_source vdd 0 sg13g2_buf_2
+xbd4 d4 d4_source vdd 0 sg13g2_buf_2
+xbd5 d5 d5_source vdd 0 sg13g2_buf_2
+xbd6 d6 d6_source vdd 0 sg13g2_buf_2
+
+* load the top-cell wires
+* These are estimates from the floorplan sketch, 0.2 fF per um.
+cwclkq clkq 0 24f
+cwswap swap 0 20f
+cwd0 d0 0 20f
+cwd1 d1 0 20f
+cwd2 d2 0 20f
+cwd3 d3 0 20f
+cwd4 d4 0 20f
+cwd5 d5 0 20f
+cwd6 d6 0 20f
+cwvp vp 0 16f
+cwvn vn 0 16f
+
+* place the DAC
+xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
+
+.control
+save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(clkq) v(xdut.qb)
+tran 0.5n 280n
+rusage all
+let points = length(time)
+echo "time_points = $&points"
+
+* find the ideal charge per code
+let period = 10n
+meas tran replica_current avg i(vreplica) from=20n to=280n
+let ideal = -replica_current*period
+let ideal_unit_ua = -replica_current*1e6
+echo "ideal_unit_ua = $&ideal_unit_ua"
+
+* integrate each clock
+* The charge is that drawn from ip less that from in. Each clock is taken from 1 ns before its edge, where the split state is quiet.
+* The window runs from the rising to the falling crossing of clkq and qb, the
+* gates of the two clock switches in every half-cell.
+let drawn = i(vin) - i(vip)
+let window = v(clkq) - v(xdut.qb)
+let differential = v(vp) - v(vn)
+let charges = vector(24)
+let steps = vector(24)
+let widths = vector(24)
+let centres = vector(24)
+let clock = 0
+while clock < 24
+  let t0 = (clock + 4)*period - 1n
+  let t1 = t0 + period
+  meas tran charge integ drawn from=$&t0 to=$&t1
+  let ta = t0 + 4n
+  meas tran nrz avg differential from=$&ta to=$&t1
+  let tc = t0 + 2n
+  meas tran t_open when window=0 rise=1 from=$&tc to=$&t1
+  meas tran t_close when window=0 fall=1 from=$&t_open to=$&t1
+  let charges[clock] = charge
+  let steps[clock] = nrz
+  let widths[clock] = t_close - t_open
+  let centres[clock] = (t_open + t_close)/2 - t0 - 6n
+  let clock = clock + 1
+end
+
+* average each code over both swap phases
+* A code is taken from its last two clocks. Its first clock holds the charge of the
+* bit edge, a first difference that leaves the mean code, which is printed on its own.
+let codes = vector(8)
+let code_charges = vector(8)
+let code_steps = vector(8)
+let swaps = vector(8)
+let edges = vector(7)
+let code = 0
+while code < 8
+  let first = 3*code
+  let code_charges[code] = (charges[first + 1] + charges[first + 2])/2
+  let code_steps[code] = (steps[first + 1] + steps[first + 2])/2
+  let swaps[code] = (charges[first + 1] - charges[first + 2])/2
+  if code - 2*floor(code/2) > 0
+    let swaps[code] = -swaps[code]
+  end
+  if code > 0
+    let edges[code - 1] = charges[first] - charges[first + 2]
+  end
+  let code = code + 1
+end
+
+* fit charge and NRZ level against code
+let code_mean = mean(codes)
+let spread = mean((codes - code_mean)^2)
+let slope = mean((codes - code_mean)*(code_charges - mean(code_charges)))/spread
+let mid = mean(code_charges) + slope*(3.5 - code_mean)
+let gain_error_pct = (slope/ideal - 1)*100
+let offset_codes = mid/ideal
+let fitted = mean(code_charges) + slope*(codes - code_mean)
+let inl_codes = maximum(abs(code_charges - fitted))/ideal
+let swap_codes = mean(swaps)/ideal
+let edge_codes = mean(edges)/ideal
+let nrz_mv = mean((codes - code_mean)*(code_steps - mean(code_steps)))/spread*1000
+echo "gain_error_pct = $&gain_error_pct"
+echo "offset_codes = $&offset_codes"
+echo "inl_codes = $&inl_codes"
+echo "swap_codes = $&swap_codes"
+echo "edge_codes = $&edge_codes"
+echo "nrz_mv = $&nrz_mv"
+
+* weigh offset and gain error
+* This is the error at +-50 % of full scale, one code being 25 % of full scale.
+let dc_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4
+echo "dc_error_pct = $&dc_error_pct"
+
+* measure the unit current
+* Every unit steers to ip in the window of code 7.
+meas tran window_current avg drawn from=273.5n to=276.5n
+let unit_error_pct = (window_current/7/(-replica_current) - 1)*100
+echo "unit_error_pct = $&unit_error_pct"
+
+* measure the window
+* The width is taken as the charge sees it and as the clock switches see it. The centre is taken against that of the clkq source.
+let window_charge_ns = slope/(2*window_current/7)*1e9
+echo "window_charge_ns = $&window_charge_ns"
+let window_ns = mean(widths)*1e9
+let window_spread_ps = (maximum(widths) - minimum(widths))*1e12
+let window_centre_ns = mean(centres)*1e9
+echo "window_ns = $&window_ns"
+echo "window_spread_ps = $&window_spread_ps"
+echo "window_centre_ns = $&window_centre_ns"
+
+* integrate the split state
+meas tran split_low integ drawn from=19n to=29n
+meas tran split_high integ drawn from=29n to=39n
+let split_codes = (split_low + split_high)/2/ideal
+let split_swap_codes = (split_high - split_low)/2/ideal
+echo "split_codes = $&split_codes"
+echo "split_swap_codes = $&split_swap_codes"
+
+* measure common mode and supply
+let total = -(i(vip) + i(vin))
+let level = (v(vp) + v(vn))/2
+meas tran total_mean avg total from=39n to=279n
+meas tran supply avg i(vddd) from=39n to=279n
+meas tran level_mean avg level from=39n to=279n
+meas tran supply_level avg v(vdd) from=39n to=279n
+let cm_ua = total_mean*1e6
+let idd_ua = -supply*1e6
+let lift_mv = (level_mean - supply_level/2)*1000
+echo "cm_ua = $&cm_ua"
+echo "idd_ua = $&idd_ua"
+echo "lift_mv = $&lift_mv"
+.endc
+.end
