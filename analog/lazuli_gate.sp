@@ -35,10 +35,8 @@ aout [dready dswap dclkq dclk drun dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dco
 + d6 d5 d4 d3 d2 d1 d0] lg_out
 
 * output drivers: the same cell for both clocks keeps the RZ window on the carrier minimum
-* The DAC's window charge follows the edge time of clkq at its switches, so both clocks
-* take the strongest buffer.
-xbclk clk_b clk vdd vss sg13g2_buf_8
-xbclkq clkq_b clkq vdd vss sg13g2_buf_8
+xbclk clk_b clk vdd vss sg13g2_buf_4
+xbclkq clkq_b clkq vdd vss sg13g2_buf_4
 xbswap swap_b swap vdd vss sg13g2_buf_2
 xbrun run_b run vdd vss sg13g2_buf_2
 xbt0 trim0_b trim0 vdd vss sg13g2_buf_2

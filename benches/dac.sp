@@ -35,7 +35,7 @@ xpwm vdd 0 vp vn tri vcm pwm ibp pwm
 * drive clkq in quadrature
 * clkq stays low for the first four clocks, which hold the split state alone.
 vclkq clkq_source 0 pulse(0 {vdd} 42.45n 100p 100p 4.9n 10n)
-xbclkq clkq clkq_source vdd 0 sg13g2_buf_8
+xbclkq clkq clkq_source vdd 0 sg13g2_buf_4
 
 * toggle swap every clock
 vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)

@@ -29,7 +29,7 @@ vleakn leak_n load_n 0
 * drive one RZ pulse of code 5 through the kit's clock buffer
 * The bits put five units on one side. clkq stays low until the lag run sets its 5 ns pulse.
 vclkq clkq_src 0 pwl(0 0 10n 0 10.05n 0 15n 0 15.05n 0)
-xbclkq clkq clkq_src vdd 0 sg13g2_buf_8
+xbclkq clkq clkq_src vdd 0 sg13g2_buf_4
 cwclkq clkq 0 24f
 vswap swap 0 0
 vone one 0 {vdd}
