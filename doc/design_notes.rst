@@ -66,6 +66,13 @@ Bit-edge charge in the bench
    leaves the mean code, so the bench takes each code from its last two clocks and prints the edge
    charge on its own (``edge_codes``).
 
+Strongest clock buffer
+   Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
+   DC error from 0.56 to 0.20 % of full scale at slow_hot, but from 0.012 to 0.24 % at tt,
+   because the sink-drain capacitors set the charge per code for the edges of the smaller
+   buffer. The tt row is the tighter one (0.05 %), so both clocks keep sg13g2_buf_4 and the
+   slow_hot figure stays open.
+
 Logic and co-simulation
 -----------------------
 
@@ -112,12 +119,14 @@ Trim range misses fast silicon
    units, 55.9 MHz at 26), which the calibration's start table uses.
 
 Phase buffer stalls the solver
-   Two whole-modulator runs that stopped with "timestep too small" (slow_cold at 0.297 us
-   without wire estimates, tt at 0.144 us with them) both ended with the first stage's phase
-   buffer in its regenerative snap, and the inputs of the logic were steady at that time. The
-   same tt run passes that point when the buffer's feedback devices are 0.5 um long instead of
-   0.13 um, which softens the snap. The same run also passes with no feedback at all, so the
-   longer feedback devices keep the hysteresis that the buffer is there for.
+   Whole-modulator runs that stopped with "timestep too small" (slow_cold at 0.297 us without
+   wire estimates, tt at 0.144 us with them, and slow_cold at 0.916 us with the new DAC and
+   comparator) each ended with one stage's phase buffer, a Schmitt trigger, in its snap, while
+   the logic's inputs were steady. Feedback devices 0.5 um long passed the tt point but not
+   the last one. The buffer is now two plain inverters. A stopped stage holds its node still,
+   so the buffer still reads it as a steady level. With plain buffers the ring bench's INL at
+   tt is 0.34 % (0.44 % with the soft Schmitt trigger, 0.54 % with the first one, all with wire
+   estimates).
 
 OTA
 ---
@@ -129,11 +138,11 @@ Tail out of saturation at slow_cold
    by two ibp units.
 
 DAC charge lost through R_in
-   During each RZ pulse the virtual ground moves by the output slope over the loop bandwidth,
-   so part of the DAC charge flows through R_in instead of C_int. The lost share is about
-   1 / (2 pi f_u R_in C_int), 3.5 % at tt and 6 % at slow_hot in the OTA bench, and it is a gain
-   error of the modulator (about 0.9 to 1.5 % of full scale at +-50 %). The plan's budget
-   counted only the finite DC gain.
+   An earlier note here blamed the modulator's gain error on RZ charge that flows through R_in
+   while the virtual ground moves during each pulse. That was wrong. In a linear loop the DC
+   transfer follows only the mean virtual-ground voltage, and the modulator bench prints it
+   (``vg_m50_uv`` and its twins: 64, 45 and 105 uV at tt, about 0.001 code). The gain error
+   came from the first DAC's charge per code, which the ``dac`` bench measures.
 
 Lag of one loop time constant
    The first integrator followed an ideal one 0.35 to 1.0 ns late over the corners, against the
