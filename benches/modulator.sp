@@ -36,7 +36,7 @@ xdut vdd 0 vinp vinn vref clk2x rst_n code0 code1 code2 ready lazuli_gate
 .control
 save i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.tri) v(xdut.pwm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6)
-+ v(xdut.xloop.xdac.xa0.selp) v(xdut.xloop.xdac.xb0.selp) v(xdut.xa) v(xdut.xb)
++ v(xdut.clkq_b) v(xdut.xa) v(xdut.xb)
 + v(xdut.run) v(ready) v(xdut.ph0) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2)
 + v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 
@@ -95,17 +95,14 @@ echo "vg_0_uv = $&vg_0_uv"
 echo "vg_p50_uv = $&vg_p50_uv"
 
 * RZ window centre against the carrier minimum, last eight clocks
-* The halves' select lines cross for about 0.2 ns as swap exchanges them at the clk
-* edge, so the search for the window's opening starts 1.5 ns after that edge.
-let window = abs(v(xdut.xloop.xdac.xa0.selp) - v(xdut.xloop.xdac.xb0.selp))
+* The window is clkq at the DAC's pin, whose switches take both its edges.
 let offset_sum = 0
 let cycle = 0
 while cycle < 8
   let t0 = 3220n + cycle*10n
   let t1 = t0 + 10n
-  let ts = t0 + 1.5n
-  meas tran t_open when window=half fall=1 from=$&ts to=$&t1
-  meas tran t_close when window=half rise=1 from=$&t_open to=$&t1
+  meas tran t_open when v(xdut.clkq_b)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran t_close when v(xdut.clkq_b)=$&half fall=1 from=$&t_open to=$&t1
   meas tran t_min min_at v(xdut.tri) from=$&t0 to=$&t1
   let offset_sum = offset_sum + t_min - (t_open + t_close)/2
   let cycle = cycle + 1
