@@ -8,14 +8,16 @@ xi0 nb ibp vdd vdd sg13_lv_pmos w=2u l=2u
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u
 * one NMOS unit into the PMOS line
 xi1 pb nb vss vss sg13_lv_nmos w=4u l=2u
-* PMOS unit, W/L 5: weak inversion, saturates near 0.1 V at the top of the ramp
-xpb pb pb vdd vdd sg13_lv_pmos w=10u l=2u
+* PMOS unit, W/L 15: deep weak inversion, saturates near 0.08 V at the top of the ramp
+xpb pb pb vdd vdd sg13_lv_pmos w=30u l=2u
 * one NMOS unit into the PMOS cascode bias
 xi2 pc nb vss vss sg13_lv_nmos w=4u l=2u
-* W/L 1: Vsg above the unit's, leaves about 0.15 V across the source
-xpc pc pc vdd vdd sg13_lv_pmos w=2u l=2u
+* W/L 3: Vsg above the unit's, leaves about 0.1 V across the source
+* The cascode leaves saturation near pc + |Vth|, so a small overdrive here keeps the
+* ramp straight to about 0.12 V under vdd (ff, -40 C, 1.08 V needs 0.96 V).
+xpc pc pc vdd vdd sg13_lv_pmos w=6u l=2u
 * one PMOS unit into the NMOS cascode bias
-xi3 nc pb vdd vdd sg13_lv_pmos w=10u l=2u
+xi3 nc pb vdd vdd sg13_lv_pmos w=30u l=2u
 * W/L 0.2: Vgs above the unit's, leaves about 0.2 V across the sink
 xnc nc nc vss vss sg13_lv_nmos w=0.4u l=2u
 * 0.5 pF: holds pc while the cascode sources move at each edge
@@ -35,23 +37,26 @@ xd2p clkt clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * charging source, steered at its own drain
 * 5 units: 25 uA carrier current
-xsrc sp pb vdd vdd sg13_lv_pmos w=10u l=2u m=5
+xsrc sp pb vdd vdd sg13_lv_pmos w=30u l=2u m=5
 * minimum L: switch into the tri cascode while clk is low
 xpst it clkt sp vdd sg13_lv_pmos w=4u l=0.13u
 * same as xpst: dump path while clk is high
 xpsd id clkb sp vdd sg13_lv_pmos w=4u l=0.13u
-* wide, short: cascode with 0.1 V drop, keeps sp still as tri moves
-xpct tri pc it vdd sg13_lv_pmos w=12u l=0.5u ng=2
+* wide, short: cascode with 0.06 V drop, keeps sp still as tri moves
+xpct tri pc it vdd sg13_lv_pmos w=24u l=0.5u ng=4
 * same as xpct: the dump path sees the same sp
-xpcd vss pc id vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xpcd vss pc id vdd sg13_lv_pmos w=24u l=0.5u ng=4
 * half unit: keeps the idle cascode conducting, so its source recovers fast
-xpbt it pb vdd vdd sg13_lv_pmos w=5u l=2u
+xpbt it pb vdd vdd sg13_lv_pmos w=15u l=2u
 * half unit: the same for the dump cascode
-xpbd id pb vdd vdd sg13_lv_pmos w=5u l=2u
+xpbd id pb vdd vdd sg13_lv_pmos w=15u l=2u
 
 * discharging sink, steered at its own drain
-* 4 units: 20 uA fixed part of the sink
+* 4.5 units: 22.5 uA fixed part of the sink
+* The half unit centres the trim, which must cover a source that is fully saturated at
+* slow_hot and short of headroom at the top of the ramp at ff, -40 C and 1.08 V.
 xsnk sn nb vss vss sg13_lv_nmos w=4u l=2u m=4
+xsnh sn nb vss vss sg13_lv_nmos w=2u l=2u
 * one unit on the servo line: the trimmed part, near 5 uA
 xtrm sn nt vss vss sg13_lv_nmos w=4u l=2u
 * minimum L: switch into the tri cascode while clk is high
@@ -68,8 +73,8 @@ xnbt jt nb vss vss sg13_lv_nmos w=2u l=2u
 xnbd jd nb vss vss sg13_lv_nmos w=2u l=2u
 
 * carrier capacitor
-* 230 fF: with about 60 fF of devices and the comparator, 0.5 V pp at tt
-xct tri vss cap_cmim w=12.4u l=12.4u
+* 172 fF: with the devices, the comparator's 54 fF lead capacitor and the wire, 0.5 V pp at tt
+xct tri vss cap_cmim w=10.7u l=10.7u
 
 * level reference, vcm + 0.11 V
 * one unit: 5.3 uA through the resistor
@@ -121,4 +126,28 @@ xnj hold e1 vss vss sg13_lv_nmos w=1u l=4u
 xci hold vss cap_cmim w=26u l=26u
 * long L: about 10 uS of trim per volt of hold, 0 to 13 uA range
 xtr nt hold vdd vdd sg13_lv_pmos w=2u l=4u
+
+* wire estimates
+cwtri tri vss 6f $ estimate: 30 um to the comparator
+cwnb nb vss 1f $ estimate
+cwpb pb vss 1f $ estimate
+cwpc pc vss 1f $ estimate
+cwnc nc vss 1f $ estimate
+cwclkb clkb vss 1f $ estimate
+cwclkt clkt vss 1f $ estimate
+cwsp sp vss 1f $ estimate
+cwit it vss 1f $ estimate
+cwid id vss 1f $ estimate
+cwsn sn vss 1f $ estimate
+cwjt jt vss 1f $ estimate
+cwjd jd vss 1f $ estimate
+cwref ref vss 1f $ estimate
+cwx x vss 1f $ estimate
+cwa a vss 1f $ estimate
+cwst st vss 1f $ estimate
+cwd1 d1 vss 1f $ estimate
+cwd2 d2 vss 1f $ estimate
+cwnt nt vss 1f $ estimate
+cwe1 e1 vss 1f $ estimate
+cwhold hold vss 1f $ estimate
 .ends carrier

@@ -1,99 +1,102 @@
 * PWM comparator
 .subckt pwm vdd vss vp vn tri vcm pwm ibp
 
-* local NMOS line
-* one unit: 5.3 uA
-xb0 nb ibp vdd vdd sg13_lv_pmos w=2u l=2u
-* W/L 2: tails sit near 0.15 V at the slow cold corner
-xnb nb nb vss vss sg13_lv_nmos w=2u l=1u
+* bias the local lines
+xb0 nb ibp vdd vdd sg13_lv_pmos w=2u l=2u $ one ibp unit, 5.3 uA
+xnb nb nb vss vss sg13_lv_nmos w=4u l=1u $ W/L 4: tails keep about 0.1 V at the slow cold corner
+xpl1 pl nb vss vss sg13_lv_nmos w=4u l=1u
+xpl2 pl pl vdd vdd sg13_lv_pmos w=1u l=0.5u $ unit of the fold sources
+xpc1 pcg nb vss vss sg13_lv_nmos w=4u l=1u
+xpc2 pcg pcg vdd vdd sg13_lv_pmos w=1u l=1u $ W/L 1: holds the fold nodes about 0.1 V under vdd
 
-* level reference, vcm + 0.11 V, the same circuit as in the carrier
-* one unit: 5.3 uA through the resistor
-xrp ref ibp vdd vdd sg13_lv_pmos w=2u l=2u
-* 18.8 kohm: 0.1 V at the unit current plus 10 mV from the followers
-xrr ref x vss rsil w=0.5u l=1372u
-* W/L 2 at 8 um: weak inversion, the pair's Vgs differ by under 10 mV
-xrb x x a vss sg13_lv_nmos w=16u l=8u
-* same as xrb: follower from vcm
+* set the level reference, vcm + 0.11 V
+xrp ref ibp vdd vdd sg13_lv_pmos w=2u l=2u $ one unit through the resistor
+xrr ref x vss rsil w=0.5u l=1372u $ 18.8 kohm: 0.1 V at the unit current plus 10 mV from the followers
+xrb x x a vss sg13_lv_nmos w=16u l=8u $ weak inversion: the two Vgs differ by under 10 mV
 xra vdd vcm a vss sg13_lv_nmos w=16u l=8u
-* 2 units: one for each follower
-xrs a nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* 150 fF: absorbs the input pair's kick on ref
-xrc ref vss cap_cmim w=10u l=10u
+xrs a nb vss vss sg13_lv_nmos w=4u l=1u m=2
+xrc ref vss cap_cmim w=14u l=14u $ 300 fF: absorbs the input pair's kick
 
-* input pairs, vp against tri and ref against vn
-* At a crossing both pairs sit at (vn - ref), half the differential input,
-* so the degeneration only has to keep them linear over +-0.17 V.
-* L 4x minimum: matching; longer costs delay
-xm1 da vp s1 vss sg13_lv_nmos w=2u l=0.5u
-* same as xm1
-xm2 db tri s2 vss sg13_lv_nmos w=2u l=0.5u
-* 2 units: 10.6 uA split tail
-xt1 s1 nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* same as xt1
-xt2 s2 nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* 10 kohm: linear range about 0.17 V at 10.6 uA
-xrx s1 s2 vss rsil w=0.5u l=715u
-* same as xm1
-xm3 da ref s3 vss sg13_lv_nmos w=2u l=0.5u
-* same as xm1
-xm4 db vn s4 vss sg13_lv_nmos w=2u l=0.5u
-* same as xt1
-xt3 s3 nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* same as xt1
-xt4 s4 nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* same as xrx
-xry s3 s4 vss rsil w=0.5u l=715u
+* compare vp against tri and ref against vn
+* At a crossing the two pairs see equal and opposite inputs, at most a fifth of the
+* carrier swing, so the degeneration keeps them linear over +-0.17 V.
+xm1 da vp s1 vss sg13_lv_nmos w=3u l=0.5u $ long L: matching and a low floor at 10 % duty
+xm2 db tri s2 vss sg13_lv_nmos w=3u l=0.5u
+xt1 s1 nb vss vss sg13_lv_nmos w=4u l=1u m=4 $ four units, 21 uA
+xt2 s2 nb vss vss sg13_lv_nmos w=4u l=1u m=4
+xrx s1 s2 vss rsil w=0.5u l=407u $ 5.7 kohm
+xm3 da ref s3 vss sg13_lv_nmos w=3u l=0.5u
+xm4 db vn s4 vss sg13_lv_nmos w=3u l=0.5u
+xt3 s3 nb vss vss sg13_lv_nmos w=4u l=1u m=4
+xt4 s4 nb vss vss sg13_lv_nmos w=4u l=1u m=4
+xry s3 s4 vss rsil w=0.5u l=407u
 
-* diode loads
-* minimum L: fast, low impedance
-xla da da vdd vdd sg13_lv_pmos w=1u l=0.13u
-* same as xla
-xlb db db vdd vdd sg13_lv_pmos w=1u l=0.13u
+* lead the carrier
+* The capacitor feeds the carrier's slope into the summing node, so the pulse edges
+* come about 0.25 ns earlier at the slow corner. Its twin to vss balances the nodes.
+xla tri da cap_cmim w=6u l=6u $ 54 fF
+xlb vss db cap_cmim w=6u l=6u
 
-* mirror-image output branches
-* Each branch pushes with one side and pulls with the other, and the detector
-* below switches where the branches cross, so both pwm edges take the same path.
-* copy 1: a side to outa
-xca1 outa da vdd vdd sg13_lv_pmos w=1u l=0.13u
-* copy 1: a side to the NMOS mirror of branch b
-xca2 ea da vdd vdd sg13_lv_pmos w=1u l=0.13u
-* copy 1: b side to outb
-xcb1 outb db vdd vdd sg13_lv_pmos w=1u l=0.13u
-* copy 1: b side to the NMOS mirror of branch a
-xcb2 eb db vdd vdd sg13_lv_pmos w=1u l=0.13u
-* half the PMOS width: diode of the pull-down mirror
-xea ea ea vss vss sg13_lv_nmos w=0.5u l=0.13u
-* same as xea
-xeb eb eb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* same as xea: pulls outa with the b-side current
-xmra outa eb vss vss sg13_lv_nmos w=0.5u l=0.13u
-* same as xea: pulls outb with the a-side current
-xmrb outb ea vss vss sg13_lv_nmos w=0.5u l=0.13u
+* fold the pair currents
+* The fold nodes sit near vdd, so the carrier-side device keeps its Vds at the top
+* of the fast corner's carrier, where its gate is at 1.1 V.
+xfa da pl vdd vdd sg13_lv_pmos w=1u l=0.5u m=12 $ 64 uA: the pairs take 42 uA
+xfb db pl vdd vdd sg13_lv_pmos w=1u l=0.5u m=12
+xga oa pcg da vdd sg13_lv_pmos w=2u l=0.13u
+xgb ob pcg db vdd sg13_lv_pmos w=2u l=0.13u
+xna oa oa vss vss sg13_lv_nmos w=1u l=0.13u
+xnb2 ob ob vss vss sg13_lv_nmos w=1u l=0.13u
 
-* crossing detector
-* minimum L: fast pair
-xd1 q outa sd vss sg13_lv_nmos w=1u l=0.13u
-* same as xd1
-xd2 qm outb sd vss sg13_lv_nmos w=1u l=0.13u
-* 2 units: 10.6 uA tail
-xdt sd nb vss vss sg13_lv_nmos w=2u l=1u m=2
-* minimum L: fast mirror
-xdm qm qm vdd vdd sg13_lv_pmos w=2u l=0.13u
-* same as xdm
-xdq q qm vdd vdd sg13_lv_pmos w=2u l=0.13u
+* drive the mirror-image output branches
+* Each branch pulls with one side and pushes with the other. The push is 1.5 times the
+* pull, so both branches rest high enough to keep the detector's tail working.
+xpa outa oa vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpb outb ob vss vss sg13_lv_nmos w=1.5u l=0.13u
+xea ea oa vss vss sg13_lv_nmos w=1.5u l=0.13u
+xeb eb ob vss vss sg13_lv_nmos w=1.5u l=0.13u
+xma ea ea vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmb eb eb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xua outa eb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xub outb ea vdd vdd sg13_lv_pmos w=3u l=0.13u
 
-* output inverters, fan-out near 2
-* smallest: light load on q
+* detect the crossing of the branches
+xd1 q outa sd vss sg13_lv_nmos w=1.5u l=0.13u
+xd2 qm outb sd vss sg13_lv_nmos w=1.5u l=0.13u
+xdt sd nb vss vss sg13_lv_nmos w=4u l=1u m=6 $ 32 uA: q slews 6 V/ns
+xdm qm qm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdq q qm vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* buffer to the ring
 xi1n o1 q vss vss sg13_lv_nmos w=0.5u l=0.13u
-* PMOS twice the NMOS: balanced edges
 xi1p o1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
-* twice the first stage
 xi2n o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u
-* twice the first stage
 xi2p o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-* twice the second stage: drives the ring's gate input
 xi3n pwm o2 vss vss sg13_lv_nmos w=2u l=0.13u
-* twice the second stage
 xi3p pwm o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* wire estimates
+cwpwm pwm vss 8f $ estimate: 40 um to the ring
+cwnb nb vss 1f $ estimate
+cwpl pl vss 1f $ estimate
+cwpcg pcg vss 1f $ estimate
+cwref ref vss 1f $ estimate
+cwx x vss 1f $ estimate
+cwa a vss 1f $ estimate
+cws1 s1 vss 1f $ estimate
+cws2 s2 vss 1f $ estimate
+cws3 s3 vss 1f $ estimate
+cws4 s4 vss 1f $ estimate
+cwda da vss 1f $ estimate
+cwdb db vss 1f $ estimate
+cwoa oa vss 1f $ estimate
+cwob ob vss 1f $ estimate
+cwea ea vss 1f $ estimate
+cweb eb vss 1f $ estimate
+cwouta outa vss 1f $ estimate
+cwoutb outb vss 1f $ estimate
+cwsd sd vss 1f $ estimate
+cwqm qm vss 1f $ estimate
+cwq q vss 1f $ estimate
+cwo1 o1 vss 1f $ estimate
+cwo2 o2 vss 1f $ estimate
 .ends pwm

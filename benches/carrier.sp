@@ -17,11 +17,15 @@ xbuf clk clks vdd 0 sg13g2_buf_4
 * carrier
 xcar vddc 0 clk tri vcm ibp ibn carrier
 
-* integrator outputs through R_s = 5 kohm, at vcm + 0.11 V
+* integrator outputs through R_s = 1 kohm, at vcm + 0.11 V
+* The length is scaled from the 5 kohm unit (w=1u l=727.3u) less its 11 ohm of end
+* resistance; a DC run gives 1.00 kohm at tt.
 vvp vps 0 {vdd/2+0.11}
 vvn vns 0 {vdd/2+0.11}
-xrsp vps vp 0 rsil w=1u l=727.3u
-xrsn vns vn 0 rsil w=1u l=727.3u
+xrsp vps vp 0 rsil w=1u l=144.2u
+xrsn vns vn 0 rsil w=1u l=144.2u
+cwvp vp 0 16f $ estimate: 80 um from R_s to the comparator
+cwvn vn 0 16f $ estimate
 
 * comparator, loaded by a NOR input like the ring's gate input
 * The ring itself would triple the run time.
@@ -33,11 +37,11 @@ xload ring_enb pwm 0 vdd 0 sg13g2_nor2_1
 .ic v(xcar.hold)=0.35
 
 .control
-save v(vdd) v(tri) v(clk) v(pwm) v(vp) v(vn) v(vcm) v(xcar.hold) i(vddc) i(vddp)
+save v(vdd) v(tri) v(clk) v(pwm) v(vp) v(vn) v(vcm) v(xcar.hold) v(xpwm.ref) i(vddc) i(vddp)
 
 * settle the carrier and its level servo for 50 periods
 stop when time > 0.5u
-tran 50p 1.3u
+tran 50p 1.35u
 
 * carrier in steady state, over the last 10 periods
 meas tran vsupply avg v(vdd) from=0.4u to=0.5u
@@ -52,6 +56,9 @@ let idd_carrier_ua = -icar*1e6
 let idd_pwm_ua = -ipwm*1e6
 echo "idd_carrier_ua = $&idd_carrier_ua"
 echo "idd_pwm_ua = $&idd_pwm_ua"
+meas tran pwmref avg v(xpwm.ref) from=0.4u to=0.5u
+let pwm_ref_offset_mv = (pwmref - vcmv - 0.11)*1000
+echo "pwm_ref_offset_mv = $&pwm_ref_offset_mv"
 let mean_offset_mv = (triavg - vcmv)*1000
 echo "pp_v = $&pp_v"
 echo "mean_offset_mv = $&mean_offset_mv"
@@ -67,13 +74,16 @@ meas tran tmr when v(tri)=$&low10 rise=1 from=0.49u to=0.5u
 let tmin_ns = ((tmf + tmr)/2 - tclkf)*1e9
 echo "tmin_ns = $&tmin_ns"
 
-* comparator at duty 10, 30, 50, 70 and 90 %, five periods each
+* comparator at duty 10, 30, 50, 70 and 90 %, six periods each
 * The differential input for each duty comes from this run's carrier extremes.
+* The first period of a level settles, the next five are searched for pulses, and
+* the delays come from the last whole period.
 let tend = 0.5u
-let centres = vector(5)
 let delays = vector(10)
+let centres = vector(5)
 let k = 0
 let nvalid = 0
+let lost_pulses = 0
 foreach duty 10 30 50 70 90
   let thr = trimin + $duty/100*pp_v
   let diff = thr - vcmv - 0.11
@@ -81,10 +91,28 @@ foreach duty 10 30 50 70 90
   let vnset = vsupply/2 + 0.11 - diff/2
   alter vvp dc = $&vpset
   alter vvn dc = $&vnset
-  let tend = tend + 50n
+  let tstart = tend
+  let tend = tend + 60n
   delete all
   stop when time > $&tend
   resume
+
+* count the periods without a rising pwm edge
+  let high = v(pwm) gt vhalf
+  let npts = length(high)
+  let edge = (high[1,npts-1] - high[0,npts-2]) gt 0.5
+  let tedge = time[1,npts-1]
+  let period = 1
+  while period < 6
+    let ta = tstart + period*10n
+    let tb = ta + 10n
+    let inside = (tedge ge ta) and (tedge lt tb)
+    let nedge = mean(edge*inside)*(npts-1)
+    if nedge < 0.5
+      let lost_pulses = lost_pulses + 1
+    end
+    let period = period + 1
+  end
 
 * measure in the last whole period before tend
   let tp = tend - 20n
@@ -102,7 +130,6 @@ foreach duty 10 30 50 70 90
   meas tran tcf when v(tri)=$&thrk fall=1 from=$&tp to=$&tbot
   meas tran tcr when v(tri)=$&thrk rise=1 from=$&tbot to=$&tq
 
-* A pulse the comparator swallows has no edges; its figures are then left out.
 * Each edge is looked for only where the pwm level shows one, because a failed
 * measure would keep the previous level's value. A narrow pulse can rise after
 * the rising crossing, so its fall is looked for after its rise.
@@ -133,18 +160,25 @@ foreach duty 10 30 50 70 90
     echo "delay_fall_{$duty}_ns = $&df"
     echo "centre_{$duty}_ns = $&ce"
     echo "duty_{$duty}_pct = $&dt"
-    let delays[2*k] = dr
-    let delays[2*k+1] = df
-    let centres[k] = ce
+    let delays[2*nvalid] = dr
+    let delays[2*nvalid+1] = df
+    let centres[nvalid] = ce
     let nvalid = nvalid + 1
   else
-    echo "pwm pulse at duty $duty % has no edges"
+    echo "pwm pulse at duty $duty % has no edges in the last period"
   end
   let k = k + 1
 end
-if nvalid = 5
-  let delay_spread_ns = maximum(delays) - minimum(delays)
-  let centre_spread_ns = maximum(centres) - minimum(centres)
+echo "lost_pulses = $&lost_pulses"
+
+* spread over the levels that have both edges; a lost level is counted above
+if nvalid > 0
+  let last = 2*nvalid - 1
+  let found = delays[0,last]
+  let delay_spread_ns = vecmax(found) - vecmin(found)
+  let lastc = nvalid - 1
+  let foundc = centres[0,lastc]
+  let centre_spread_ns = vecmax(foundc) - vecmin(foundc)
   echo "delay_spread_ns = $&delay_spread_ns"
   echo "centre_spread_ns = $&centre_spread_ns"
 end
