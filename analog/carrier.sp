@@ -73,8 +73,8 @@ xnbt jt nb vss vss sg13_lv_nmos w=2u l=2u
 xnbd jd nb vss vss sg13_lv_nmos w=2u l=2u
 
 * carrier capacitor
-* 172 fF: with the devices, the comparator's 54 fF lead capacitor and the wire, 0.5 V pp at tt
-xct tri vss cap_cmim w=10.7u l=10.7u
+* 159 fF: with the devices, the comparator's 54 fF lead capacitor and the wire, 0.49 V pp at tt
+xct tri vss cap_cmim w=10.3u l=10.3u
 
 * level reference, vcm + 0.11 V
 * one unit: 5.3 uA through the resistor

@@ -105,11 +105,45 @@ Bent ramps
    behind fixed-gate cascodes, and the level servo senses tri with a pair directly.
 
 Slow comparator
-   The comparator's delay is 0.5 to 1.35 ns over the corners (``carrier`` bench), so the PWM
-   pulse centre sits 0.6 to 1.3 ns after the carrier minimum, and 1 ns pulses (10 % and 90 %
-   duty) are lost at some corners. Its diode-loaded first stage gives a gain near 0.4 within
-   the range that the degeneration must keep linear. It needs a higher-gain first stage, and
-   the RZ window must then be aligned to the pulse centre rather than to the carrier minimum.
+   The first comparator took 0.5 to 1.35 ns over the corners and lost the 1 ns pulses of
+   10 % and 90 % duty at tt and slow_hot. Its diode-loaded input stage had a gain near 0.4,
+   its mirror-image output branches swung from rail to rail, and the crossing detector after
+   them ran from a starved tail. The input pairs now fold their currents into two nodes held
+   about 0.1 V under vdd, the branches push 1.5 times what they pull, the detector has a
+   32 uA tail, and a 54 fF capacitor feeds the carrier's slope into the summing node, which
+   brings the pulse edges about 0.25 ns earlier. The ``carrier`` bench gives the delays and
+   ``lost_pulses``, which must be 0 at every corner.
+
+Lost pulses at 90 % duty
+   The diode loads held the pair drains 0.55 to 0.65 V under vdd. At the top of the carrier
+   (1.1 V at fast_cold, 0.78 V at slow_hot) the carrier-side device then had no drain-source
+   voltage left and the 90 % pulses were lost. The folded input stage keeps the drains near
+   vdd at every corner.
+
+Detector starved at a crossing
+   Nothing set the common mode of the two output branches, because each one pushes and pulls
+   equal currents. At slow_hot the branches crossed near 0.45 V, the detector's tail sat at
+   10 mV, and the detector output and the first inverter's gate were driven by almost
+   nothing while they moved through mid-supply. The stalled modulator runs stopped with this
+   output stage in mid-transition. The branches now push more than they pull, so they cross
+   well above the detector's threshold and its tail keeps its current, and every net of the
+   block carries at least 1 fF of wire estimate. The ``carrier`` bench runs at every corner
+   both with the project's options and with the modulator bench's ``reltol=1e-3``.
+
+Reference rippled by the lead capacitor
+   The lead capacitor's twin first went from the summing node to the level reference, which
+   then carried 24 to 41 mV of ripple at the pulse edges and moved the threshold with the duty
+   cycle. The twin now goes to vss and the reference has 300 fF instead of 150 fF.
+
+Carrier mean at the lowest supply
+   At ff, bcs, -40 C and 1.08 V the carrier must swing 0.7 to 0.8 V around vcm + 0.11 V, and
+   the charging cascode left saturation 0.23 V under vdd, so the top of the ramp bent and the
+   mean sat 90 mV above vcm. The source and cascode are now three times wider and the cascode
+   gate has a third of the overdrive, so the ramp stays straight to about 0.12 V under vdd.
+   The better-saturated source then needed more sink current at slow_hot than the trim could
+   give, so the fixed sink has half a unit more. The mean at that corner still falls by about
+   2 mV for every 10 fF taken off C_tri, because the top of the ramp is clipped, so C_tri is
+   159 fF and the carrier is 0.49 V pp at tt. The mean is then 102 mV above vcm there.
 
 Noise bench
 -----------
