@@ -126,3 +126,98 @@ or as an item of ``signoff/pending``.
      - None yet. A larger C_tri with C_int scaled with it would restore the headroom.
      - Row ``carrier_low_supply_offset_mv`` on the ``carrier`` bench at ff, bcs, -40 C and 1.08 V:
        the mean sits 90 mV above vcm against 100 to 120 mV, pending.
+
+Review of the first build
+-------------------------
+
+The first build was read block by block and bench by bench, its short benches were rerun at
+slow_hot and the whole modulator was run at tt. A second reading of the revised plan added B7
+to B10. Each case below has the change that answers it and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The whole modulator finished only at tt, at about 11 minutes of one core per
+       microsecond, and stopped with "timestep too small" at the other corners and in three
+       mismatch samples.
+     - blocker
+     - The ring's phase buffers are plain inverters (their Schmitt triggers stalled the step
+       control at the snap), the DAC lost its per-half-cell multiplexers (197 to 105 devices),
+       the bridges ramp like the kit's flip-flop (80 and 60 ps), the bench restores the usual
+       truncation tolerance (xtrtol), and the co-simulation's time precision is 10 ps so that a
+       rejected step no longer reverses Icarus's time.
+     - ``modulator`` at every corner and mismatch sample, which prints ``run_minutes``.
+   * - B2
+     - No block carried wire loads, so every timing figure was optimistic.
+     - serious
+     - Estimates in each block's own file, 1 fF on every net and 0.2 fF per um on nets that
+       cross a block, with route lengths from the floorplan sketch (``doc/floorplan.rst``).
+     - Every bench, through the block files.
+   * - B3
+     - The integrator lagged an ideal one by 0.35 to 1.0 ns, against the 0.1 ns budget of the
+       RZ window, and the lag row was computed as 1/(2 pi UGF).
+     - serious
+     - An rsil resistor R_z in series with each C_int cancels the lag. The lag is measured from
+       an RZ pulse at the comparator inputs against the ideal integrator's response.
+     - ``ota`` row ``integrator_lag_ns`` at every corner.
+   * - B4
+     - The comparator lost the 1 ns pulses of 10 and 90 % duty at some corners, and the carrier
+       bench left those figures out.
+     - serious
+     - A folded first stage with the crossing detector kept out of starvation, and a small lead
+       from the carrier's slope.
+     - ``carrier`` row ``comparator_lost_pulses`` (at most 0) at every corner, with the delay
+       spread printed.
+   * - B5
+     - The tt run's mean codes spanned 1.969 codes against 2.0, a gain error near -1 %.
+     - serious
+     - The first DAC's charge per code was 0.79 % high and its offset 0.009 codes, from its
+       multiplexed window. The new DAC takes both window edges from clkq at its switches.
+     - ``dac`` rows ``dac_dc_error_tt_pct`` and ``dac_dc_error_pct``, and ``modulator``, which
+       prints each level's mean virtual-ground voltage.
+   * - B6
+     - The noise shares did not add up to the row's figure.
+     - moderate
+     - The shares are compared with the script's own integral of the same spectra, and the
+       bench says so.
+     - ``noise``
+   * - B7
+     - R_z adds a pole to the feedback factor that takes about 16 degrees at fast_cold, and the
+       ``ota`` bench built its own copy of the network.
+     - serious
+     - One subcircuit (``integrator``) holds R_in, C_int, R_z and R_s with their wire estimates
+       for both the top cell and the benches. A smaller input pair and shorter output devices
+       win the phase back.
+     - ``ota`` rows at every corner.
+   * - B8
+     - A fixed R_z follows R C while the lag followed 1/f_u, so no single R_z fit both slow
+       corners, and a row with only a maximum passed a lead.
+     - serious
+     - The OTA's tail copies a beta multiplier on rsil, so the pair's gm follows 1/R and the
+       unity gain follows 1/(R C). The row judges the magnitude of the offset.
+     - ``ota`` rows ``integrator_lag_ns`` and ``ota_startup_ns`` at every corner.
+   * - B9
+     - The comparator saw the integrator through 5 kohm and at least 65 fF, another 0.22 to
+       0.44 ns late.
+     - serious
+     - R_s is 1 kohm, with the NRZ units and the input lift scaled up to keep 10 mV per code
+       and vcm + 0.11 V.
+     - ``ota`` lag row, measured at the comparator inputs.
+   * - B10
+     - The run-time estimate rested on one short run with two others beside it.
+     - serious
+     - The cost per microsecond was cut as in B1, and the modulator prints its own run time.
+     - CI's printed wall time and each modulator run's ``run_minutes``.
+   * - B11
+     - ``window_offset_ns`` caught the swap glitch at each clk edge.
+     - moderate
+     - The window is now measured on clkq at the DAC's pin, which drives both edges of every
+       unit's window directly.
+     - ``modulator``
