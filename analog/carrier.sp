@@ -25,7 +25,7 @@ xcpc pc vdd cap_cmim w=18u l=18u
 * 0.5 pF: holds nc likewise
 xcnc nc vss cap_cmim w=18u l=18u
 
-* clock driver, shared design with the DAC's clkq driver
+* clock driver
 * two inverters: clkb is the complement, clkt the true phase
 xd1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 * PMOS twice the NMOS: balanced edges

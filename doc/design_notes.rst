@@ -66,6 +66,20 @@ Bit-edge charge in the bench
    leaves the mean code, so the bench takes each code from its last two clocks and prints the edge
    charge on its own (``edge_codes``).
 
+Charge at every bit edge
+   The four-corner modulator runs settled 0.03 to 0.06 code low at every level (2.4375, 3.4375
+   and 4.4375 at tt), although the mean virtual-ground voltage stayed below 0.12 mV and the
+   ``dac`` bench gave an offset of 0.0001 code. The bench takes each code from clocks after its
+   bit edge, so it never sees the edges themselves. A bench copy that toggles one bit every
+   other clock with the others held shows +0.014 code of charge at every edge, rising or
+   falling, so the loop settles low by that charge times its edge rate (about 4.5 edges a
+   clock). The sign follows which data switch moves first: the bit reaches xdi one inverter
+   ahead of its complement at xdo. Gates that always make before they break give -0.013 code
+   an edge, and a complement that arrives with the bit gives -0.005. Data switches of 1 um
+   instead of 4 um give 0.0027 code an edge but move the charge per code by -2.6 %, and a
+   four times stronger complement inverter gives 0.010. None of these is good enough, and the
+   tt DC row stays open. The bench must also measure toggling bits.
+
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
    DC error from 0.56 to 0.20 % of full scale at slow_hot, but from 0.012 to 0.24 % at tt,
@@ -169,13 +183,12 @@ Modulator run
 -------------
 
 Timestep too small
-   The transistor run of the whole modulator stops with ngspice's "timestep too small" at a
-   time that moves with every change of tolerance or circuit (0.24 to 1.77 us). A dump of the
-   last accepted points shows the PWM comparator's output stage in mid-transition at the stop.
-   Neither a node shunt, a larger transient iteration limit, a smaller gmin, trapezoidal
-   integration nor first-order Gear removed it at one failing point. A tighter reltol (1e-4)
-   passed that point but doubles the run time. The comparator's output stage is the first
-   suspect.
+   The transistor run of the whole modulator stopped with ngspice's "timestep too small" at a
+   time that moved with every change of tolerance or circuit (0.24 to 1.77 us). The dumps of
+   the last accepted points showed regenerative stages in mid-transition, first the comparator's
+   output stage and then, in every later case, one of the ring's Schmitt-trigger phase buffers
+   (see Ring). With plain phase buffers and the comparator's crossing detector kept out of
+   starvation, all four corners ran to the end.
 
 Truncation tolerance with XSPICE devices
    ngspice lowers trtol from 7 to 1 whenever a deck holds XSPICE devices, which here are only
@@ -198,10 +211,10 @@ Bridge edges
    now ramp over 80 ps and 60 ps.
 
 Run time
-   The run is slower than planned. With reltol 1e-3 the tt run had not finished 2.8 us after
-   60 minutes with seven other runs on the machine, against the plan's 40 minutes. The DAC holds
-   about 190 transistors, mostly in its per-half-cell multiplexers, which is the first place to
-   save.
+   The first build ran at about 11 minutes of one core per microsecond at tt, and beside seven
+   other runs at over 21. With xtrtol, the slower bridge edges and the smaller DAC, the 3.3 us
+   bench took 24 to 29 minutes at each corner with about eight runs on the machine (66,515 time
+   points at tt, 20,000 a microsecond, and 8.3 minutes of one core per microsecond).
 
 Carrier and comparator
 ----------------------

@@ -24,20 +24,20 @@ First review
        circle (SNDR about 50 dB, DC error up to 1.6 %).
      - blocker
      - The RZ window is centred on the pulse, so half of each RZ step is the direct path and
-       tracks RC. The NRZ step is cut to about 10 mV per code (1 uA into R_s = 5 kohm).
+       tracks RC. The NRZ step is cut to about 10 mV per code (5 uA into R_s = 1 kohm).
      - ``modulator`` DC rows at every corner. The ``model`` SNDR row is not built yet.
    * - 2
      - RZ current in the second half of the period slopes the integrator during only the trailing
        half of the pulse, so the width carries the product of successive codes (SNDR 46 to 63 dB).
      - blocker
      - clk2x is divided into clk and clkq. The RZ window is clkq (T/4 to 3T/4), centred on the
-       carrier minimum, and the carrier and DAC switches have identical local drivers.
+       carrier minimum, and clk and clkq leave the logic through the same buffer cell.
      - ``modulator`` prints ``window_offset_ns``, the offset of the window centre (at the
-       steering gates) from the carrier minimum. The model sweep of the offset is not built yet.
+       DAC's clkq pin) from the carrier minimum. The model sweep of the offset is not built yet.
    * - 3
      - Pulses above 80 % duty start before the logic bits and a slow NRZ node have settled.
      - blocker
-     - R_s of 5 kohm (tau near 0.3 ns), NRZ step small, RZ window opening at 2.5 ns after the bits.
+     - R_s of 1 kohm (tau near 50 ps), NRZ step small, RZ window opening at 2.5 ns after the bits.
      - ``modulator`` at every corner. The flow's slack at the slow corner is not built yet.
    * - 4
      - At the cold corners the comparator's inputs need opposite device types.
@@ -49,13 +49,17 @@ First review
    * - 5
      - Calibration with 8/7 trim steps stops anywhere in 41 to 49 MHz.
      - serious
-     - 4-bit trim on 14 units, 8-clock windows, start code from a table.
-     - Not built yet (the calibration). The ``ring`` bench prints the free-running frequency.
+     - Six-bit trim on a base of 20 half-size units (steps near 3 %), 8-clock counts, start
+       code from a 16-entry table of the trim-0 count, at most two verify steps sized from the
+       missing count, stop at 49 transitions in 8 clocks.
+     - ``modulator`` calibrates from reset and prints ``trim``, ``ready_clocks`` and
+       ``cal_mhz``, held by row ``ring_calibrated_mhz`` at every corner. The logic bench is not
+       built yet.
    * - 6
      - Both sample registers are clear after reset, so the first XOR is the phase itself.
      - serious
-     - The DAC holds a 4/3 alternation until both registers hold ring samples. The calibration's
-       reference sample comes with the calibration.
+     - The DAC holds a 4/3 alternation until both registers hold ring samples, and the
+       calibration takes a reference sample on the first clk after run rises.
      - ``modulator`` runs from reset. The logic bench is not built yet.
    * - 7
      - The 64-cycle mean errs by the change of integrator state across the window, up to 0.78 %
@@ -77,9 +81,9 @@ First review
    * - 10
      - The modulator run is close to a 30-minute run limit.
      - serious
-     - ``minutes = 60`` on the modulator bench, only the needed nodes saved.
-     - The README's results give each bench's run time at one corner on one core. The modulator
-       run had not finished after 60 minutes, so this finding is still open.
+     - ``minutes = 60`` on the modulator bench, only the needed nodes saved, and the cost per
+       microsecond cut as in B1.
+     - The README's results give each bench's run time, and the modulator prints its own.
 
 Second review
 -------------
@@ -102,17 +106,18 @@ or as an item of ``signoff/pending``.
        about one loop time constant, while the carrier reaches it directly. At a 200 MHz loop the
        lag is 0.8 ns against the 0.1 ns budget of the RZ window.
      - serious
-     - None yet. A resistor in series with each C_int would cancel the lag, and the SNDR model must
-       carry the remaining offset.
-     - Row ``integrator_lag_ns`` on the ``ota`` bench (0.35 to 1.0 ns over the corners), pending.
+     - A resistor R_z in series with each C_int cancels the lag, with the OTA biased so that its
+       unity gain follows 1/(R C). See B3 and B8.
+     - Row ``integrator_lag_ns`` on the ``ota`` bench, measured at the comparator inputs.
    * - R2
      - Fast silicon on the lowest supply at -40 C runs the ring fastest, and slow silicon on the
        highest supply at 85 C slowest, and no locked corner has either.
      - serious
-     - The trim range must cover both. A fifth trim bit is the plan's margin if it does not.
+     - The trim range must cover both. With wire estimates the old trim 0 ran 47.0 MHz on fast
+       silicon at -40 C and 1.08 V, so the trim now has six bits on a lower base.
      - Rows ``ring_fast_low_supply_mhz`` (trim 0, ff, -40 C, 1.08 V) and
-       ``ring_slow_high_supply_mhz`` (trim 15, ss, 85 C, 1.32 V) on the ``ring`` bench. The first
-       gives 47.7 MHz against 50 MHz.
+       ``ring_slow_high_supply_mhz`` (trim 63, ss, 85 C, 1.32 V) on the ``ring`` bench. The
+       calibration with the crossed corners is not rerun yet.
    * - R3
      - clkq's edges come from the falling edges of clk2x, so the window centre moves by
        (duty - 50 %) x 5 ns. A 45 % clk2x puts it 0.25 ns early.
@@ -123,9 +128,8 @@ or as an item of ``signoff/pending``.
      - With bcs resistors at -40 C the carrier current rises while a 1.08 V supply leaves the PMOS
        source least headroom, so the ramp bends near its top and the servo moves the mean.
      - serious
-     - None yet. A larger C_tri with C_int scaled with it would restore the headroom.
-     - Row ``carrier_low_supply_offset_mv`` on the ``carrier`` bench at ff, bcs, -40 C and 1.08 V:
-       the mean sits 90 mV above vcm against 100 to 120 mV, pending.
+     - A wider charging source and cascode with less overdrive on the cascode gate.
+     - Row ``carrier_low_supply_offset_mv`` on the ``carrier`` bench at ff, bcs, -40 C and 1.08 V.
 
 Review of the first build
 -------------------------
