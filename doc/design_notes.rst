@@ -137,10 +137,12 @@ Phase buffer stalls the solver
    wire estimates, tt at 0.144 us with them, and slow_cold at 0.916 us with the new DAC and
    comparator) each ended with one stage's phase buffer, a Schmitt trigger, in its snap, while
    the logic's inputs were steady. Feedback devices 0.5 um long passed the tt point but not
-   the last one. The buffer is now two plain inverters. A stopped stage holds its node still,
-   so the buffer still reads it as a steady level. With plain buffers the ring bench's INL at
-   tt is 0.34 % (0.44 % with the soft Schmitt trigger, 0.54 % with the first one, all with wire
-   estimates).
+   the last one. The buffer is now two plain inverters, and every corner runs to the end. The
+   price is the hysteresis. A stopped node that creeps through the buffer's threshold now makes
+   extra phase-output edges, and the ring bench at fast_cold finds 8 edges against a ring
+   advance of 6.29 codes at 10 % duty. Its INL is 0.34 % at tt and 0.52 to 0.54 % at the slow
+   corners (0.44 % at tt with the soft Schmitt trigger, 0.54 % with the first one, all with
+   wire estimates). A buffer with hysteresis that the solver can follow is still needed.
 
 OTA
 ---

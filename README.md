@@ -9,19 +9,28 @@ the ring adds a first-order difference to the loop and the quantization noise is
 the ring's rotation gives the DAC element rotation for free.
 
 ```
- vinp ─R_in─┬──────────┐   ┌─C_int─┐                 carrier (triangle, minimum at T/2)
- vinn ─R_in─┼┐         ├───┤  OTA  ├──R_s──┬─ cp/cn ─┐      │
-            ││ RZ DAC ─┘   └───────┘       │         ├─ PWM comparator ─ gate ─┐
-            ││ (7 units, T/4 to 3T/4) NRZ ─┘         │                          │
-            │└───────────────────────────────────────┘        7-stage gated ring ─ ph[6:0]
-            │                                                                  │
-            └── dac[6:0], clk, clkq, swap ◄── logic (divide, sample, XOR) ◄────┘
+ vinp ─R_in─┬──────────┐   ┌─R_z─C_int─┐                carrier (triangle, minimum at T/2)
+ vinn ─R_in─┼┐         ├───┤    OTA    ├──R_s──┬─ cp/cn ─┐      │
+            ││ RZ DAC ─┘   └───────────┘       │         ├─ PWM comparator ─ gate ─┐
+            ││ (7 units, T/4 to 3T/4)     NRZ ─┘         │                          │
+            │└───────────────────────────────────────────┘      7-stage gated ring ─ ph[6:0]
+            │                                                                       │
+            └── dac[6:0], clk, clkq, swap, trim[5:0], run ◄── logic (divide, sample,
+                                                               XOR, calibrate) ◄────┘
  clk2x (200 MHz) ─► logic          vref ─ bias V-to-I (R_b = 4 R_in + 40 ohm) ─ mirrors
 ```
 
 The mean output code is 3.5 + 10 x V_id (volts), so -50 %, 0 and +50 % of full scale give 2.5,
 3.5 and 4.5. The gain is set by the ratio of R_b to R_in, because the DAC unit current is
 VREF / R_b and R_b is four R_in units in series.
+
+The RZ window is clkq, high from T/4 to 3T/4 and centred on the carrier minimum. An rsil
+resistor R_z in series with each C_int cancels the integrator's lag, and the OTA's tail copies a
+beta multiplier on rsil, so the loop's unity gain and the R_z C_int zero both follow R C of the
+kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
+picks a start code from a table, and steps up at most twice until a count of 49 in 8 clocks
+(43.75 MHz) is reached. The ring then runs between 42.9 and 46.9 MHz, and ready rises within
+48 clocks. You must reset the converter after a change of 10 C or 2 % of supply.
 
 ## Results
 
