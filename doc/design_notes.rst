@@ -215,8 +215,9 @@ Bridge edges
 Run time
    The first build ran at about 11 minutes of one core per microsecond at tt, and beside seven
    other runs at over 21. With xtrtol, the slower bridge edges and the smaller DAC, the 3.3 us
-   bench took 24 to 29 minutes at each corner with about eight runs on the machine (66,515 time
-   points at tt, 20,000 a microsecond, and 8.3 minutes of one core per microsecond).
+   bench took 21 to 26 minutes at each corner and mismatch sample in a CI run with eight runs
+   at a time on eight cores (66,515 time points at tt, 20,000 a microsecond). That leaves more
+   than half of the 60-minute budget free for the calibration's growth and the model fit.
 
 Carrier and comparator
 ----------------------

@@ -34,40 +34,49 @@ picks a start code from a table, and steps up at most twice until a count of 49 
 
 ## Results
 
-The figures below come from one `signoff run signoff/lazuli_gate.toml` on the schematic (no
-layout is extracted yet), with the logic as RTL in co-simulation. Noise is an estimate from
-.noise, because ngspice's transient is noiseless. The run time is that of one bench at one
-corner on one core.
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run
+signoff/lazuli_gate.toml`, all benches at the four locked corners and four mismatch samples,
+eight runs at a time on eight cores). Every figure is from the schematic with estimated wire
+loads; no layout is extracted yet, and the logic runs as RTL in co-simulation. Noise is an
+estimate from .noise, because ngspice's transient is noiseless. The run time is that of one
+bench at one corner with the other runs beside it.
 
 | Bench | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Run time |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct, power_mw | no value | no value | no value | no value | 0.75 % at tt, 1.5 %, 3 mW | over 60 min |
-| `noise` | vn_uv (uV rms) | 25.1 | 31.1 | 22.1 | 19.1 | at most 35 | 20 s |
-| `ota` | pm_deg | 70.0 | 79.1 | 70.8 | 58.7 | at least 55 | 35 s |
-| `ota` | gain_db | 70.7 | 66.7 | 71.9 | 71.6 | at least 50 | |
-| `ota` | ugf_mhz | 265 | 158 | 365 | 455 | design 200 | |
-| `ota` | cm_pm_deg | 64.6 | 69.8 | 61.0 | 59.6 | at least 45 | |
-| `ota` | lag_ns | 0.60 | 1.00 | 0.44 | 0.35 | own row, at most 0.1 | |
-| `ring` | inl_pct | 0.078 | 0.338 | 0.128 | 0.216 | at most 0.5, extracted | 4 min |
-| `ring` | freq_mhz at the reset trim (6) | 46.0 | 35.4 | 41.1 | 61.9 | 42.9 to 46.9 after calibration | |
-| `bias` | startup_ns | 329 | 554 | 319 | 282 | at most 1000 | 20 s |
-| `bias` | pm_deg | 60.3 | 63.9 | 60.3 | 55.7 | at least 45 | |
-| `carrier` | pm_deg | 50.7 | 59.4 | 58.6 | 65.8 | at least 45 | 3 min |
-| `carrier` | pp_v | 0.50 | 0.32 | 0.45 | 0.82 | | |
-| `carrier` | comparator delay at 50 % duty, rise / fall (ns) | 0.98 / 0.78 | 1.29 / 1.20 | 0.91 / 1.05 | 0.71 / 0.52 | | |
+| `modulator` | error_pct (% of full scale) | 1.56 | 1.95 | 1.17 | 1.17 | 0.75 at tt, 1.5, unmet | 21 to 26 min |
+| `modulator` | mean codes at -50, 0, +50 % | 2.4375, 3.4375, 4.4375 | 2.4375, 3.4219, 4.4531 | 2.4531, 3.4531, 4.5 | 2.4688, 3.4531, 4.4531 | 2.5, 3.5, 4.5 | |
+| `modulator` | error_pct in four mismatch samples | 1.95 in each | | | | 1.5, unmet | |
+| `modulator` | power_mw | 1.55 | 1.02 | 1.31 | 2.49 | 3 at tt | |
+| `modulator` | cal_mhz (calibrated ring) and trim | 44.41, 18 | 43.28, 32 | 42.98, 23 | 44.34, 8 | 42.9 to 46.9 | |
+| `modulator` | window_offset_ns (clkq centre to carrier minimum) | 0.156 | 0.229 | 0.191 | 0.094 | | |
+| `noise` | vn_uv (uV rms) | 25.7 | 31.7 | 22.9 | 19.7 | 35 | 7 s |
+| `ota` | pm_deg | 73.7 | 78.8 | 80.8 | 68.0 | 55 | 51 s |
+| `ota` | gain_db | 69.9 | 66.2 | 72.6 | 70.7 | 50 | |
+| `ota` | cm_pm_deg | 68.1 | 73.1 | 66.7 | 63.4 | 45 | |
+| `ota` | lag_ns at the comparator inputs | 0.003 | 0.013 | 0.020 | 0.001 | 0.1 | |
+| `ota` | startup_ns | 627 | 763 | 592 | 487 | 1000 | |
+| `ring` | inl_pct | 0.34 | 0.52 | 0.54 | no value | 0.5, extracted, unmet | 3.3 min |
+| `ring` | freq_mhz at trim 20 | 46.6 | 35.9 | 40.8 | 62.4 | | |
+| `bias` | startup_ns | 327 | 558 | 319 | 287 | 1000 | 5 s |
+| `bias` | pm_deg | 60.4 | 63.9 | 60.4 | 55.8 | 45 | |
+| `carrier` | pm_deg | 48.7 | 49.0 | 51.6 | 54.7 | 45 | 3 min |
+| `carrier` | lost_pulses over 10 to 90 % duty | 0 | 0 | 0 | 0 | 0 | |
+| `carrier` | pp_v | 0.49 | 0.32 | 0.44 | 0.81 | | |
+| `carrier` | comparator delay_spread_ns | 0.25 | 0.13 | 0.30 | 0.44 | | |
+| `dac` | dc_error_pct (offset and gain of the charge per code) | 0.012 | 0.56 | 0.34 | 0.24 | 0.05 at tt, 0.5, unmet at slow_hot | 34 s |
 
-The whole modulator on transistors does not yet give a figure. At tt the run had not finished
-after 60 minutes, with seven other runs beside it, and five of the eight corner and mismatch runs
-stop with ngspice's "timestep too small" during a transition of the PWM comparator. An earlier
-run of the same top cell, with earlier versions of the carrier and the comparator, converted the
--50 % level to a mean code of 2.484 against 2.5 (0.39 % of full scale) before it stopped in the
-same way. The loop therefore closes with the right sign, but no DC row is met yet.
+The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on fast silicon at
+-40 C and 1.08 V (100 to 120 mV), and the ring at trim 0 there runs 35.2 MHz (at most 50).
 
-The rows of the model (SNDR and its agreement with the transistors), the logic bench and the
-logic's flow are not built yet, and `signoff/pending` lists them with every other open item.
-The DAC sink units hold 90 um2 of gate each, and the noise bench splits the total into its
-sources: at tt the input resistors give 12.9 uV, the DAC 15.8 uV thermal and 6.9 uV flicker,
-and the OTA 10.7 uV.
+The whole modulator now runs to the end at every corner and in every mismatch sample, and its
+loop, calibration and power behave as designed. The DC rows are not met. Every level settles
+0.03 to 0.06 code low, because each DAC bit edge leaves about +0.014 code of charge whichever
+way it switches, and the loop sees about 4.5 edges a clock. The `dac` bench takes its codes
+away from the edges, so it does not show this yet. The ring's INL misses at the slow corners and
+gives no value at fast_cold since its phase buffers lost their hysteresis (see
+`doc/design_notes.rst`). The model (SNDR and its agreement with the transistors), the logic
+bench and the logic's flow are not built yet. `signoff/pending` lists every open item with its
+figure.
 
 ## Set-up
 
