@@ -65,8 +65,10 @@ bench at one corner with the other runs beside it.
 | `carrier` | comparator delay_spread_ns | 0.25 | 0.13 | 0.30 | 0.44 | | |
 | `dac` | dc_error_pct (offset and gain of the charge per code) | 0.012 | 0.56 | 0.34 | 0.24 | 0.05 at tt, 0.5, unmet at slow_hot | 34 s |
 
-The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on fast silicon at
--40 C and 1.08 V (100 to 120 mV), and the ring at trim 0 there runs 35.2 MHz (at most 50).
+The crossed-supply rows are met. The carrier's mean sits 101.9 mV above vcm on fast silicon at
+-40 C and 1.08 V (100 to 120 mV), the ring at trim 0 there runs 35.2 MHz (at most 50), and the
+ring at trim 63 on slow silicon at 85 C and 1.32 V runs 64.7 MHz (at least 42.9). The whole of
+CI took 32 minutes.
 
 The whole modulator now runs to the end at every corner and in every mismatch sample, and its
 loop, calibration and power behave as designed. The DC rows are not met. Every level settles
