@@ -272,8 +272,9 @@ Crossed corners
 ---------------
 
 Each short bench was run once outside CI at three crossings of the locked corners: ff with wcs
-passives at 85 C (1.08 V and 1.32 V) and ss with bcs passives at -40 C and 1.08 V. The OTA, the
-noise and the ring's rate held everywhere (OTA lag at most 0.067 ns, noise at most 31.3 uV).
+passives at 85 C (1.08 V and 1.32 V) and ss with bcs passives at -40 C and 1.08 V. The OTA rows,
+the noise and the ring's free run held at every crossing (OTA lag at most 0.067 ns, noise at
+most 31.3 uV).
 The comparator lost 5 of its 25 test pulses at ss with bcs passives and at ff with wcs passives
 on 1.32 V, where the carrier servo's margin also fell to 41.6 degrees and its mean to 86.6 mV
 above vcm. The DAC's DC share reached 0.84 % of full scale at ss with bcs passives, where the
