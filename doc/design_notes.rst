@@ -253,8 +253,8 @@ Detector starved at a crossing
    block carries at least 1 fF of wire estimate. The ``carrier`` bench runs at every corner
    both with the project's options and with the modulator bench's ``reltol=1e-3``.
 
-Reference rippled by the lead capacitor
-   The lead capacitor's twin first went from the summing node to the level reference, which
+Reference rippled by the phase-lead capacitor
+   The phase-lead capacitor's twin first went from the summing node to the level reference, which
    then carried 24 to 41 mV of ripple at the pulse edges and moved the threshold with the duty
    cycle. The twin now goes to vss and the reference has 300 fF instead of 150 fF.
 
