@@ -144,6 +144,11 @@ Phase buffer stalls the solver
    corners (0.44 % at tt with the soft Schmitt trigger, 0.54 % with the first one, all with
    wire estimates). A buffer with hysteresis that the solver can follow is still needed.
 
+Trim runs too short for slow silicon
+   With the lower trim base, the ring at trim 0 runs near 16 MHz at slow_hot, and the ring
+   bench's 140 ns trim runs ended before the third rising edge of ph0. The measure failed and
+   voided the whole run at slow_hot in CI. The trim runs now last 300 ns.
+
 OTA
 ---
 
@@ -215,7 +220,7 @@ Bridge edges
 Run time
    The first build ran at about 11 minutes of one core per microsecond at tt, and beside seven
    other runs at over 21. With xtrtol, the slower bridge edges and the smaller DAC, the 3.3 us
-   bench took 21 to 26 minutes at each corner and mismatch sample in a CI run with eight runs
+   bench took 22 to 27 minutes at each corner and mismatch sample in a CI run with eight runs
    at a time on eight cores (66,515 time points at tt, 20,000 a microsecond). That leaves more
    than half of the 60-minute budget free for the calibration's growth and the model fit.
 

@@ -39,31 +39,31 @@ signoff/lazuli_gate.toml`, all benches at the four locked corners and four misma
 eight runs at a time on eight cores). Every figure is from the schematic with estimated wire
 loads; no layout is extracted yet, and the logic runs as RTL in co-simulation. Noise is an
 estimate from .noise, because ngspice's transient is noiseless. The run time is that of one
-bench at one corner with the other runs beside it.
+bench at tt with the other runs beside it (the modulator's over all its corners and samples).
 
 | Bench | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Run time |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct (% of full scale) | 1.56 | 1.95 | 1.17 | 1.17 | 0.75 at tt, 1.5, unmet | 21 to 26 min |
+| `modulator` | error_pct (% of full scale) | 1.56 | 1.95 | 1.17 | 1.17 | 0.75 at tt, 1.5, unmet | 22 to 27 min |
 | `modulator` | mean codes at -50, 0, +50 % | 2.4375, 3.4375, 4.4375 | 2.4375, 3.4219, 4.4531 | 2.4531, 3.4531, 4.5 | 2.4688, 3.4531, 4.4531 | 2.5, 3.5, 4.5 | |
 | `modulator` | error_pct in four mismatch samples | 1.95 in each | | | | 1.5, unmet | |
 | `modulator` | power_mw | 1.55 | 1.02 | 1.31 | 2.49 | 3 at tt | |
 | `modulator` | cal_mhz (calibrated ring) and trim | 44.41, 18 | 43.28, 32 | 42.98, 23 | 44.34, 8 | 42.9 to 46.9 | |
 | `modulator` | window_offset_ns (clkq centre to carrier minimum) | 0.156 | 0.229 | 0.191 | 0.094 | | |
-| `noise` | vn_uv (uV rms) | 25.7 | 31.7 | 22.9 | 19.7 | 35 | 7 s |
-| `ota` | pm_deg | 73.7 | 78.8 | 80.8 | 68.0 | 55 | 51 s |
+| `noise` | vn_uv (uV rms) | 25.7 | 31.7 | 22.9 | 19.7 | 35 | 6 s |
+| `ota` | pm_deg | 73.7 | 78.8 | 80.8 | 68.0 | 55 | 62 s |
 | `ota` | gain_db | 69.9 | 66.2 | 72.6 | 70.7 | 50 | |
 | `ota` | cm_pm_deg | 68.1 | 73.1 | 66.7 | 63.4 | 45 | |
 | `ota` | lag_ns at the comparator inputs | 0.003 | 0.013 | 0.020 | 0.001 | 0.1 | |
 | `ota` | startup_ns | 627 | 763 | 592 | 487 | 1000 | |
-| `ring` | inl_pct | 0.34 | 0.52 | 0.54 | no value | 0.5, extracted, unmet | 3.3 min |
+| `ring` | inl_pct | 0.34 | 0.52 | 0.54 | no value | 0.5, extracted, unmet | 4.2 min |
 | `ring` | freq_mhz at trim 20 | 46.6 | 35.9 | 40.8 | 62.4 | | |
-| `bias` | startup_ns | 327 | 558 | 319 | 287 | 1000 | 5 s |
+| `bias` | startup_ns | 327 | 558 | 319 | 287 | 1000 | 4 s |
 | `bias` | pm_deg | 60.4 | 63.9 | 60.4 | 55.8 | 45 | |
-| `carrier` | pm_deg | 48.7 | 49.0 | 51.6 | 54.7 | 45 | 3 min |
+| `carrier` | pm_deg | 48.7 | 49.0 | 51.6 | 54.7 | 45 | 3.2 min |
 | `carrier` | lost_pulses over 10 to 90 % duty | 0 | 0 | 0 | 0 | 0 | |
 | `carrier` | pp_v | 0.49 | 0.32 | 0.44 | 0.81 | | |
 | `carrier` | comparator delay_spread_ns | 0.25 | 0.13 | 0.30 | 0.44 | | |
-| `dac` | dc_error_pct (offset and gain of the charge per code) | 0.012 | 0.56 | 0.34 | 0.24 | 0.05 at tt, 0.5, unmet at slow_hot | 34 s |
+| `dac` | dc_error_pct (offset and gain of the charge per code) | 0.012 | 0.56 | 0.34 | 0.24 | 0.05 at tt, 0.5, unmet at slow_hot | 38 s |
 
 The crossed-supply rows are met. The carrier's mean sits 101.9 mV above vcm on fast silicon at
 -40 C and 1.08 V (100 to 120 mV), the ring at trim 0 there runs 35.2 MHz (at most 50), and the
