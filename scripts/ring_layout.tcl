@@ -1,0 +1,654 @@
+# Ring oscillator layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+cd $out_dir
+
+# Start from empty cells, since Magic would load an earlier run's cells from here
+foreach old_cell [glob -nocomplain *.mag] {
+    file delete $old_cell
+}
+drc off
+units microns
+puts "ring_layout: writing into $out_dir"
+
+# Grid and wiring pitches (um)
+set grid 0.005
+set pad 0.15
+set track_pitch 0.7
+set strap_gap 0.6
+set device_gap 0.45
+set band_gap 1.5
+set gate_drop 0.4
+
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# Draw one via with its metal pads
+proc via {name x y} {
+    global pad
+    set layers [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $name]
+    foreach layer $layers {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_port {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Device cells
+# Every device is a kit generator cell with its gate contacts on one side only, so the
+# straps of the source and drain leave on the other side. Short devices get 0.22 um from
+# gate to contact (0.19 in the kit's default) so that three straps fit at 0.57 um pitch.
+proc device_cell {type width length fingers side} {
+    global device
+    set finger_width [expr {double($width) / $fingers}]
+    set name [string map {. p} "${type}_w${finger_width}_l${length}_f${fingers}_$side"]
+    if {[info exists device($name)]} {
+        return $name
+    }
+    set top [expr {$side eq "upper" ? 1 : 0}]
+    set params [dict create w $finger_width l $length nf $fingers m 1 guard 0 \
+        gate_ring 0 topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0 \
+        doports 1 conn_gates [expr {$fingers > 1}] full_metal 1]
+    if {$length < 0.3} {
+        dict set params gate_to_diffcont 0.22
+    }
+    load $name
+    if {$type eq "pmos"} {
+        sg13g2::sg13_lv_pmos_draw [dict merge [sg13g2::sg13_lv_pmos_defaults] $params]
+    } else {
+        sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $params]
+    }
+
+    # Read the contact places from the generator's labels
+    set first [expr {$fingers == 1 ? "D" : "D0"}]
+    set second [expr {$fingers == 1 ? "S" : "S1"}]
+    set places {}
+    foreach label [list $first $second G] {
+        box values -999 -999 -999 -999
+        findlabel $label
+        set place [lrange [box values] 0 1]
+        if {[lindex $place 0] == -999} {
+            error "device $name has no label $label"
+        }
+        lappend places $place
+    }
+    lassign $places first_place second_place gate_place
+    set pitch [expr {[lindex $second_place 0] - [lindex $first_place 0]}]
+    set contacts {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend contacts [expr {[lindex $first_place 0] + $i * $pitch}]
+    }
+
+    # Drop the generator's ports, the block's wiring names the nets
+    select top cell
+    set bbox [box values]
+    erase labels
+    select clear
+
+    set device($name) [dict create contacts $contacts y_sd [lindex $first_place 1] \
+        x_gate [lindex $gate_place 0] y_gate [lindex $gate_place 1] \
+        half_diff [expr {max($finger_width, 0.3) / 2.0}] bbox $bbox type $type]
+    load ring
+    box values 0 0 0 0
+    return $name
+}
+
+# Row placement
+# A device is {type width length fingers {drain gate source}}. Contacts alternate drain
+# and source from the left. The gate strap runs beside the leftmost contact.
+proc place_row {band side x_start devices} {
+    global device device_gap strap_gap pad placed terminals
+    set x $x_start
+    foreach spec $devices {
+        lassign $spec type width length fingers nets
+        lassign $nets drain gate source
+        set name [device_cell $type $width $length $fingers $side]
+        set info $device($name)
+        set contacts [dict get $info contacts]
+        set gate_x [expr {[lindex $contacts 0] - $strap_gap}]
+        lassign [dict get $info bbox] llx lly urx ury
+        set left [expr {min($gate_x - $pad, $llx)}]
+        set right [expr {max([lindex $contacts end] + $pad, $urx)}]
+        set origin [snap [expr {$x - $left}]]
+        lappend placed($band,$side) [list $name $origin $nets]
+        set i 0
+        foreach contact $contacts {
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            lappend terminals($band) [list $net [snap [expr {$origin + $contact}]] $side]
+            incr i
+        }
+        lappend terminals($band) [list $gate [snap [expr {$origin + $gate_x}]] $side]
+        set x [expr {$origin + $right + $device_gap}]
+    }
+    return $x
+}
+
+# Phase buffer
+# Drawn apart so that the buffer can be redrawn on its own.
+proc phase_buffer {stage_nets} {
+    lassign $stage_nets out x ph
+    set upper [list \
+        [list pmos 0.6 0.13 1 [list $x $out vdd]] \
+        [list pmos 1 0.13 1 [list $ph $x vdd]]]
+    set lower [list \
+        [list nmos 0.3 0.13 1 [list $x $out vss]] \
+        [list nmos 0.5 0.13 1 [list $ph $x vss]]]
+    return [list $upper $lower]
+}
+
+# Ring stage
+# A dummy stage has the same devices with every PMOS terminal on vdd and every NMOS
+# terminal on vss.
+proc ring_stage {k dummy} {
+    set in n[expr {($k + 6) % 7}]
+    set out n$k
+    set upper [list \
+        [list pmos 0.5 0.25 1 [list mp$k pl vdd]] \
+        [list pmos 0.3 0.13 1 [list dp$k enb mp$k]] \
+        [list pmos 3 0.13 1 [list $out $in dp$k]]]
+    set lower [list \
+        [list nmos 0.2 0.25 1 [list mn$k nl vss]] \
+        [list nmos 0.3 0.13 1 [list dn$k en mn$k]] \
+        [list nmos 1.5 0.13 1 [list $out $in dn$k]]]
+    lassign [phase_buffer [list $out x$k ph$k]] buffer_upper buffer_lower
+    lappend upper {*}$buffer_upper
+    lappend lower {*}$buffer_lower
+    if {$dummy} {
+        set upper [lmap spec $upper {lreplace $spec 4 4 {vdd vdd vdd}}]
+        set lower [lmap spec $lower {lreplace $spec 4 4 {vss vss vss}}]
+    }
+    return [list $upper $lower]
+}
+
+# Start the top cell
+load ring
+box values 0 0 0 0
+
+# Place the bands, left to right within each
+# Stages sit in the order 0 6 1 5 2 4 3, so every link spans at most two stage pitches.
+set spine_width 12.0
+set rail_columns 1.2
+set x_devices [expr {$spine_width + $rail_columns + 0.6}]
+set bands {trim_mirror trim_legs trim_control stages}
+
+set x_upper $x_devices
+set x_lower [place_row stages lower $x_devices [list {nmos 0.15 1 1 {n0 vss vss}}]]
+set x_upper $x_lower
+set stage_order {dummy 0 6 1 5 2 4 3 dummy}
+set index 0
+foreach k $stage_order {
+    set stage_x [expr {max($x_upper, $x_lower)}]
+    set dummy [expr {$k eq "dummy"}]
+    lassign [ring_stage [expr {$dummy ? $index : $k}] $dummy] upper lower
+    set x_upper [place_row stages upper $stage_x $upper]
+    set x_lower [place_row stages lower $stage_x $lower]
+    if {!$dummy} {
+        set stage_left($k) $stage_x
+    }
+    incr index
+}
+set band_right(stages) [expr {max($x_upper, $x_lower)}]
+puts "ring_layout: stage row placed, [llength $terminals(stages)] terminals"
+
+# Trim control: PMOS mirrors, enable logic, start-state leak, trim switches
+set x_upper [place_row trim_control upper $x_devices [list \
+    {pmos 2 2 1 {nu ibp vdd}} \
+    {pmos 0.5 0.25 1 {pl pl vdd}} \
+    {pmos 0.5 0.25 1 {nl pl vdd}} \
+    {pmos 1 0.13 1 {eo gate vdd}} \
+    {pmos 1 0.13 1 {enb run eo}} \
+    {pmos 1 0.13 1 {en enb vdd}}]]
+set x_lower [place_row trim_control lower $x_devices [list \
+    {nmos 0.2 0.25 1 {nl nl vss}} \
+    {nmos 0.5 0.13 1 {enb gate vss}} \
+    {nmos 0.5 0.13 1 {enb run vss}} \
+    {nmos 0.5 0.13 1 {en enb vss}} \
+    {nmos 1 0.13 1 {tb vdd vss}} \
+    {nmos 1 0.13 1 {t0 trim0 vss}} \
+    {nmos 1 0.13 1 {t1 trim1 vss}} \
+    {nmos 1 0.13 1 {t2 trim2 vss}} \
+    {nmos 1 0.13 1 {t3 trim3 vss}} \
+    {nmos 2 0.13 1 {t4 trim4 vss}} \
+    {nmos 4 0.13 1 {t5 trim5 vss}}]]
+set band_right(trim_control) [expr {max($x_upper, $x_lower)}]
+
+# Trim mirror: the 38-finger diode and the base, each split over two rows
+set x_upper [place_row trim_mirror upper $x_devices [list \
+    {nmos 19 2 19 {nu nu vss}} \
+    {nmos 10 2 10 {pl nu tb}}]]
+set x_lower [place_row trim_mirror lower $x_devices [list \
+    {nmos 19 2 19 {nu nu vss}} \
+    {nmos 10 2 10 {pl nu tb}}]]
+set band_right(trim_mirror) [expr {max($x_upper, $x_lower)}]
+
+# Trim legs: binary weights, the 32-finger leg over two rows
+set x_upper [place_row trim_legs upper $x_devices [list \
+    {nmos 16 2 16 {pl nu t5}} \
+    {nmos 8 2 8 {pl nu t3}} \
+    {nmos 4 2 4 {pl nu t2}} \
+    {nmos 2 2 2 {pl nu t1}} \
+    {nmos 1 2 1 {pl nu t0}}]]
+set x_lower [place_row trim_legs lower $x_devices [list \
+    {nmos 16 2 16 {pl nu t5}} \
+    {nmos 16 2 16 {pl nu t4}}]]
+set band_right(trim_legs) [expr {max($x_upper, $x_lower)}]
+puts "ring_layout: trim devices placed"
+
+# Line capacitors beside the trim control, {net of the top plate, of the bottom plate}
+set cap_size 10.0
+set cap_x [expr {$band_right(trim_control) + 3.0}]
+set caps [list [list pl vdd $cap_x] [list nl vss [expr {$cap_x + $cap_size + 6.0}]]]
+set block_right [expr {[lindex $caps end 2] + $cap_size + 3.0}]
+foreach band $bands {
+    set block_right [expr {max($block_right, $band_right($band) + 1.0)}]
+}
+
+# Rail taps and cross-band nets
+# Each band's rails reach its own vdd or vss track through the rail columns. A net with
+# terminals in several bands runs on Metal4 in the spine at the block's left edge.
+set upper_rail_net {stages vdd trim_control vdd trim_mirror vss trim_legs vss}
+foreach band $bands {
+    lappend terminals($band) [list vss [snap [expr {$spine_width + 0.3}]] lower]
+    lappend terminals($band) [list [dict get $upper_rail_net $band] \
+        [snap [expr {$spine_width + 0.9}]] upper]
+}
+foreach band $bands {
+    foreach terminal $terminals($band) {
+        set net [lindex $terminal 0]
+        if {![info exists net_bands($net)] || $band ni $net_bands($net)} {
+            lappend net_bands($net) $band
+        }
+    }
+}
+set spine_nets {}
+foreach net [lsort [array names net_bands]] {
+    if {[llength $net_bands($net)] > 1} {
+        lappend spine_nets $net
+    }
+}
+foreach cap $caps {
+    foreach net [lrange $cap 0 1] {
+        if {$net ni $spine_nets} {
+            lappend spine_nets $net
+            lappend net_bands($net) trim_control
+        }
+    }
+}
+set spine_x {}
+set i 0
+foreach net $spine_nets {
+    set x [snap [expr {0.6 + 0.8 * $i}]]
+    dict set spine_x $net $x
+    foreach band $net_bands($net) {
+        lappend terminals($band) [list $net $x spine]
+    }
+    incr i
+}
+if {[expr {0.6 + 0.8 * $i}] > $spine_width} {
+    error "spine holds [llength $spine_nets] nets, widen it"
+}
+
+# Cap plates reach the control band's tracks on Metal4
+foreach cap $caps {
+    lassign $cap top_net bottom_net x
+    lappend terminals(trim_control) [list $bottom_net [snap [expr {$x - 0.6}]] cap]
+    lappend terminals(trim_control) [list $top_net [snap [expr {$x + $cap_size + 1.6}]] cap]
+}
+puts "ring_layout: spine carries [join $spine_nets {, }]"
+
+# Track ends, at least 0.6 um long for Metal3's minimum area
+proc track_span {low high} {
+    global pad
+    set middle [expr {($low + $high) / 2.0}]
+    set half [expr {max(($high - $low) / 2.0 + $pad, 0.3)}]
+    return [list [snap [expr {$middle - $half}]] [snap [expr {$middle + $half}]]]
+}
+
+# Assign tracks
+# Greedy, longest nets first. Every phase net takes the band's top track, so the phases
+# leave the block with equal lengths.
+proc assign_tracks {band} {
+    global terminals pad
+    foreach terminal $terminals($band) {
+        lassign $terminal net x
+        if {![info exists low($net)]} {
+            set low($net) $x
+            set high($net) $x
+        }
+        set low($net) [expr {min($low($net), $x)}]
+        set high($net) [expr {max($high($net), $x)}]
+    }
+    set lengths {}
+    foreach net [lsort [array names low]] {
+        lappend lengths [list $net [expr {$high($net) - $low($net)}]]
+    }
+    set nets [lmap pair [lsort -real -decreasing -index 1 $lengths] {lindex $pair 0}]
+    set tracks {}
+    set phases {}
+    foreach net $nets {
+        if {[string match ph* $net]} {
+            lappend phases $net
+            continue
+        }
+        lassign [track_span $low($net) $high($net)] start end
+        set chosen -1
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            set free 1
+            foreach span [lindex $tracks $t] {
+                if {$start < [lindex $span 1] + 0.3 && $end > [lindex $span 0] - 0.3} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            lappend tracks {}
+            set chosen [expr {[llength $tracks] - 1}]
+        }
+        lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $start $end]]]
+        set track_of($net) $chosen
+    }
+    if {[llength $phases] > 0} {
+        lappend tracks {}
+        foreach net $phases {
+            set track_of($net) [expr {[llength $tracks] - 1}]
+        }
+    }
+    set result [dict create count [llength $tracks]]
+    foreach net [array names track_of] {
+        dict set result track $net $track_of($net)
+        dict set result span $net [track_span $low($net) $high($net)]
+    }
+    return $result
+}
+
+# Band heights, bottom to top
+# The lower row's pads sit on one line, then a via stack up to Metal4 straps. The upper
+# row's pads sit on one line above the channel and reach the tracks on Metal2.
+proc lower_reach {band} {
+    global placed device gate_drop
+    set reach 0.0
+    foreach item $placed($band,lower) {
+        set info $device([lindex $item 0])
+        set top [expr {[dict get $info y_sd] + [dict get $info half_diff]}]
+        set bottom [expr {min([dict get $info y_gate] - $gate_drop - 0.15, [lindex [dict get $info bbox] 1])}]
+        set reach [expr {max($reach, $top - $bottom)}]
+    }
+    return $reach
+}
+
+proc upper_reach {band} {
+    global placed device gate_drop
+    set reach 0.0
+    if {![info exists placed($band,upper)]} {
+        return $reach
+    }
+    foreach item $placed($band,upper) {
+        set info $device([lindex $item 0])
+        set bottom [expr {[dict get $info y_sd] - [dict get $info half_diff]}]
+        set top [expr {max([dict get $info y_gate] + $gate_drop + 0.15, [lindex [dict get $info bbox] 3])}]
+        set reach [expr {max($reach, $top - $bottom)}]
+    }
+    return $reach
+}
+
+set y 0.0
+foreach band $bands {
+    set routing($band) [assign_tracks $band]
+    set count [dict get $routing($band) count]
+    set rail_low($band) [expr {$y + 0.4}]
+    set pads_low($band) [expr {$rail_low($band) + 0.8 + [lower_reach $band] + 0.4}]
+    set first_track($band) [expr {$pads_low($band) + 1.45}]
+    set last_track [expr {$first_track($band) + ($count - 1) * $track_pitch}]
+    set pads_high($band) [expr {$last_track + 0.55}]
+    set rail_high($band) [expr {$pads_high($band) + 0.4 + [upper_reach $band] + 0.8}]
+    set band_top($band) [expr {$rail_high($band) + 0.7}]
+    puts "ring_layout: band $band, $count tracks, [format %.2f $y] to [format %.2f $band_top($band)] um"
+    set y [expr {$band_top($band) + $band_gap}]
+}
+
+proc track_y {band net} {
+    global routing first_track track_pitch
+    return [expr {$first_track($band) + [dict get $routing($band) track $net] * $track_pitch}]
+}
+
+# Draw the devices and their local metal
+proc draw_row {band side} {
+    global placed device pads_low pads_high strap_gap pad gate_drop
+    if {![info exists placed($band,$side)]} {
+        return
+    }
+    foreach item $placed($band,$side) {
+        lassign $item name origin
+        set info $device($name)
+        set contacts [dict get $info contacts]
+        set half [dict get $info half_diff]
+        if {$side eq "lower"} {
+            set pad_y $pads_low($band)
+            set y_origin [expr {$pad_y - 0.4 - $half - [dict get $info y_sd]}]
+        } else {
+            set pad_y $pads_high($band)
+            set y_origin [expr {$pad_y + 0.4 + $half - [dict get $info y_sd]}]
+        }
+        set y_origin [snap $y_origin]
+        lassign [dict get $info bbox] llx lly
+        box values [snap [expr {$origin + $llx}]] [snap [expr {$y_origin + $lly}]] \
+            [snap [expr {$origin + $llx}]] [snap [expr {$y_origin + $lly}]]
+        getcell $name
+
+        # Carry source and drain to the pad line
+        set y_sd [expr {$y_origin + [dict get $info y_sd]}]
+        foreach contact $contacts {
+            set x [expr {$origin + $contact}]
+            rect m1 [expr {$x - 0.13}] [expr {min($y_sd, $pad_y) - 0.0}] \
+                [expr {$x + 0.13}] [expr {max($y_sd, $pad_y)}]
+            rect m1 [expr {$x - $pad}] [expr {$pad_y - $pad}] [expr {$x + $pad}] [expr {$pad_y + $pad}]
+        }
+
+        # Carry the gate beside the device
+        # The gate wire steps away from the contact row first: at the contact's own
+        # height it would pass 0.145 um from the source and drain metal of a narrow device.
+        set y_contact [expr {$y_origin + [dict get $info y_gate]}]
+        set y_gate [expr {$side eq "lower" ? $y_contact - $gate_drop : $y_contact + $gate_drop}]
+        set x_gate [expr {$origin + [dict get $info x_gate]}]
+        set x_strap [expr {$origin + [lindex $contacts 0] - $strap_gap}]
+        rect m1 [expr {$x_gate - 0.08}] [expr {min($y_gate, $y_contact) - 0.08}] \
+            [expr {$x_gate + 0.08}] [expr {max($y_gate, $y_contact) + 0.08}]
+        rect m1 [expr {$x_strap - $pad}] [expr {$y_gate - 0.08}] [expr {$x_gate + 0.08}] [expr {$y_gate + 0.08}]
+        rect m1 [expr {$x_strap - $pad}] [expr {min($y_gate, $pad_y) - $pad}] \
+            [expr {$x_strap + $pad}] [expr {max($y_gate, $pad_y) + $pad}]
+    }
+}
+
+# Draw a band's rails and wells
+proc draw_rails {band left right} {
+    global rail_low rail_high pads_high upper_rail_net placed device
+    set y $rail_low($band)
+    rect psc $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]
+    rect psd [expr {$left - 0.07}] [expr {$y - 0.15}] [expr {$right + 0.07}] [expr {$y + 0.15}]
+    rect m1 [expr {$left - 0.05}] [expr {$y - 0.13}] [expr {$right + 0.05}] [expr {$y + 0.13}]
+    set y $rail_high($band)
+    set pmos_row 0
+    if {[info exists placed($band,upper)]} {
+        foreach item $placed($band,upper) {
+            if {[dict get $device([lindex $item 0]) type] eq "pmos"} {
+                set pmos_row 1
+            }
+        }
+    }
+    if {$pmos_row} {
+        rect nwell [expr {$left - 0.6}] [expr {$pads_high($band) + 0.05}] \
+            [expr {$right + 0.6}] [expr {$y + 0.6}]
+        rect nsc $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]
+        rect nsd [expr {$left - 0.07}] [expr {$y - 0.15}] [expr {$right + 0.07}] [expr {$y + 0.15}]
+    } else {
+        rect psc $left [expr {$y - 0.08}] $right [expr {$y + 0.08}]
+        rect psd [expr {$left - 0.07}] [expr {$y - 0.15}] [expr {$right + 0.07}] [expr {$y + 0.15}]
+    }
+    rect m1 [expr {$left - 0.05}] [expr {$y - 0.13}] [expr {$right + 0.05}] [expr {$y + 0.13}]
+}
+
+# Draw the tracks and the straps to them
+proc draw_channel {band} {
+    global terminals routing pads_low pads_high rail_low rail_high pad spine_width
+    foreach net [dict keys [dict get $routing($band) track]] {
+        lassign [dict get $routing($band) span $net] start end
+        set y [track_y $band $net]
+        rect m3 $start [expr {$y - $pad}] $end [expr {$y + $pad}]
+    }
+    foreach terminal $terminals($band) {
+        lassign $terminal net x side
+        set y [track_y $band $net]
+        switch $side {
+            lower {
+                set base $pads_low($band)
+                if {$x < $spine_width + 0.6} {
+                    rect m1 [expr {$x - $pad}] $rail_low($band) [expr {$x + $pad}] $base
+                }
+                via via1 $x $base
+                rect m2 [expr {$x - $pad}] $base [expr {$x + $pad}] [expr {$base + 0.45}]
+                via via2 $x [expr {$base + 0.45}]
+                rect m3 [expr {$x - $pad}] [expr {$base + 0.45}] [expr {$x + $pad}] [expr {$base + 0.9}]
+                via via3 $x [expr {$base + 0.9}]
+                rect m4 [expr {$x - $pad}] [expr {$base + 0.9}] [expr {$x + $pad}] $y
+                via via3 $x $y
+            }
+            upper {
+                set base $pads_high($band)
+                if {$x < $spine_width + 1.2} {
+                    rect m1 [expr {$x - $pad}] $base [expr {$x + $pad}] $rail_high($band)
+                }
+                via via1 $x $base
+                rect m2 [expr {$x - $pad}] $y [expr {$x + $pad}] $base
+                via via2 $x $y
+            }
+            spine - cap {
+                via via3 $x $y
+            }
+        }
+    }
+}
+
+set block_left 0.0
+foreach band $bands {
+    draw_row $band lower
+    draw_row $band upper
+    draw_rails $band $block_left $block_right
+    draw_channel $band
+    puts "ring_layout: band $band drawn"
+}
+
+# Spine on Metal4
+dict for {net x} $spine_x {
+    set ys {}
+    foreach band $net_bands($net) {
+        lappend ys [track_y $band $net]
+    }
+    set ys [lsort -real $ys]
+    if {[llength $ys] > 1} {
+        rect m4 [expr {$x - $pad}] [lindex $ys 0] [expr {$x + $pad}] [lindex $ys end]
+    }
+}
+
+# Phase outputs leave the top edge on Metal4
+# Each phase runs straight up from its NMOS output contact, the same length in every stage.
+set top_edge $band_top(stages)
+foreach terminal $terminals(stages) {
+    lassign $terminal net x side
+    if {[string match ph* $net] && $side eq "lower"} {
+        rect m4 [expr {$x - $pad}] [track_y stages $net] [expr {$x + $pad}] $top_edge
+        set phase_x($net) $x
+    }
+}
+puts "ring_layout: phases at x [join [lmap k {0 1 2 3 4 5 6} {set phase_x(ph$k)}] {, }] um"
+
+# Line capacitors
+# The bottom plate on Metal5 takes a Metal4 via at its left margin. The top plate leaves
+# on TopMetal1 to its own via stack at the right.
+set cap_name [string map {. p} "cmim_w${cap_size}_l${cap_size}"]
+load $cap_name
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+    [dict create w $cap_size l $cap_size doports 0]]
+select top cell
+set cap_bbox [box values]
+load ring
+box values 0 0 0 0
+set channel_middle [expr {$first_track(trim_control) + ([dict get $routing(trim_control) count] - 1) * $track_pitch / 2.0}]
+set cap_y [expr {$channel_middle - $cap_size / 2.0}]
+foreach cap $caps {
+    lassign $cap top_net bottom_net x
+    lassign $cap_bbox llx lly urx ury
+    set x_center [expr {$x + $cap_size / 2.0}]
+    set y_center [expr {$cap_y + $cap_size / 2.0}]
+    set left [snap [expr {$x_center - $cap_size / 2.0 + $llx + $cap_size / 2.0}]]
+    box values [snap [expr {$x_center + $llx}]] [snap [expr {$y_center + $lly}]] \
+        [snap [expr {$x_center + $llx}]] [snap [expr {$y_center + $lly}]]
+    getcell $cap_name
+
+    set x_bottom [expr {$x - 0.6}]
+    set y_bottom [track_y trim_control $bottom_net]
+    via via4 [expr {$x_center + $llx + 0.3}] $y_center
+    rect m5 [expr {$x_center + $llx}] [expr {$y_center - 0.3}] [expr {$x_center + $llx + 0.6}] [expr {$y_center + 0.3}]
+    rect m4 [expr {$x_bottom - $pad}] [expr {$y_center - $pad}] [expr {$x_center + $llx + 0.45}] [expr {$y_center + $pad}]
+    rect m4 [expr {$x_bottom - $pad}] [expr {min($y_bottom, $y_center) - $pad}] \
+        [expr {$x_bottom + $pad}] [expr {max($y_bottom, $y_center) + $pad}]
+
+    set x_top [expr {$x + $cap_size + 1.6}]
+    set y_top [track_y trim_control $top_net]
+    rect m6 [expr {$x_center - $cap_size / 2.0}] [expr {$y_center - $cap_size / 2.0}] \
+        [expr {$x_center + $cap_size / 2.0}] [expr {$y_center + $cap_size / 2.0}]
+    rect m6 [expr {$x_center}] [expr {$y_center - 1.0}] [expr {$x_top + 1.0}] [expr {$y_center + 1.0}]
+    rect m5 [expr {$x_top - 0.45}] [expr {$y_center - 0.45}] [expr {$x_top + 0.45}] [expr {$y_center + 1.0}]
+    rect via5 [expr {$x_top - 0.31}] [expr {$y_center + 0.04}] [expr {$x_top + 0.31}] [expr {$y_center + 0.66}]
+    via via4 $x_top [expr {$y_center - 0.2}]
+    rect m4 [expr {$x_top - $pad}] [expr {min($y_top, $y_center) - $pad}] \
+        [expr {$x_top + $pad}] [expr {max($y_top, $y_center - 0.2) + $pad}]
+}
+puts "ring_layout: line capacitors drawn"
+
+# Label the ports on metal, in the schematic's order
+set port_order {vdd vss gate run trim0 trim1 trim2 trim3 trim4 trim5 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6}
+foreach net $port_order {
+    if {[string match ph* $net]} {
+        label_port $net m4 $phase_x($net) [expr {$top_edge - 0.1}]
+    } elseif {$net eq "ibn"} {
+        # ibn reaches no device in this block; it keeps its pin on a stub
+        set y [expr {[track_y trim_control ibp] + $track_pitch / 2.0}]
+        rect m3 $block_right [expr {$y - $pad}] [expr {$block_right + 1.0}] [expr {$y + $pad}]
+        label_port $net m3 [expr {$block_right + 0.5}] $y
+    } else {
+        set band [expr {$net in {vdd vss} ? "stages" : "trim_control"}]
+        lassign [dict get $routing($band) span $net] start end
+        label_port $net m3 [expr {$start + $pad}] [track_y $band $net]
+    }
+}
+
+# Write the layout
+select top cell
+set size [box values]
+puts [format "ring_layout: block %.1f um by %.1f um" \
+    [expr {[lindex $size 2] - [lindex $size 0]}] [expr {[lindex $size 3] - [lindex $size 1]}]]
+writeall force
+gds write ring.gds
+puts "ring_layout: wrote [file join $out_dir ring.gds]"
+quit -noprompt
