@@ -123,5 +123,6 @@ xota vdd vss xb xa outp outn vcm ibp ota
 xcarrier vdd vss clk tri vcm ibp ibn carrier
 xpwm vdd vss cp cn tri vcm pwm ibp pwm
 xring vdd vss pwm run trim0 trim1 trim2 trim3 trim4 trim5 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring
+xringw vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring_wires
 xdac vdd vss clkq swap d0 d1 d2 d3 d4 d5 d6 xa xb cn cp ibn ibp dac
 .ends lazuli_gate_loop

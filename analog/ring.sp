@@ -62,29 +62,6 @@ xs4 vdd vss n3 n4 pl nl en enb ph4 ring_stage
 xs5 vdd vss n4 n5 pl nl en enb ph5 ring_stage
 xs6 vdd vss n5 n6 pl nl en enb ph6 ring_stage
 
-* wire estimates, 1 fF a net
-cwnu nu vss 1f
-cwtb tb vss 1f
-cwt0 t0 vss 1f
-cwt1 t1 vss 1f
-cwt2 t2 vss 1f
-cwt3 t3 vss 1f
-cwt4 t4 vss 1f
-cwt5 t5 vss 1f
-cwpl pl vss 1f
-cwnl nl vss 1f
-cweo eo vss 1f
-cwenb enb vss 1f
-cwen en vss 1f
-
-* wire estimates, phases to the logic, 60 um
-cwph0 ph0 vss 12f
-cwph1 ph1 vss 12f
-cwph2 ph2 vss 12f
-cwph3 ph3 vss 12f
-cwph4 ph4 vss 12f
-cwph5 ph5 vss 12f
-cwph6 ph6 vss 12f
 .ends ring
 
 * Current-starved stage with its phase buffer
@@ -116,11 +93,17 @@ xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u
 * minimum L: drives a flip-flop input
 xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wire estimates, 1 fF a net
-cwout out vss 1f
-cwmp mp vss 1f
-cwdp dp vss 1f
-cwdn dn vss 1f
-cwmn mn vss 1f
-cwx x vss 1f
 .ends ring_stage
+
+* Phase routes to the logic
+* The drawn ring's extraction covers every net inside the block. These 60 um routes to the
+* logic lie outside it, so their estimates stay here, placed beside every ring instance.
+.subckt ring_wires vss ph0 ph1 ph2 ph3 ph4 ph5 ph6
+cwph0 ph0 vss 12f
+cwph1 ph1 vss 12f
+cwph2 ph2 vss 12f
+cwph3 ph3 vss 12f
+cwph4 ph4 vss 12f
+cwph5 ph5 vss 12f
+cwph6 ph6 vss 12f
+.ends ring_wires

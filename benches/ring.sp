@@ -45,6 +45,7 @@ vg9 g9 g8 pulse(0 {vdd} {tfree+8*burst+5n-4.5n-25p} 50p 50p {9n-50p} 10n {clocks
 xbgate gate g9 vdd 0 sg13g2_buf_2
 
 xring vddr 0 gate run trim0 trim1 trim2 trim3 trim4 trim5 ibp ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring
+xringw 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ring_wires
 
 * flip-flop inputs of the logic
 xl0 q0 ph0 vdd 0 sg13g2_buf_1
