@@ -1,14 +1,17 @@
 # lazuli-gate build and runs
 
 SIGNOFF   ?= signoff
+PYTHON_EXE ?= python3
 CONFIG    := signoff/lazuli_gate.toml
 JOBS      ?= $(shell nproc)
 BUILD     := build
 RTL       := rtl/lazuli_gate_logic.sv
 COSIM     := $(BUILD)/lazuli_gate_cosim
 NETLIST   := $(BUILD)/synth/lazuli_gate_logic.v
+LAYOUT    := $(BUILD)/layout/ring.gds
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim synth test modulator-tt sim-tt signoff clean
+.PHONY: all cosim synth layout layout-png test modulator-tt sim-tt signoff clean
 
 all: cosim synth
 
@@ -25,6 +28,20 @@ synth: $(NETLIST)
 $(NETLIST): synth/synth.tcl $(RTL)
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
 
+# Ring layout from the kit's Magic generators
+layout: $(LAYOUT)
+
+# Magic reads its commands from the terminal after a failed script, so stdin is closed
+$(LAYOUT): scripts/ring_layout.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/ring_layout.tcl < /dev/null
+	test -s $@
+
+# Picture of the ring layout for the documents
+layout-png: doc/ring_layout.png
+
+doc/ring_layout.png: $(LAYOUT) scripts/ring_layout_png.py
+	$(PYTHON_EXE) scripts/ring_layout_png.py $(LAYOUT) $@
+
 # Measurement tests
 test:
 	tclsh tests/run.tcl
@@ -38,8 +55,9 @@ sim-tt: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner tt --samples 0
 
 # Every check at every corner
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/ring.toml -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

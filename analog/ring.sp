@@ -92,18 +92,4 @@ xmn1 x out vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u
 * minimum L: drives a flip-flop input
 xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
-
 .ends ring_stage
-
-* Phase routes to the logic
-* The drawn ring's extraction covers every net inside the block. These 60 um routes to the
-* logic lie outside it, so their estimates stay here, placed beside every ring instance.
-.subckt ring_wires vss ph0 ph1 ph2 ph3 ph4 ph5 ph6
-cwph0 ph0 vss 12f
-cwph1 ph1 vss 12f
-cwph2 ph2 vss 12f
-cwph3 ph3 vss 12f
-cwph4 ph4 vss 12f
-cwph5 ph5 vss 12f
-cwph6 ph6 vss 12f
-.ends ring_wires

@@ -1,5 +1,6 @@
 Modulator DC transfer at three input levels
 .include $ROOT/analog/lazuli_gate.sp
+.include $ROOT/analog/ring_wires.sp
 .csparam supply={vdd}
 
 * Relax reltol for this long run only: it runs in about 60 % of the time, and the

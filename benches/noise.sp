@@ -1,5 +1,6 @@
 Input-referred noise with the DAC split at mid-code
 .include $ROOT/analog/lazuli_gate.sp
+.include $ROOT/analog/ring_wires.sp
 
 vdd vdd 0 {vdd}
 vref vref_source 0 0.4

@@ -1,4 +1,5 @@
 Gated ring phase against PWM duty
+.include $ROOT/analog/ring_wires.sp
 
 * trim near the calibrated rate at tt, and timing
 .param code=20 clocks=10 warmup=2 tfree=90n

@@ -1,5 +1,6 @@
 Free-running ring at trim 0
 .include $ROOT/analog/bias.sp
+.include $ROOT/analog/ring_wires.sp
 
 * supplies, the ring on its own
 vdd vdd 0 {vdd}

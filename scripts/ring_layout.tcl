@@ -6,8 +6,8 @@ file mkdir $out_dir
 cd $out_dir
 
 # Start from empty cells, since Magic would load an earlier run's cells from here
-foreach old_cell [glob -nocomplain *.mag] {
-    file delete $old_cell
+foreach old_file [glob -nocomplain *.mag ring.gds] {
+    file delete $old_file
 }
 drc off
 units microns
@@ -16,8 +16,9 @@ puts "ring_layout: writing into $out_dir"
 # Grid and wiring pitches (um)
 set grid 0.005
 set pad 0.15
+set wire 0.1
 set track_pitch 0.7
-set strap_gap 0.6
+set strap_gap 0.9
 set device_gap 0.45
 set band_gap 1.5
 set gate_drop 0.4
@@ -39,6 +40,18 @@ proc via {name x y} {
     foreach layer $layers {
         rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     }
+    rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Draw a via where a strap meets a track, its pads flush with both wires
+# Metal3 tracks run across and the straps along, so each pad is 0.2 um on its wire's
+# width and a via end cap of 0.05 um along it.
+proc track_via {name x y} {
+    global pad wire
+    set layers [dict get {via2 {m2 m3} via3 {m4 m3}} $name]
+    lassign $layers strap track
+    rect $strap [expr {$x - $wire}] [expr {$y - $pad}] [expr {$x + $wire}] [expr {$y + $pad}]
+    rect $track [expr {$x - $pad}] [expr {$y - $wire}] [expr {$x + $pad}] [expr {$y + $wire}]
     rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -110,14 +123,14 @@ proc device_cell {type width length fingers side} {
 }
 
 # Row placement
-# A device is {type width length fingers {drain gate source}}. Contacts alternate drain
-# and source from the left. The gate strap runs beside the leftmost contact.
+# A device is {type width length fingers {left gate right}}. Contacts alternate between the
+# left and right nets from the left. The gate strap runs beside the leftmost contact.
 proc place_row {band side x_start devices} {
     global device device_gap strap_gap pad placed terminals
     set x $x_start
     foreach spec $devices {
         lassign $spec type width length fingers nets
-        lassign $nets drain gate source
+        lassign $nets left_net gate right_net
         set name [device_cell $type $width $length $fingers $side]
         set info $device($name)
         set contacts [dict get $info contacts]
@@ -129,7 +142,7 @@ proc place_row {band side x_start devices} {
         lappend placed($band,$side) [list $name $origin $nets]
         set i 0
         foreach contact $contacts {
-            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            set net [expr {$i % 2 == 0 ? $left_net : $right_net}]
             lappend terminals($band) [list $net [snap [expr {$origin + $contact}]] $side]
             incr i
         }
@@ -144,28 +157,29 @@ proc place_row {band side x_start devices} {
 proc phase_buffer {stage_nets} {
     lassign $stage_nets out x ph
     set upper [list \
-        [list pmos 0.6 0.13 1 [list $x $out vdd]] \
-        [list pmos 1 0.13 1 [list $ph $x vdd]]]
+        [list pmos 0.6 0.13 1 [list vdd $out $x]] \
+        [list pmos 1 0.13 1 [list vdd $x $ph]]]
     set lower [list \
-        [list nmos 0.3 0.13 1 [list $x $out vss]] \
-        [list nmos 0.5 0.13 1 [list $ph $x vss]]]
+        [list nmos 0.3 0.13 1 [list vss $out $x]] \
+        [list nmos 0.5 0.13 1 [list vss $x $ph]]]
     return [list $upper $lower]
 }
 
 # Ring stage
-# A dummy stage has the same devices with every PMOS terminal on vdd and every NMOS
-# terminal on vss.
+# Each device's left contact, beside its gate strap, takes the quiet side of the device, so
+# a stage's input and output straps never run side by side across the channel. A dummy
+# stage has the same devices with every PMOS terminal on vdd and every NMOS terminal on vss.
 proc ring_stage {k dummy} {
     set in n[expr {($k + 6) % 7}]
     set out n$k
     set upper [list \
-        [list pmos 0.5 0.25 1 [list mp$k pl vdd]] \
-        [list pmos 0.3 0.13 1 [list dp$k enb mp$k]] \
-        [list pmos 3 0.13 1 [list $out $in dp$k]]]
+        [list pmos 0.5 0.25 1 [list vdd pl mp$k]] \
+        [list pmos 0.3 0.13 1 [list mp$k enb dp$k]] \
+        [list pmos 3 0.13 1 [list dp$k $in $out]]]
     set lower [list \
-        [list nmos 0.2 0.25 1 [list mn$k nl vss]] \
-        [list nmos 0.3 0.13 1 [list dn$k en mn$k]] \
-        [list nmos 1.5 0.13 1 [list $out $in dn$k]]]
+        [list nmos 0.2 0.25 1 [list vss nl mn$k]] \
+        [list nmos 0.3 0.13 1 [list mn$k en dn$k]] \
+        [list nmos 1.5 0.13 1 [list dn$k $in $out]]]
     lassign [phase_buffer [list $out x$k ph$k]] buffer_upper buffer_lower
     lappend upper {*}$buffer_upper
     lappend lower {*}$buffer_lower
@@ -188,14 +202,18 @@ set x_devices [expr {$spine_width + $rail_columns + 0.6}]
 set bands {trim_mirror trim_legs trim_control stages}
 
 set x_upper $x_devices
-set x_lower [place_row stages lower $x_devices [list {nmos 0.15 1 1 {n0 vss vss}}]]
-set x_upper $x_lower
+set x_lower $x_devices
 set stage_order {dummy 0 6 1 5 2 4 3 dummy}
 set index 0
 foreach k $stage_order {
     set stage_x [expr {max($x_upper, $x_lower)}]
     set dummy [expr {$k eq "dummy"}]
     lassign [ring_stage [expr {$dummy ? $index : $k}] $dummy] upper lower
+
+    # Start-state leak on n0, at the end of the dummy beside stage 0
+    if {$index == 0} {
+        lappend lower {nmos 0.15 1 1 {vss vss n0}}
+    }
     set x_upper [place_row stages upper $stage_x $upper]
     set x_lower [place_row stages lower $stage_x $lower]
     if {!$dummy} {
@@ -312,16 +330,21 @@ foreach cap $caps {
 }
 puts "ring_layout: spine carries [join $spine_nets {, }]"
 
-# Track ends, at least 0.6 um long for Metal3's minimum area
+# Track ends, at least 0.75 um long for Metal3's minimum area
 proc track_span {low high} {
     global pad
     set middle [expr {($low + $high) / 2.0}]
-    set half [expr {max(($high - $low) / 2.0 + $pad, 0.3)}]
+    set half [expr {max(($high - $low) / 2.0 + $pad, 0.375)}]
     return [list [snap [expr {$middle - $half}]] [snap [expr {$middle + $half}]]]
 }
 
+proc ring_node {net} {
+    return [regexp {^n[0-6]$} $net]
+}
+
 # Assign tracks
-# Greedy, longest nets first. Every phase net takes the band's top track, so the phases
+# Greedy, longest nets first. Two ring nodes never take neighbouring tracks where they run
+# side by side, because neighbouring nodes switch in opposite directions. Every phase net takes the band's top track, so the phases
 # leave the block with equal lengths.
 proc assign_tracks {band} {
     global terminals pad
@@ -340,6 +363,7 @@ proc assign_tracks {band} {
     }
     set nets [lmap pair [lsort -real -decreasing -index 1 $lengths] {lindex $pair 0}]
     set tracks {}
+    set ring_spans {}
     set phases {}
     foreach net $nets {
         if {[string match ph* $net]} {
@@ -356,6 +380,15 @@ proc assign_tracks {band} {
                     break
                 }
             }
+            if {$free && [ring_node $net]} {
+                foreach neighbour [list [expr {$t - 1}] [expr {$t + 1}]] {
+                    foreach span [lindex $ring_spans $neighbour] {
+                        if {$start < [lindex $span 1] && $end > [lindex $span 0]} {
+                            set free 0
+                        }
+                    }
+                }
+            }
             if {$free} {
                 set chosen $t
                 break
@@ -366,6 +399,12 @@ proc assign_tracks {band} {
             set chosen [expr {[llength $tracks] - 1}]
         }
         lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $start $end]]]
+        while {[llength $ring_spans] < [llength $tracks]} {
+            lappend ring_spans {}
+        }
+        if {[ring_node $net]} {
+            lset ring_spans $chosen [concat [lindex $ring_spans $chosen] [list [list $start $end]]]
+        }
         set track_of($net) $chosen
     }
     if {[llength $phases] > 0} {
@@ -510,11 +549,11 @@ proc draw_rails {band left right} {
 
 # Draw the tracks and the straps to them
 proc draw_channel {band} {
-    global terminals routing pads_low pads_high rail_low rail_high pad spine_width
+    global terminals routing pads_low pads_high rail_low rail_high pad wire spine_width
     foreach net [dict keys [dict get $routing($band) track]] {
         lassign [dict get $routing($band) span $net] start end
         set y [track_y $band $net]
-        rect m3 $start [expr {$y - $pad}] $end [expr {$y + $pad}]
+        rect m3 $start [expr {$y - $wire}] $end [expr {$y + $wire}]
     }
     foreach terminal $terminals($band) {
         lassign $terminal net x side
@@ -530,8 +569,8 @@ proc draw_channel {band} {
                 via via2 $x [expr {$base + 0.45}]
                 rect m3 [expr {$x - $pad}] [expr {$base + 0.45}] [expr {$x + $pad}] [expr {$base + 0.9}]
                 via via3 $x [expr {$base + 0.9}]
-                rect m4 [expr {$x - $pad}] [expr {$base + 0.9}] [expr {$x + $pad}] $y
-                via via3 $x $y
+                rect m4 [expr {$x - $wire}] [expr {$base + 0.9}] [expr {$x + $wire}] $y
+                track_via via3 $x $y
             }
             upper {
                 set base $pads_high($band)
@@ -539,11 +578,11 @@ proc draw_channel {band} {
                     rect m1 [expr {$x - $pad}] $base [expr {$x + $pad}] $rail_high($band)
                 }
                 via via1 $x $base
-                rect m2 [expr {$x - $pad}] $y [expr {$x + $pad}] $base
-                via via2 $x $y
+                rect m2 [expr {$x - $wire}] $y [expr {$x + $wire}] $base
+                track_via via2 $x $y
             }
             spine - cap {
-                via via3 $x $y
+                track_via via3 $x $y
             }
         }
     }
@@ -566,7 +605,7 @@ dict for {net x} $spine_x {
     }
     set ys [lsort -real $ys]
     if {[llength $ys] > 1} {
-        rect m4 [expr {$x - $pad}] [lindex $ys 0] [expr {$x + $pad}] [lindex $ys end]
+        rect m4 [expr {$x - $wire}] [lindex $ys 0] [expr {$x + $wire}] [lindex $ys end]
     }
 }
 
@@ -576,7 +615,7 @@ set top_edge $band_top(stages)
 foreach terminal $terminals(stages) {
     lassign $terminal net x side
     if {[string match ph* $net] && $side eq "lower"} {
-        rect m4 [expr {$x - $pad}] [track_y stages $net] [expr {$x + $pad}] $top_edge
+        rect m4 [expr {$x - $wire}] [track_y stages $net] [expr {$x + $wire}] $top_edge
         set phase_x($net) $x
     }
 }
