@@ -143,7 +143,7 @@ proc place_row {band side x_start devices} {
         set i 0
         foreach contact $contacts {
             set net [expr {$i % 2 == 0 ? $left_net : $right_net}]
-            lappend terminals($band) [list $net [snap [expr {$origin + $contact}]] $side]
+            lappend terminals($band) [list $net [snap [expr {$origin + $contact}]] $side contact]
             incr i
         }
         lappend terminals($band) [list $gate [snap [expr {$origin + $gate_x}]] $side]
@@ -322,6 +322,54 @@ if {[expr {0.6 + 0.8 * $i}] > $spine_width} {
     error "spine holds [llength $spine_nets] nets, widen it"
 }
 
+# Find the nets that join neighbouring contacts of one row and nothing else
+# These join on a Metal1 bridge just off the pad line and never enter the channel, which
+# keeps the gated nodes between the starving devices and the inverters small.
+foreach band $bands {
+    set local($band) {}
+    set candidates {}
+    foreach terminal $terminals($band) {
+        set net [lindex $terminal 0]
+        if {$net ni $candidates && $net ni $spine_nets && $net ni {vdd vss}} {
+            lappend candidates $net
+        }
+    }
+    foreach net $candidates {
+        set sides {}
+        set kinds {}
+        set xs {}
+        foreach terminal $terminals($band) {
+            if {[lindex $terminal 0] eq $net} {
+                lappend sides [lindex $terminal 2]
+                lappend kinds [lindex $terminal 3]
+                lappend xs [lindex $terminal 1]
+            }
+        }
+        if {[llength $xs] >= 2 && [llength [lsort -unique $sides]] == 1 \
+                && [lsort -unique $kinds] eq "contact" && [lindex $sides 0] in {upper lower}} {
+            dict set local($band) $net [list [lindex $sides 0] [tcl::mathfunc::min {*}$xs] \
+                [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+
+    # Keep only bridges that clear each other on their row
+    set kept {}
+    dict for {net bridge} $local($band) {
+        lassign $bridge side low high
+        set clear 1
+        dict for {other span} $kept {
+            if {[lindex $span 0] eq $side && $low < [lindex $span 2] + 0.45 && $high > [lindex $span 1] - 0.45} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            dict set kept $net $bridge
+        }
+    }
+    set local($band) $kept
+}
+puts "ring_layout: [dict size $local(stages)] nets of the stage row join on Metal1 bridges"
+
 # Cap plates reach the control band's tracks on Metal4
 foreach cap $caps {
     lassign $cap top_net bottom_net x
@@ -347,9 +395,12 @@ proc ring_node {net} {
 # side by side, because neighbouring nodes switch in opposite directions. Every phase net takes the band's top track, so the phases
 # leave the block with equal lengths.
 proc assign_tracks {band} {
-    global terminals pad
+    global terminals pad local
     foreach terminal $terminals($band) {
         lassign $terminal net x
+        if {[dict exists $local($band) $net]} {
+            continue
+        }
         if {![info exists low($net)]} {
             set low($net) $x
             set high($net) $x
@@ -549,7 +600,12 @@ proc draw_rails {band left right} {
 
 # Draw the tracks and the straps to them
 proc draw_channel {band} {
-    global terminals routing pads_low pads_high rail_low rail_high pad wire spine_width
+    global terminals routing pads_low pads_high rail_low rail_high pad wire spine_width local
+    dict for {net bridge} $local($band) {
+        lassign $bridge side low high
+        set y [expr {$side eq "lower" ? $pads_low($band) + 0.6 : $pads_high($band) - 0.6}]
+        rect m1 [expr {$low - 0.13}] [expr {$y - $wire}] [expr {$high + 0.13}] [expr {$y + $wire}]
+    }
     foreach net [dict keys [dict get $routing($band) track]] {
         lassign [dict get $routing($band) span $net] start end
         set y [track_y $band $net]
@@ -557,6 +613,13 @@ proc draw_channel {band} {
     }
     foreach terminal $terminals($band) {
         lassign $terminal net x side
+        if {[dict exists $local($band) $net]} {
+            set base [expr {$side eq "lower" ? $pads_low($band) : $pads_high($band)}]
+            set end [expr {$side eq "lower" ? $base + 0.6 : $base - 0.6}]
+            rect m1 [expr {$x - 0.13}] [expr {min($base, $end) - $wire}] \
+                [expr {$x + 0.13}] [expr {max($base, $end) + $wire}]
+            continue
+        }
         set y [track_y $band $net]
         switch $side {
             lower {
