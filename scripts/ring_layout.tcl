@@ -214,10 +214,18 @@ foreach k $stage_order {
     if {$index == 0} {
         lappend lower {nmos 0.15 1 1 {vss vss n0}}
     }
-    set x_upper [place_row stages upper $stage_x $upper]
-    set x_lower [place_row stages lower $stage_x $lower]
-    if {!$dummy} {
-        set stage_left($k) $stage_x
+
+    # Place the PMOS and NMOS of each position in one column
+    set x_upper $stage_x
+    set x_lower $stage_x
+    for {set i 0} {$i < max([llength $upper], [llength $lower])} {incr i} {
+        set column_x [expr {max($x_upper, $x_lower)}]
+        if {$i < [llength $upper]} {
+            set x_upper [place_row stages upper $column_x [lrange $upper $i $i]]
+        }
+        if {$i < [llength $lower]} {
+            set x_lower [place_row stages lower $column_x [lrange $lower $i $i]]
+        }
     }
     incr index
 }
@@ -391,11 +399,10 @@ proc ring_node {net} {
 }
 
 # Assign tracks
-# Greedy, longest nets first. Two ring nodes never take neighbouring tracks where they run
-# side by side, because neighbouring nodes switch in opposite directions. Every phase net takes the band's top track, so the phases
+# Greedy, longest nets first. Every phase net takes the band's top track, so the phases
 # leave the block with equal lengths.
 proc assign_tracks {band} {
-    global terminals pad local
+    global terminals pad local band_right
     foreach terminal $terminals($band) {
         lassign $terminal net x
         if {[dict exists $local($band) $net]} {
@@ -413,31 +420,55 @@ proc assign_tracks {band} {
         lappend lengths [list $net [expr {$high($net) - $low($net)}]]
     }
     set nets [lmap pair [lsort -real -decreasing -index 1 $lengths] {lindex $pair 0}]
-    set tracks {}
-    set ring_spans {}
-    set phases {}
+    set starts {}
     foreach net $nets {
+        if {[ring_node $net]} {
+            lappend starts [list $net $low($net)]
+        }
+    }
+    set ring_nets [lmap pair [lsort -real -index 1 $starts] {lindex $pair 0}]
+
+    # Give the ring nodes three tracks of their own between the four longest nets
+    # Their neighbours then are the same quiet lines along every node. A link that runs
+    # back to the left crosses the output of the stage it enters, so three tracks are needed.
+    set tracks {}
+    set ring_rows {}
+    set fixed {}
+    if {[llength $ring_nets] > 0} {
+        set tracks {{} {} {} {} {} {} {}}
+        set ring_rows {1 3 5}
+        set fixed [lrange [lmap net $nets {expr {[ring_node $net] ? [continue] : $net}}] 0 3]
+    }
+    set phases {}
+    foreach net [concat $fixed $ring_nets $nets] {
+        if {[info exists track_of($net)]} {
+            continue
+        }
         if {[string match ph* $net]} {
             lappend phases $net
             continue
         }
         lassign [track_span $low($net) $high($net)] start end
+        set spans($net) [list $start $end]
+        if {$net in $fixed} {
+            set rows [list [expr {2 * [lsearch $fixed $net]}]]
+        } elseif {[ring_node $net]} {
+            set rows $ring_rows
+        } else {
+            set rows {}
+            for {set t 0} {$t < [llength $tracks]} {incr t} {
+                if {$t ni $ring_rows} {
+                    lappend rows $t
+                }
+            }
+        }
         set chosen -1
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
+        foreach t $rows {
             set free 1
             foreach span [lindex $tracks $t] {
                 if {$start < [lindex $span 1] + 0.3 && $end > [lindex $span 0] - 0.3} {
                     set free 0
                     break
-                }
-            }
-            if {$free && [ring_node $net]} {
-                foreach neighbour [list [expr {$t - 1}] [expr {$t + 1}]] {
-                    foreach span [lindex $ring_spans $neighbour] {
-                        if {$start < [lindex $span 1] && $end > [lindex $span 0]} {
-                            set free 0
-                        }
-                    }
                 }
             }
             if {$free} {
@@ -446,28 +477,58 @@ proc assign_tracks {band} {
             }
         }
         if {$chosen < 0} {
+            if {[ring_node $net]} {
+                error "ring node $net does not fit on its three tracks"
+            }
             lappend tracks {}
             set chosen [expr {[llength $tracks] - 1}]
         }
         lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $start $end]]]
-        while {[llength $ring_spans] < [llength $tracks]} {
-            lappend ring_spans {}
-        }
-        if {[ring_node $net]} {
-            lset ring_spans $chosen [concat [lindex $ring_spans $chosen] [list [list $start $end]]]
-        }
         set track_of($net) $chosen
     }
+
+    # Stretch every ring node's track toward the longest one's length, into the free
+    # room on its track, so each stage drives the same wire.
+    set longest 0.0
+    foreach net $ring_nets {
+        set longest [expr {max($longest, [lindex $spans($net) 1] - [lindex $spans($net) 0])}]
+    }
+    foreach net $ring_nets {
+        lassign $spans($net) start end
+        set left_room [expr {$start - 14.0}]
+        set right_room [expr {$band_right($band) - $end}]
+        foreach other $ring_nets {
+            if {$other eq $net || $track_of($other) != $track_of($net)} {
+                continue
+            }
+            lassign $spans($other) other_start other_end
+            if {$other_start >= $end} {
+                set right_room [expr {min($right_room, $other_start - $end - 0.3)}]
+            } elseif {$other_end <= $start} {
+                set left_room [expr {min($left_room, $start - $other_end - 0.3)}]
+            }
+        }
+        set stretch [expr {$longest - ($end - $start)}]
+        set right [expr {max(0.0, min($stretch, $right_room))}]
+        set left [expr {max(0.0, min($stretch - $right, $left_room))}]
+        set spans($net) [list [snap [expr {$start - $left}]] [snap [expr {$end + $right}]]]
+        lappend stretched [format "%s %.1f" $net [expr {$left + $right}]]
+    }
+    if {[info exists stretched]} {
+        puts "ring_layout: ring node tracks stretched by (um) [join [lsort $stretched] {, }]"
+    }
+
     if {[llength $phases] > 0} {
         lappend tracks {}
         foreach net $phases {
             set track_of($net) [expr {[llength $tracks] - 1}]
+            set spans($net) [track_span $low($net) $high($net)]
         }
     }
     set result [dict create count [llength $tracks]]
     foreach net [array names track_of] {
         dict set result track $net $track_of($net)
-        dict set result span $net [track_span $low($net) $high($net)]
+        dict set result span $net $spans($net)
     }
     return $result
 }
