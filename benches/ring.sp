@@ -93,12 +93,14 @@ end
 wrdata ring_wave.txt v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4) v(xring.n5) v(xring.n6) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 
 * free-running frequency at both ends of the trim
-* Slow silicon at 85 C runs near 16 MHz at trim 0, so the third rising edge of ph0
-* needs close to 300 ns.
+* The drawn ring at trim 0 runs near 12 MHz on slow silicon at 85 C, so the third rising
+* edge of ph0 needs up to 300 ns. Run stays high past the run's end, because a gate burst
+* inside the run stretches the measured period and reads as a slow ring.
+alterparam tfree = 500n
 foreach trim 0 63
   alterparam code = $trim
   reset
-  tran 100p 300n
+  tran 100p 400n
   let free_start = 0
   let free_end = 0
   meas tran free_start when v(ph0)=$&half rise=2
