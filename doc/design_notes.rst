@@ -149,6 +149,36 @@ Trim runs too short for slow silicon
    bench's 140 ns trim runs ended before the third rising edge of ph0. The measure failed and
    voided the whole run at slow_hot in CI. The trim runs now last 300 ns.
 
+Drawn ring runs at half its rate
+   The first drawn ring, with every device terminal strapped to its own track in a routing
+   channel, ran at 11.4 MHz at trim 0 at tt after extraction against 24.6 MHz on the
+   schematic. Each ring node carried 16 to 24 fF of wiring against the 1 fF estimate, much of
+   it coupling to the stage's own input strap and to the gated nodes beside it, and the gated
+   nodes between the starving devices and the inverters carried 5 to 7 fF each. Each device's
+   contact beside its gate strap now takes the quiet side, the straps and tracks are 0.2 um
+   wide, and the series devices of each stage join on Metal1 bridges outside the channel. The
+   ring nodes now carry 9 to 13 fF, the gated nodes about 1 fF, and the ring runs 18.0 MHz at
+   trim 0 at tt (``ring_start`` bench, extracted).
+
+Unequal ring nodes bend the phase
+   With the greedy channel the ring nodes' wiring ranged from 7.1 to 12.0 fF, because the
+   folded stage order gives links of one and two stage pitches and each node's neighbours
+   differed. The stage delays at tt spread from 1.87 to 2.47 ns and the ``ring`` bench's INL
+   was 2.3 % (extracted) against 0.34 % on the schematic. The ring nodes now run on three
+   tracks of their own between the four longest quiet nets, and every node's track is
+   stretched toward the longest one's length.
+
+Trim runs read a gated ring
+   The ``ring`` bench's trim runs kept the gate bursts, which start 90 ns into each run. The
+   drawn ring at trim 0 had not made three periods by then, so the bursts stretched the
+   measured period and the bench printed 4.3 MHz at tt. The trim runs now hold run high for
+   their whole 400 ns.
+
+Metal1 notch at the gate wire
+   The gate wire first left each device at its contact's height, 0.145 um from the source and
+   drain metal of the 0.15 um leak device, and a step of 0.3 um left a 0.14 um notch beside
+   the contact. It now steps 0.4 um away before it turns.
+
 OTA
 ---
 

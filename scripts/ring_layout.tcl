@@ -428,16 +428,18 @@ proc assign_tracks {band} {
     }
     set ring_nets [lmap pair [lsort -real -index 1 $starts] {lindex $pair 0}]
 
-    # Give the ring nodes three tracks of their own between the four longest nets
+    # Give the ring nodes three tracks of their own between the supplies and bias lines
     # Their neighbours then are the same quiet lines along every node. A link that runs
     # back to the left crosses the output of the stage it enters, so three tracks are needed.
+    # Beside en or enb, a stopped node took each gate edge's kick through the buffer's
+    # threshold, and the phase outputs at tt gave 5 edges against 2.9 codes of advance.
     set tracks {}
     set ring_rows {}
     set fixed {}
     if {[llength $ring_nets] > 0} {
         set tracks {{} {} {} {} {} {} {}}
         set ring_rows {1 3 5}
-        set fixed [lrange [lmap net $nets {expr {[ring_node $net] ? [continue] : $net}}] 0 3]
+        set fixed [lmap net $nets {expr {$net in {vdd vss pl nl} ? $net : [continue]}}]
     }
     set phases {}
     foreach net [concat $fixed $ring_nets $nets] {

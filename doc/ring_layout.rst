@@ -1,0 +1,102 @@
+Ring layout
+===========
+
+The gated ring, with its phase buffers, trim and line capacitors, is drawn by one Magic Tcl
+script from the kit's device generators. Every transistor is a ``sg13g2::sg13_lv_nmos_draw`` or
+``sg13g2::sg13_lv_pmos_draw`` cell and each line capacitor a ``sg13g2::cap_cmim_draw`` cell. The
+script places them and wires them with plain rectangles and vias. Nothing is routed by a
+general router.
+
+.. image:: ring_layout.png
+   :width: 100%
+
+Build the layout and check it:
+
+    make layout
+    signoff run signoff/ring.toml
+
+``make layout`` writes ``build/layout/ring.gds`` and the Magic cells beside it, and
+``make layout-png`` redraws the picture above from that GDS. The ``ring`` configuration
+checks DRC and LVS, extracts the block (capacitance only) and runs the ``ring_start`` bench on
+the extracted netlist. The ``ring`` cell of the models configuration names the same GDS, so
+the ``ring`` and ``modulator`` benches simulate the extracted ring as well. Run
+``signoff extract signoff/ring.toml ring`` to see the extracted netlist in
+``build/extracted/ring.spice`` within seconds.
+
+Floorplan
+---------
+
+The block is made of four bands stacked from the bottom: the trim mirror (the 38-finger diode
+and the 20-unit base, each split over two rows), the binary trim legs, the trim control (PMOS
+mirrors, enable logic, trim switches and both 150 fF line capacitors) and the stage row on top.
+The stage row holds the seven stages in one orientation, with a dummy stage at each end whose
+PMOS terminals all sit on vdd and NMOS terminals on vss.
+
+The stages are placed in the order 0, 6, 1, 5, 2, 4, 3 from the left, so that no link between
+stages spans more than two stage pitches and the closing link from stage 6 to stage 0 is as
+short as the others. The start-state leak on n0 sits at the end of the left dummy, next to
+stage 0. Every starving device takes the same place in its stage, so the fourteen form one
+matched group with the dummies at both ends.
+
+Each phase leaves the top edge on Metal4, straight up from its stage's NMOS output contact, so
+the seven phase routes inside the block are equal. Along the top edge the phases therefore
+follow the stage order.
+
+Each band has a substrate rail at its foot, an upper row of devices, a routing channel, a lower
+row and a second rail at its head (an n-tap in the n-well where the upper row is PMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - device contacts, gate wires, rails, bridges between series devices of one row
+   * - Metal2
+     - straps from the upper row down to the channel
+   * - Metal3
+     - channel tracks, one net each, and the port pins of the inputs
+   * - Metal4
+     - straps from the lower row up to the channel, nets that cross bands (the spine at the
+       left edge), phase outputs
+   * - Metal5, TopMetal1
+     - bottom and top plates of the line capacitors
+
+The channel tracks are assigned greedily, longest net first. Two ring nodes never take
+neighbouring tracks where they run side by side, because neighbouring nodes switch in
+opposite directions. Each device's contact beside its gate strap takes the quiet side (supply
+or gated node), so a stage's input and output straps never run next to each other. Nets that
+only join neighbouring contacts of one row, such as the gated nodes between the starving
+devices, the switches and the inverter, are joined on a Metal1 bridge just off the pad line
+and never enter the channel.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin
+   * - vdd, vss
+     - Metal3, left end of the stage row's supply tracks
+   * - gate, run, trim0 to trim5, ibp
+     - Metal3, left end of their tracks in the trim control band
+   * - ibn
+     - Metal3 stub at the right edge, which reaches no device (the ring does not use ibn)
+   * - ph0 to ph6
+     - Metal4, top edge, in the order ph0, ph6, ph1, ph5, ph2, ph4, ph3 from the left
+
+Phase buffer
+------------
+
+The phase buffer is drawn by its own procedure, ``phase_buffer``, which returns the buffer's
+upper (PMOS) and lower (NMOS) device lists for one stage. To draw a different buffer, change
+that procedure alone. A device is given as its type, total width, length, finger count and the
+nets of its left contact, gate and right contact, and the channel takes any new internal net
+without further changes. Keep the buffer's output on the right contact of its last NMOS device,
+because the phase output leaves the block from there.
+
+Results
+-------
+

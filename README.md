@@ -37,7 +37,8 @@ picks a start code from a table, and steps up at most twice until a count of 49 
 The figures below come from one run of `.ci/run` on a clean clone (`signoff run
 signoff/lazuli_gate.toml`, all benches at the four locked corners and four mismatch samples,
 eight runs at a time on eight cores). Every figure is from the schematic with estimated wire
-loads; no layout is extracted yet, and the logic runs as RTL in co-simulation. Noise is an
+loads, and the logic runs as RTL in co-simulation. The ring has since been drawn, and its
+benches now simulate the extracted layout (see `doc/ring_layout.rst` for its figures). Noise is an
 estimate from .noise, because ngspice's transient is noiseless. The run time is that of one
 bench at tt with the other runs beside it (the modulator's over all its corners and samples).
 
