@@ -302,12 +302,21 @@ foreach band $bands {
         }
     }
 }
+# Order the spine so that the bias lines sit between supplies, away from en and enb
+set spine_order {en enb vdd nl vss pl nu tb t0 t1 t2 t3 t4 t5}
 set spine_nets {}
 foreach net [lsort [array names net_bands]] {
     if {[llength $net_bands($net)] > 1} {
         lappend spine_nets $net
     }
 }
+set spine_nets [lsort -command [list apply {{order a b} {
+    set ia [lsearch $order $a]
+    set ib [lsearch $order $b]
+    if {$ia < 0} {set ia 99}
+    if {$ib < 0} {set ib 99}
+    expr {$ia - $ib}
+}} $spine_order] $spine_nets]
 foreach cap $caps {
     foreach net [lrange $cap 0 1] {
         if {$net ni $spine_nets} {
@@ -328,6 +337,12 @@ foreach net $spine_nets {
 }
 if {[expr {0.6 + 0.8 * $i}] > $spine_width} {
     error "spine holds [llength $spine_nets] nets, widen it"
+}
+
+# Add a second vdd and vss track across the stage row, as shields between ring node tracks
+foreach net {vdd vss} {
+    lappend terminals(stages) [list $net.shield [dict get $spine_x $net] spine]
+    lappend terminals(stages) [list $net.shield [snap $band_right(stages)] end]
 }
 
 # Find the nets that join neighbouring contacts of one row and nothing else
@@ -398,6 +413,14 @@ proc ring_node {net} {
     return [regexp {^n[0-6]$} $net]
 }
 
+# Keep the bias lines off tracks beside the enable nets
+# A gate edge on en coupled 40 mV into pl through a shared run of channel.
+proc clash {net other} {
+    set bias {pl nl nu ibp}
+    set switching {en enb gate run eo}
+    return [expr {($net in $bias && $other in $switching) || ($net in $switching && $other in $bias)}]
+}
+
 # Assign tracks
 # Greedy, longest nets first. Every phase net takes the band's top track, so the phases
 # leave the block with equal lengths.
@@ -428,21 +451,21 @@ proc assign_tracks {band} {
     }
     set ring_nets [lmap pair [lsort -real -index 1 $starts] {lindex $pair 0}]
 
-    # Give the ring nodes three tracks of their own between the supplies and bias lines
-    # Their neighbours then are the same quiet lines along every node. A link that runs
-    # back to the left crosses the output of the stage it enters, so three tracks are needed.
-    # Beside en or enb, a stopped node took each gate edge's kick through the buffer's
-    # threshold, and the phase outputs at tt gave 5 edges against 2.9 codes of advance.
+    # Give the ring nodes three tracks of their own between supply tracks, and put the bias
+    # lines below them. A link that runs back to the left crosses the output of the stage it
+    # enters, so three tracks are needed. Beside en or enb, a stopped node took each gate
+    # edge's kick through the buffer's threshold, and the phase outputs at tt gave 5 edges
+    # against 2.9 codes of advance.
     set tracks {}
     set ring_rows {}
     set fixed {}
     if {[llength $ring_nets] > 0} {
-        set tracks {{} {} {} {} {} {} {}}
-        set ring_rows {1 3 5}
-        set fixed [lmap net $nets {expr {$net in {vdd vss pl nl} ? $net : [continue]}}]
+        set tracks [lrepeat 9 {}]
+        set ring_rows {3 5 7}
+        set fixed {pl 0 nl 1 vdd 2 vss 4 vdd.shield 6 vss.shield 8}
     }
     set phases {}
-    foreach net [concat $fixed $ring_nets $nets] {
+    foreach net [concat [dict keys $fixed] $ring_nets $nets] {
         if {[info exists track_of($net)]} {
             continue
         }
@@ -452,8 +475,8 @@ proc assign_tracks {band} {
         }
         lassign [track_span $low($net) $high($net)] start end
         set spans($net) [list $start $end]
-        if {$net in $fixed} {
-            set rows [list [expr {2 * [lsearch $fixed $net]}]]
+        if {[dict exists $fixed $net]} {
+            set rows [list [dict get $fixed $net]]
         } elseif {[ring_node $net]} {
             set rows $ring_rows
         } else {
@@ -473,6 +496,14 @@ proc assign_tracks {band} {
                     break
                 }
             }
+            foreach neighbour [list [expr {$t - 1}] [expr {$t + 1}]] {
+                foreach span [lindex $tracks $neighbour] {
+                    if {[clash $net [lindex $span 2]] \
+                            && $start < [lindex $span 1] && $end > [lindex $span 0]} {
+                        set free 0
+                    }
+                }
+            }
             if {$free} {
                 set chosen $t
                 break
@@ -485,7 +516,7 @@ proc assign_tracks {band} {
             lappend tracks {}
             set chosen [expr {[llength $tracks] - 1}]
         }
-        lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $start $end]]]
+        lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $start $end $net]]]
         set track_of($net) $chosen
     }
 
@@ -710,6 +741,7 @@ proc draw_channel {band} {
             spine - cap {
                 track_via via3 $x $y
             }
+            end {}
         }
     }
 }
@@ -728,6 +760,9 @@ dict for {net x} $spine_x {
     set ys {}
     foreach band $net_bands($net) {
         lappend ys [track_y $band $net]
+        if {[dict exists $routing($band) track $net.shield]} {
+            lappend ys [track_y $band $net.shield]
+        }
     }
     set ys [lsort -real $ys]
     if {[llength $ys] > 1} {
