@@ -165,8 +165,16 @@ Unequal ring nodes bend the phase
    folded stage order gives links of one and two stage pitches and each node's neighbours
    differed. The stage delays at tt spread from 1.87 to 2.47 ns and the ``ring`` bench's INL
    was 2.3 % (extracted) against 0.34 % on the schematic. The ring nodes now run on three
-   tracks of their own between the four longest quiet nets, and every node's track is
+   tracks of their own between supply tracks, and every node's track is
    stretched toward the longest one's length.
+
+Enable edges kick the ring
+   With the ring nodes on their own tracks but beside en and enb, and pl beside en along the
+   stage row, the ``ring`` bench at tt found 5 phase-output edges against 2.9 codes of ring
+   advance at 10 % duty, because each gate edge kicked a stopped node through its buffer's
+   threshold. The coupling from en into pl (9 fF against about 270 fF on the line) also moved
+   the starving current at each gate edge. The ring node tracks now lie between supply tracks,
+   and the bias lines never run beside an enable net (0.7 fF from en into pl).
 
 Trim runs read a gated ring
    The ``ring`` bench's trim runs kept the gate bursts, which start 90 ns into each run. The

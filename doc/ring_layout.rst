@@ -62,13 +62,18 @@ row and a second rail at its head (an n-tap in the n-well where the upper row is
    * - Metal5, TopMetal1
      - bottom and top plates of the line capacitors
 
-The channel tracks are assigned greedily, longest net first. Two ring nodes never take
-neighbouring tracks where they run side by side, because neighbouring nodes switch in
-opposite directions. Each device's contact beside its gate strap takes the quiet side (supply
-or gated node), so a stage's input and output straps never run next to each other. Nets that
-only join neighbouring contacts of one row, such as the gated nodes between the starving
-devices, the switches and the inverter, are joined on a Metal1 bridge just off the pad line
-and never enter the channel.
+The channel tracks are assigned greedily, longest net first, with three exceptions in the
+stage row. The seven ring nodes run on three tracks of their own, each between two supply
+tracks (a second vdd and vss track serve as shields), and every node's track is stretched
+toward the longest one's length, so that all stages drive the same wire. The bias lines pl
+and nl take the two lowest tracks, and no bias line runs beside en, enb, gate, run or eo in
+any band. Every phase takes the stage row's top track.
+
+Each device's contact beside its gate strap takes the quiet side (supply or gated node), so a
+stage's input and output straps never run next to each other. Nets that only join
+neighbouring contacts of one row, such as the gated nodes between the starving devices, the
+switches and the inverter, are joined on a Metal1 bridge just off the pad line and never
+enter the channel. The PMOS and NMOS of each position in a stage share one column.
 
 Ports
 -----
