@@ -2,7 +2,10 @@ Gated ring phase against PWM duty
 .include $ROOT/analog/ring_wires.sp
 
 * trim near the calibrated rate at tt, and timing
-.param code=20 clocks=10 warmup=2 tfree=90n
+* The drawn ring at trim 20 runs near 23 MHz on slow silicon at 85 C, and the phase script
+* needs a whole free-running cycle after the third rising edge of ph0, so the free run
+* lasts 200 ns.
+.param code=20 clocks=10 warmup=2 tfree=200n
 .param burst={clocks*10n}
 .csparam clocks={clocks} warmup={warmup} tfree={tfree} burst={burst} supply={vdd}
 
