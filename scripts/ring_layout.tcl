@@ -302,8 +302,8 @@ foreach band $bands {
         }
     }
 }
-# Order the spine so that the bias lines sit between supplies, away from en and enb
-set spine_order {en enb vdd nl vss pl nu tb t0 t1 t2 t3 t4 t5}
+# Order the spine so that en, enb and the bias lines each sit between quiet nets
+set spine_order {en vdd enb vss nl tb pl nu t0 t1 t2 t3 t4 t5}
 set spine_nets {}
 foreach net [lsort [array names net_bands]] {
     if {[llength $net_bands($net)] > 1} {
@@ -413,11 +413,15 @@ proc ring_node {net} {
     return [regexp {^n[0-6]$} $net]
 }
 
-# Keep the bias lines off tracks beside the enable nets
-# A gate edge on en coupled 40 mV into pl through a shared run of channel.
+# Keep the bias lines off tracks beside the enable nets, and en off enb
+# A gate edge on en coupled 40 mV into pl through a shared run of channel. The enable
+# pair switches in opposite directions, so side by side each doubles the other's load.
 proc clash {net other} {
     set bias {pl nl nu ibp}
     set switching {en enb gate run eo}
+    if {[lsort [list $net $other]] eq {en enb}} {
+        return 1
+    }
     return [expr {($net in $bias && $other in $switching) || ($net in $switching && $other in $bias)}]
 }
 
@@ -512,6 +516,14 @@ proc assign_tracks {band} {
         if {$chosen < 0} {
             if {[ring_node $net]} {
                 error "ring node $net does not fit on its three tracks"
+            }
+
+            # Open a new track, one further up if the top one holds a clashing net
+            foreach span [lindex $tracks end] {
+                if {[clash $net [lindex $span 2]] && $start < [lindex $span 1] && $end > [lindex $span 0]} {
+                    lappend tracks {}
+                    break
+                }
             }
             lappend tracks {}
             set chosen [expr {[llength $tracks] - 1}]
