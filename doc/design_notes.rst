@@ -176,6 +176,19 @@ Enable edges kick the ring
    the starving current at each gate edge. The ring node tracks now lie between supply tracks,
    and the bias lines never run beside an enable net (0.7 fF from en into pl).
 
+Slow enable edges at short gaps
+   With the ``ring`` bench's free run at 200 ns, the drawn ring's INL at tt was 0.76 % against
+   0.25 % on the schematic, and the phase per clock grew at the ends of the duty range (0.47
+   code from 80 to 90 % against 0.42 in the middle). en and enb ran on neighbouring tracks
+   along the whole stage row, 12 fF apart, so each doubled the other's load behind the
+   minimum-size drivers, and the ring did not stop cleanly in a 1 ns gap. en and enb now never
+   take neighbouring tracks (4.6 fF between them).
+
+Free run shorter than a cycle
+   The ``ring`` bench's 90 ns free run held less than one cycle of the drawn ring on slow
+   silicon at 85 C, so the phase script gave no INL there. The free run now lasts 200 ns. On
+   the schematic at tt this moves the INL from 0.34 % to 0.25 %.
+
 Trim runs read a gated ring
    The ``ring`` bench's trim runs kept the gate bursts, which start 90 ns into each run. The
    drawn ring at trim 0 had not made three periods by then, so the bursts stretched the

@@ -66,8 +66,8 @@ The channel tracks are assigned greedily, longest net first, with three exceptio
 stage row. The seven ring nodes run on three tracks of their own, each between two supply
 tracks (a second vdd and vss track serve as shields), and every node's track is stretched
 toward the longest one's length, so that all stages drive the same wire. The bias lines pl
-and nl take the two lowest tracks, and no bias line runs beside en, enb, gate, run or eo in
-any band. Every phase takes the stage row's top track.
+and nl take the two lowest tracks, no bias line runs beside en, enb, gate, run or eo in any
+band, and en never runs beside enb. Every phase takes the stage row's top track.
 
 Each device's contact beside its gate strap takes the quiet side (supply or gated node), so a
 stage's input and output straps never run next to each other. Nets that only join
