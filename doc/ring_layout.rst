@@ -105,3 +105,56 @@ because the phase output leaves the block from there.
 Results
 -------
 
+The block measures 134 um by 73 um (signoff gives 9,791 um2), against 80 um by 50 um in the
+floorplan sketch. DRC (the kit's KLayout deck) finds no error, and LVS matches 98 devices and
+19 pins after the dummies are dropped. Magic's extraction puts 11.4 to 13.3 fF of wiring on
+each ring node (1 fF in the schematic's estimates), 3.9 to 4.1 fF on each buffer's inner node,
+2.7 to 2.9 fF on each phase output and about 1 fF on each gated node.
+
+The ``ring`` bench gives these figures with the drawn ring (capacitance only) and with the
+schematic, both with the bench's 200 ns free run. The tt column of the drawn ring comes from
+``signoff sim signoff/lazuli_gate.toml ring --corner tt``. The other corners and the
+schematic come from single runs of the same deck with signoff's corner header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn, tt
+     - Schematic, tt
+     - Drawn, slow_hot
+     - Drawn, slow_cold
+     - Drawn, fast_cold
+   * - inl_pct (limit 0.5)
+     - 0.171
+     - 0.252
+     - 0.609
+     - 0.651
+     - 0.155
+   * - freq_mhz at trim 20
+     - 30.05
+     - 47.33
+     - 22.31
+     - 25.08
+     - 41.91
+   * - freq_mhz at trim 0
+     - 15.93
+     - 24.98
+     - 12.40
+     - 14.38
+     - 21.67
+   * - freq_mhz at trim 63
+     - 52.37
+     - 82.93
+     - 36.55
+     - 39.98
+     - 75.71
+
+The drawn ring runs about 35 % slower than the schematic, because its nodes carry ten times
+the estimated wiring. Trim 63 reaches only 36.5 MHz at slow_hot and 40.0 MHz at slow_cold
+(41.4 MHz on ss at 85 C and 1.32 V, with the previous revision of the routing), below the
+42.9 MHz floor of the calibrated band, so the calibration cannot reach its band there. The
+INL meets its limit at tt and fast_cold and misses it at both slow corners. A compact stage,
+whose inverter and buffer share diffusion and whose ring nodes stay on Metal1 and Metal2
+within the stage, or a larger trim unit and base, is needed before the modulator is run with
+the drawn ring.
