@@ -111,6 +111,10 @@ floorplan sketch. DRC (the kit's KLayout deck) finds no error, and LVS matches 9
 each ring node (1 fF in the schematic's estimates), 3.9 to 4.1 fF on each buffer's inner node,
 2.7 to 2.9 fF on each phase output and about 1 fF on each gated node.
 
+``signoff run signoff/ring.toml`` passes: its one row, the free-running rate at trim 0 where
+the calibration starts (at most 50 MHz), reads 15.9 MHz at tt, 12.4 at slow_hot, 14.4 at
+slow_cold and 21.7 at fast_cold.
+
 The ``ring`` bench gives these figures with the drawn ring (capacitance only) and with the
 schematic, both with the bench's 200 ns free run. The tt column of the drawn ring comes from
 ``signoff sim signoff/lazuli_gate.toml ring --corner tt``. The other corners and the

@@ -232,7 +232,7 @@ foreach k $stage_order {
 set band_right(stages) [expr {max($x_upper, $x_lower)}]
 puts "ring_layout: stage row placed, [llength $terminals(stages)] terminals"
 
-# Trim control: PMOS mirrors, enable logic, start-state leak, trim switches
+# Trim control: PMOS mirrors, enable logic, trim switches
 set x_upper [place_row trim_control upper $x_devices [list \
     {pmos 2 2 1 {nu ibp vdd}} \
     {pmos 0.5 0.25 1 {pl pl vdd}} \
@@ -812,7 +812,6 @@ foreach cap $caps {
     lassign $cap_bbox llx lly urx ury
     set x_center [expr {$x + $cap_size / 2.0}]
     set y_center [expr {$cap_y + $cap_size / 2.0}]
-    set left [snap [expr {$x_center - $cap_size / 2.0 + $llx + $cap_size / 2.0}]]
     box values [snap [expr {$x_center + $llx}]] [snap [expr {$y_center + $lly}]] \
         [snap [expr {$x_center + $llx}]] [snap [expr {$y_center + $lly}]]
     getcell $cap_name
@@ -844,7 +843,7 @@ foreach net $port_order {
     if {[string match ph* $net]} {
         label_port $net m4 $phase_x($net) [expr {$top_edge - 0.1}]
     } elseif {$net eq "ibn"} {
-        # ibn reaches no device in this block; it keeps its pin on a stub
+        # ibn reaches no device here, so its pin sits on a stub
         set y [expr {[track_y trim_control ibp] + $track_pitch / 2.0}]
         rect m3 $block_right [expr {$y - $pad}] [expr {$block_right + 1.0}] [expr {$y + $pad}]
         label_port $net m3 [expr {$block_right + 0.5}] $y
