@@ -10,7 +10,7 @@ general router.
 .. image:: ring_layout.png
    :width: 100%
 
-Build the layout and check it:
+Build the layout and check it::
 
     make layout
     signoff run signoff/ring.toml
@@ -99,8 +99,8 @@ The phase buffer is drawn by its own procedure, ``phase_buffer``, which returns 
 upper (PMOS) and lower (NMOS) device lists for one stage. To draw a different buffer, change
 that procedure alone. A device is given as its type, total width, length, finger count and the
 nets of its left contact, gate and right contact, and the channel takes any new internal net
-without further changes. Keep the buffer's output on the right contact of its last NMOS device,
-because the phase output leaves the block from there.
+without further changes. The phase leaves the block on Metal4 from every NMOS contact of the
+ph net, so keep the buffer's output on one NMOS contact.
 
 Results
 -------
