@@ -47,11 +47,11 @@ test:
 	tclsh tests/run.tcl
 
 # Modulator at the typical corner only
-modulator-tt: cosim
+modulator-tt: cosim layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --samples 0
 
 # One bench at the typical corner: make sim-tt BENCH=ota
-sim-tt: cosim
+sim-tt: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner tt --samples 0
 
 # Every check at every corner
