@@ -156,8 +156,9 @@ schematic come from single runs of the same deck with signoff's corner header.
 
 The drawn ring runs about 35 % slower than the schematic, because its nodes carry ten times
 the estimated wiring. Trim 63 reaches only 36.5 MHz at slow_hot and 40.0 MHz at slow_cold
-(41.4 MHz on ss at 85 C and 1.32 V, with the previous revision of the routing), below the
-42.9 MHz floor of the calibrated band, so the calibration cannot reach its band there. The
+(41.4 MHz on ss with wcs passives at 85 C and 1.32 V), below the 42.9 MHz floor of the
+calibrated band, so the calibration cannot reach its band there. At trim 0 on ff with bcs
+passives at -40 C and 1.08 V the ring runs 22.9 MHz (at most 50). The
 INL meets its limit at tt and fast_cold and misses it at both slow corners. A compact stage,
 whose inverter and buffer share diffusion and whose ring nodes stay on Metal1 and Metal2
 within the stage, or a larger trim unit and base, is needed before the modulator is run with
