@@ -63,10 +63,19 @@ xwb data clkq tailb vss sg13_lv_nmos w=2u l=0.13u
 xra resta qb taila vss sg13_lv_nmos w=2u l=0.13u
 xrb restb qb tailb vss sg13_lv_nmos w=2u l=0.13u
 
+* drive the steering gates, break before make
+* Each steering switch must open and close with the data node floating, so that its channel
+* charge leaves and returns through its own virtual ground. An inverted bit alone overlaps the
+* switches on one edge and parts them on the other, and that pumped 0.014 code an edge between the virtual grounds.
+xgin gi db vss vss sg13_lv_nmos w=1u l=0.13u $ opens the switch fast
+xgip gi db vdd vdd sg13_lv_pmos w=0.3u l=0.6u $ weak: closes it late, so the other one is open first
+xgon go d vss vss sg13_lv_nmos w=1u l=0.13u
+xgop go d vdd vdd sg13_lv_pmos w=0.3u l=0.6u
+
 * steer by the bit
 * The bit settles in the first quarter of the clock, while no current flows here.
-xdi ip d data vss sg13_lv_nmos w=4u l=0.13u $ 20 uA with a 7 mV drop, small load on the virtual ground
-xdo in db data vss sg13_lv_nmos w=4u l=0.13u
+xdi ip gi data vss sg13_lv_nmos w=4u l=0.13u $ 20 uA with a 7 mV drop, small load on the virtual ground
+xdo in go data vss sg13_lv_nmos w=4u l=0.13u
 
 * steer one ibp unit into vp or vn for the whole clock
 xnrz top ibp vdd vdd sg13_lv_pmos w=2u l=2u
@@ -78,5 +87,7 @@ cwdb db vss 2f $ estimate
 cwtaila taila vss 4f $ estimate, sink to switch row
 cwtailb tailb vss 4f $ estimate
 cwdata data vss 1f $ estimate
+cwgi gi vss 1f $ estimate
+cwgo go vss 1f $ estimate
 cwtop top vss 1f $ estimate
 .ends dac_unit

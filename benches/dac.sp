@@ -41,10 +41,23 @@ xbclkq clkq clkq_source vdd 0 sg13g2_buf_4
 vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 xbswap swap swap_source vdd 0 sg13g2_buf_2
 
-* step a thermometer code
+* step a thermometer code, then toggle d0
 * The code steps every three clocks, from 0 at 40 ns to 7 at 250 ns. Each bit lags
-* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all.
-vd0 d0_source 0 pulse(0 {vdd} 69.95n 100p 100p 1u 2u)
+* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all. From 290 ns d0
+* toggles every clock, 16 edges, rests one clock so that swap meets the other code, and
+* toggles 16 edges more, so 33 clocks hold codes 6 and 7 and 32 bit edges.
+vd0 d0_source 0 pwl(0 0 69.95n 0 70.05n {vdd} 290.10n {vdd} 290.20n 0 300.10n 0
++ 300.20n {vdd} 310.10n {vdd} 310.20n 0 320.10n 0 320.20n {vdd} 330.10n {vdd}
++ 330.20n 0 340.10n 0 340.20n {vdd} 350.10n {vdd} 350.20n 0 360.10n 0
++ 360.20n {vdd} 370.10n {vdd} 370.20n 0 380.10n 0 380.20n {vdd} 390.10n {vdd}
++ 390.20n 0 400.10n 0 400.20n {vdd} 410.10n {vdd} 410.20n 0 420.10n 0
++ 420.20n {vdd} 430.10n {vdd} 430.20n 0 440.10n 0 440.20n {vdd} 460.10n {vdd}
++ 460.20n 0 470.10n 0 470.20n {vdd} 480.10n {vdd} 480.20n 0 490.10n 0
++ 490.20n {vdd} 500.10n {vdd} 500.20n 0 510.10n 0 510.20n {vdd} 520.10n {vdd}
++ 520.20n 0 530.10n 0 530.20n {vdd} 540.10n {vdd} 540.20n 0 550.10n 0
++ 550.20n {vdd} 560.10n {vdd} 560.20n 0 570.10n 0 570.20n {vdd} 580.10n {vdd}
++ 580.20n 0 590.10n 0 590.20n {vdd} 600.10n {vdd} 600.20n 0 610.10n 0
++ 610.20n {vdd})
 vd1 d1_source 0 pulse(0 {vdd} 100.15n 100p 100p 1u 2u)
 vd2 d2_source 0 pulse(0 {vdd} 130.35n 100p 100p 1u 2u)
 vd3 d3_source 0 pulse(0 {vdd} 160.55n 100p 100p 1u 2u)
@@ -78,7 +91,7 @@ xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
 
 .control
 save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(clkq) v(xdut.qb)
-tran 0.5n 280n
+tran 0.5n 620n
 rusage all
 let points = length(time)
 echo "time_points = $&points"
@@ -160,9 +173,18 @@ echo "swap_codes = $&swap_codes"
 echo "edge_codes = $&edge_codes"
 echo "nrz_mv = $&nrz_mv"
 
-* weigh offset and gain error
-* This is the error at +-50 % of full scale, one code being 25 % of full scale.
-let dc_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4
+* find the charge a bit edge leaves
+* Rising and falling edges are equal in number, so only the charge that both leave alike remains.
+meas tran toggled integ drawn from=289n to=619n
+let toggle_codes = (toggled - 16*code_charges[6] - 17*code_charges[7])/32/ideal
+echo "toggle_codes = $&toggle_codes"
+
+* weigh offset, gain error and edges
+* This is the error at +-50 % of full scale, one code being 25 % of full scale. The
+* edges are taken at their highest rate, seven a clock.
+let edge_offset_pct = 25*7*abs(toggle_codes)
+let dc_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4 + edge_offset_pct
+echo "edge_offset_pct = $&edge_offset_pct"
 echo "dc_error_pct = $&dc_error_pct"
 
 * measure the unit current

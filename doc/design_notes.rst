@@ -77,8 +77,21 @@ Charge at every bit edge
    ahead of its complement at xdo. Gates that always make before they break give -0.013 code
    an edge, and a complement that arrives with the bit gives -0.005. Data switches of 1 um
    instead of 4 um give 0.0027 code an edge but move the charge per code by -2.6 %, and a
-   four times stronger complement inverter gives 0.010. None of these is good enough, and the
-   tt DC row stays open. The bench must also measure toggling bits.
+   four times stronger complement inverter gives 0.010. None of these is good enough.
+
+   The cause is a charge pump between the virtual grounds. With the complement one inverter
+   late, the switches overlap when the bit rises and part when it falls. A switch that opens
+   while the data node floats sends all of its channel charge to its own virtual ground, but
+   one that closes while the other is still on draws half of it through the data node from the
+   far side, so each pair of edges moves about one channel charge (3 fF of gate at 0.45 V of
+   overdrive, near 3 fC or 0.014 code) from one virtual ground to the other. The fix is a
+   break-before-make driver in each unit: two inverters with a weak PMOS (0.3/0.6 um) close
+   each switch late and open it fast, so both switches always move with the data node
+   floating and each returns its charge where it took it. The toggling bench copy then gives
+   0.0001 code an edge at tt, slow_cold and fast_cold, and the modulator at tt settles at
+   2.5, 3.4844 and 4.5 (0.39 %, lab run of the modulator bench). The ``dac`` bench now toggles
+   d0 for 32 edges after its code sweep and adds the edge charge, at seven edges a clock, to
+   its ``dc_error_pct``.
 
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
