@@ -83,7 +83,7 @@ Charge at every bit edge
    late, the switches overlap when the bit rises and part when it falls. A switch that opens
    while the data node floats sends all of its channel charge to its own virtual ground, but
    one that closes while the other is still on draws half of it through the data node from the
-   far side, so each pair of edges moves about one channel charge (3 fF of gate at 0.45 V of
+   far side, so each pair of edges moves about one channel charge (7 fF of gate at 0.45 V of
    overdrive, near 3 fC or 0.014 code) from one virtual ground to the other. The fix is a
    break-before-make driver in each unit: two inverters with a weak PMOS (0.3/0.6 um) close
    each switch late and open it fast, so both switches always move with the data node
