@@ -1,10 +1,14 @@
 * RZ and NRZ feedback DAC
 .subckt dac vdd vss clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp
 
-* invert clkq for the rest switches
-* clkq and qb are the only clocks of the units, so every unit opens and closes its window on the same two edges.
+* drive the rest and window switches
+* Two inverters follow clkq, as two follow clk in the carrier, so the window tracks the
+* carrier's minimum over the corners. qt and qb are the only clocks of the units, so every
+* unit opens and closes its window on the same two crossings.
 xqn qb clkq vss vss sg13_lv_nmos w=4u l=0.13u
-xqp qb clkq vdd vdd sg13_lv_pmos w=12u l=0.13u $ sized with the clkq load for a charge of I_b x T/2 per code at tt
+xqp qb clkq vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ slow rise: sets a charge of I_b x T/2 per code at tt
+xtn qt qb vss vss sg13_lv_nmos w=4u l=0.13u
+xtp qt qb vdd vdd sg13_lv_pmos w=12u l=0.13u $ drives 28 um of window gates
 
 * invert swap
 xsn swapb swap vss vss sg13_lv_nmos w=2u l=0.13u $ drives 20 um of crossbar gate
@@ -17,13 +21,13 @@ xrbp ip swap restb vss sg13_lv_nmos w=10u l=0.13u
 xrbn in swapb restb vss sg13_lv_nmos w=10u l=0.13u
 
 * build the units
-xu0 vdd vss clkq qb d0 ip in vp vn resta restb ibn ibp dac_unit
-xu1 vdd vss clkq qb d1 ip in vp vn resta restb ibn ibp dac_unit
-xu2 vdd vss clkq qb d2 ip in vp vn resta restb ibn ibp dac_unit
-xu3 vdd vss clkq qb d3 ip in vp vn resta restb ibn ibp dac_unit
-xu4 vdd vss clkq qb d4 ip in vp vn resta restb ibn ibp dac_unit
-xu5 vdd vss clkq qb d5 ip in vp vn resta restb ibn ibp dac_unit
-xu6 vdd vss clkq qb d6 ip in vp vn resta restb ibn ibp dac_unit
+xu0 vdd vss qt qb d0 ip in vp vn resta restb ibn ibp dac_unit
+xu1 vdd vss qt qb d1 ip in vp vn resta restb ibn ibp dac_unit
+xu2 vdd vss qt qb d2 ip in vp vn resta restb ibn ibp dac_unit
+xu3 vdd vss qt qb d3 ip in vp vn resta restb ibn ibp dac_unit
+xu4 vdd vss qt qb d4 ip in vp vn resta restb ibn ibp dac_unit
+xu5 vdd vss qt qb d5 ip in vp vn resta restb ibn ibp dac_unit
+xu6 vdd vss qt qb d6 ip in vp vn resta restb ibn ibp dac_unit
 
 * lift the comparator inputs
 * 17.5 ibp units per side and the NRZ mean of 3.5 units give 110 mV across R_s = 1 kohm.
@@ -37,6 +41,7 @@ xlnl liftn ibp vdd vdd sg13_lv_pmos w=2u l=2u
 * wire estimates for a 50 um row of switches beside the sink array
 cwclkq clkq vss 10f $ estimate, clkq inside the block
 cwqb qb vss 10f $ estimate
+cwqt qt vss 10f $ estimate
 cwresta resta vss 10f $ estimate
 cwrestb restb vss 10f $ estimate
 cwswapb swapb vss 1f $ estimate
@@ -45,7 +50,7 @@ cwliftn liftn vss 1f $ estimate
 .ends dac
 
 * One unit: two RZ half-cells and an NRZ cell
-.subckt dac_unit vdd vss clkq qb d ip in vp vn resta restb ibn ibp
+.subckt dac_unit vdd vss qt qb d ip in vp vn resta restb ibn ibp
 
 * invert the bit for both DACs
 xdn db d vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -55,11 +60,11 @@ xdp db d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsa taila ibn vss vss sg13_lv_nmos w=4.5u l=10u $ the bias unit, 45 um2: 90 um2 a unit against flicker
 xsb tailb ibn vss vss sg13_lv_nmos w=4.5u l=10u
 
-* join both halves while clkq is high
-xwa data clkq taila vss sg13_lv_nmos w=2u l=0.13u
-xwb data clkq tailb vss sg13_lv_nmos w=2u l=0.13u
+* join both halves while qt is high
+xwa data qt taila vss sg13_lv_nmos w=2u l=0.13u
+xwb data qt tailb vss sg13_lv_nmos w=2u l=0.13u
 
-* rest each half on its own line while clkq is low
+* rest each half on its own line while qb is high
 xra resta qb taila vss sg13_lv_nmos w=2u l=0.13u
 xrb restb qb tailb vss sg13_lv_nmos w=2u l=0.13u
 

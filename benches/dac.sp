@@ -41,11 +41,13 @@ xbclkq clkq clkq_source vdd 0 sg13g2_buf_4
 vswap swap_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 xbswap swap swap_source vdd 0 sg13g2_buf_2
 
-* step a thermometer code, then toggle d0
+* step a thermometer code, then toggle d0 at mid-scale
 * The code steps every three clocks, from 0 at 40 ns to 7 at 250 ns. Each bit lags
-* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all. From 290 ns d0
-* toggles every clock, 16 edges, rests one clock so that swap meets the other code, and
-* toggles 16 edges more, so 33 clocks hold codes 6 and 7 and 32 bit edges.
+* the clock edge by 0.2 ns more than the one before, 0 to 1.2 ns in all. At 280 ns d4 to d6
+* fall. From 290 ns d0 toggles every clock, 16 edges, rests one clock so that swap meets the
+* other code, and toggles 16 edges more, so 33 clocks hold codes 3 and 4 and 32 bit edges.
+* Codes 4 and 3 are then held for 17 clocks each as the reference. Near mid-scale the
+* differential charge is small, so the solver's relative error stays below the edge charge.
 vd0 d0_source 0 pwl(0 0 69.95n 0 70.05n {vdd} 290.10n {vdd} 290.20n 0 300.10n 0
 + 300.20n {vdd} 310.10n {vdd} 310.20n 0 320.10n 0 320.20n {vdd} 330.10n {vdd}
 + 330.20n 0 340.10n 0 340.20n {vdd} 350.10n {vdd} 350.20n 0 360.10n 0
@@ -57,13 +59,13 @@ vd0 d0_source 0 pwl(0 0 69.95n 0 70.05n {vdd} 290.10n {vdd} 290.20n 0 300.10n 0
 + 520.20n 0 530.10n 0 530.20n {vdd} 540.10n {vdd} 540.20n 0 550.10n 0
 + 550.20n {vdd} 560.10n {vdd} 560.20n 0 570.10n 0 570.20n {vdd} 580.10n {vdd}
 + 580.20n 0 590.10n 0 590.20n {vdd} 600.10n {vdd} 600.20n 0 610.10n 0
-+ 610.20n {vdd})
++ 610.20n {vdd} 780.10n {vdd} 780.20n 0)
 vd1 d1_source 0 pulse(0 {vdd} 100.15n 100p 100p 1u 2u)
 vd2 d2_source 0 pulse(0 {vdd} 130.35n 100p 100p 1u 2u)
 vd3 d3_source 0 pulse(0 {vdd} 160.55n 100p 100p 1u 2u)
-vd4 d4_source 0 pulse(0 {vdd} 190.75n 100p 100p 1u 2u)
-vd5 d5_source 0 pulse(0 {vdd} 220.95n 100p 100p 1u 2u)
-vd6 d6_source 0 pulse(0 {vdd} 251.15n 100p 100p 1u 2u)
+vd4 d4_source 0 pulse(0 {vdd} 190.75n 100p 100p 89.7n 2u)
+vd5 d5_source 0 pulse(0 {vdd} 220.95n 100p 100p 59.7n 2u)
+vd6 d6_source 0 pulse(0 {vdd} 251.15n 100p 100p 29.7n 2u)
 xbd0 d0 d0_source vdd 0 sg13g2_buf_2
 xbd1 d1 d1_source vdd 0 sg13g2_buf_2
 xbd2 d2 d2_source vdd 0 sg13g2_buf_2
@@ -90,8 +92,8 @@ cwvn vn 0 16f
 xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
 
 .control
-save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(clkq) v(xdut.qb)
-tran 0.5n 620n
+save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(xdut.qt) v(xdut.qb)
+tran 0.5n 960n
 rusage all
 let points = length(time)
 echo "time_points = $&points"
@@ -105,10 +107,10 @@ echo "ideal_unit_ua = $&ideal_unit_ua"
 
 * integrate each clock
 * The charge is that drawn from ip less that from in. Each clock is taken from 1 ns before its edge, where the split state is quiet.
-* The window runs from the rising to the falling crossing of clkq and qb, the
+* The window runs from the rising to the falling crossing of qt and qb, the
 * gates of the two clock switches in every half-cell.
 let drawn = i(vin) - i(vip)
-let window = v(clkq) - v(xdut.qb)
+let window = v(xdut.qt) - v(xdut.qb)
 let differential = v(vp) - v(vn)
 let charges = vector(24)
 let steps = vector(24)
@@ -175,8 +177,11 @@ echo "nrz_mv = $&nrz_mv"
 
 * find the charge a bit edge leaves
 * Rising and falling edges are equal in number, so only the charge that both leave alike remains.
+* Each held code is taken from the 16 clocks after the one with its edge.
 meas tran toggled integ drawn from=289n to=619n
-let toggle_codes = (toggled - 16*code_charges[6] - 17*code_charges[7])/32/ideal
+meas tran held_4 integ drawn from=619n to=779n
+meas tran held_3 integ drawn from=789n to=949n
+let toggle_codes = (toggled - held_3 - 17*held_4/16)/32/ideal
 echo "toggle_codes = $&toggle_codes"
 
 * weigh offset, gain error and edges

@@ -36,7 +36,7 @@ xdut vdd 0 vinp vinn vref clk2x rst_n code0 code1 code2 ready lazuli_gate
 .control
 save i(vdd) v(xdut.outp) v(xdut.outn) v(xdut.tri) v(xdut.pwm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6)
-+ v(xdut.clkq_b) v(xdut.xa) v(xdut.xb)
++ v(xdut.xloop.xdac.qt) v(xdut.xloop.xdac.qb) v(xdut.xa) v(xdut.xb)
 + v(xdut.run) v(ready) v(xdut.ph0) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2)
 + v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 
@@ -95,14 +95,15 @@ echo "vg_0_uv = $&vg_0_uv"
 echo "vg_p50_uv = $&vg_p50_uv"
 
 * RZ window centre against the carrier minimum, last eight clocks
-* The window is clkq at the DAC's pin, whose switches take both its edges.
+* The window opens and closes where the units' window and rest gates cross.
+let steer = v(xdut.xloop.xdac.qt) - v(xdut.xloop.xdac.qb)
 let offset_sum = 0
 let cycle = 0
 while cycle < 8
   let t0 = 3220n + cycle*10n
   let t1 = t0 + 10n
-  meas tran t_open when v(xdut.clkq_b)=$&half rise=1 from=$&t0 to=$&t1
-  meas tran t_close when v(xdut.clkq_b)=$&half fall=1 from=$&t_open to=$&t1
+  meas tran t_open when steer=0 rise=1 from=$&t0 to=$&t1
+  meas tran t_close when steer=0 fall=1 from=$&t_open to=$&t1
   meas tran t_min min_at v(xdut.tri) from=$&t0 to=$&t1
   let offset_sum = offset_sum + t_min - (t_open + t_close)/2
   let cycle = cycle + 1

@@ -56,8 +56,17 @@ Short window at the slow corners
    sg13g2_buf_4 take 100 to 290 ps (10 to 90 %). The charge window is 1.5 % shorter at slow_hot
    than at tt, and with the bias unit's own -0.64 % the DAC's DC error there is 0.56 % of full
    scale against the 0.5 % budget. With an ideal 20 ps clkq the window's spread over the four
-   corners falls from 2.6 % to 0.9 %, and with sg13g2_buf_8 driving clkq to 1.6 %. This is not
-   fixed, because clkq's driver is in the top cell.
+   corners falls from 2.6 % to 0.9 %, and with sg13g2_buf_8 driving clkq to 1.6 %.
+
+   The DAC now drives its window gates (qt) through a second inverter after the rest gates' (qb),
+   as the carrier drives its switches through two inverters after clk. clkq then carries only
+   the first inverter, and the window opens and closes where qt and qb cross. qb's PMOS (4.5 um)
+   sets the width: 4 um gave 5.000 ns and 6 um 4.965 ns as the charge saw it at tt. The
+   ``dac`` bench's ``dc_error_pct``, with the bit edges, is 0.037 % at tt, 0.059 % at slow_hot,
+   0.43 % at slow_cold and 0.026 % at fast_cold (lab runs of the bench).
+   The window centre in the modulator moved from 0.111 to 0.085 ns before the carrier
+   minimum at tt (short lab run, with 12 um in qb's PMOS), because the carrier's clock also
+   passes two inverters. The modulator bench measures the window where qt and qb cross.
 
 Bit-edge charge in the bench
    The first fit of charge against code gave -0.008 codes of offset and 0.007 codes of
@@ -89,9 +98,11 @@ Charge at every bit edge
    each switch late and open it fast, so both switches always move with the data node
    floating and each returns its charge where it took it. The toggling bench copy then gives
    0.0001 code an edge at tt, slow_cold and fast_cold, and the modulator at tt settles at
-   2.5, 3.4844 and 4.5 (0.39 %, lab run of the modulator bench). The ``dac`` bench now toggles
-   d0 for 32 edges after its code sweep and adds the edge charge, at seven edges a clock, to
-   its ``dc_error_pct``.
+   2.5, 3.4844 and 4.5 (0.39 %, lab run of the modulator bench), and at 0.39 % at the three
+   other corners. The ``dac`` bench now toggles d0 for 32 edges after its code sweep and adds
+   the edge charge, at seven edges a clock, to its ``dc_error_pct``. It toggles between codes
+   3 and 4: between 6 and 7 the integrated charge is large, and the solver's relative error
+   (reltol 1e-4) gave up to 3.6e-4 code an edge, which moved with unrelated sizes.
 
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
