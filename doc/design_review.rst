@@ -32,8 +32,9 @@ First review
      - blocker
      - clk2x is divided into clk and clkq. The RZ window is clkq (T/4 to 3T/4), centred on the
        carrier minimum, and clk and clkq leave the logic through the same buffer cell.
-     - ``modulator`` prints ``window_offset_ns``, the offset of the window centre (at the
-       DAC's clkq pin) from the carrier minimum. The model sweep of the offset is not built yet.
+     - ``modulator`` prints ``window_offset_ns``, the offset of the window centre (where the
+       units' window and rest gates cross) from the carrier minimum. The model sweep of the
+       offset is not built yet.
    * - 3
      - Pulses above 80 % duty start before the logic bits and a slow NRZ node have settled.
      - blocker
@@ -116,8 +117,10 @@ or as an item of ``signoff/pending``.
      - The trim range must cover both. With wire estimates the old trim 0 ran 47.0 MHz on fast
        silicon at -40 C and 1.08 V, so the trim now has six bits on a lower base.
      - Rows ``ring_fast_low_supply_mhz`` (trim 0, ff, -40 C, 1.08 V) and
-       ``ring_slow_high_supply_mhz`` (trim 63, ss, 85 C, 1.32 V) on the ``ring`` bench. The
-       calibration with the crossed corners is not rerun yet.
+       ``ring_slow_high_supply_mhz`` (trim 63, ss, 85 C, 1.32 V) on the ``ring`` bench. A lab
+       run of the calibration alone (the modulator bench cut at 950 ns, outside CI) ends at
+       trim 5, 43.35 MHz, ready after 43.8 clocks on ff/bcs at -40 C and 1.08 V, and at trim
+       31, 43.69 MHz, ready after 33.8 clocks on ss/wcs at 85 C and 1.32 V.
    * - R3
      - clkq's edges come from the falling edges of clk2x, so the window centre moves by
        (duty - 50 %) x 5 ns. A 45 % clk2x puts it 0.25 ns early.
@@ -183,9 +186,12 @@ to B10. Each case below has the change that answers it and the run that covers i
      - The tt run's mean codes spanned 1.969 codes against 2.0, a gain error near -1 %.
      - serious
      - The first DAC's charge per code was 0.79 % high and its offset 0.009 codes, from its
-       multiplexed window. The new DAC takes both window edges from clkq at its switches.
-     - ``dac`` rows ``dac_dc_error_tt_pct`` and ``dac_dc_error_pct``, and ``modulator``, which
-       prints each level's mean virtual-ground voltage.
+       multiplexed window. The new DAC takes both window edges from two inverters after clkq.
+       Its steering switches break before they make, because a bit edge that overlapped them
+       on one edge and parted them on the other pumped 0.014 code between the virtual grounds.
+     - ``dac`` rows ``dac_dc_error_tt_pct`` and ``dac_dc_error_pct``, which include the charge
+       of toggling bits, and ``modulator``, which prints each level's mean virtual-ground
+       voltage.
    * - B6
      - The noise shares did not add up to the row's figure.
      - moderate
@@ -222,6 +228,6 @@ to B10. Each case below has the change that answers it and the run that covers i
    * - B11
      - ``window_offset_ns`` caught the swap glitch at each clk edge.
      - moderate
-     - The window is now measured on clkq at the DAC's pin, which drives both edges of every
-       unit's window directly.
+     - The window is now measured where the units' window and rest gates (qt and qb) cross,
+       which sets both edges of every unit's window.
      - ``modulator``
