@@ -92,7 +92,9 @@ wrdata ring_wave.txt v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)
 
 * free-running frequency at both ends of the trim
 * Slow silicon at 85 C runs near 16 MHz at trim 0, so the third rising edge of ph0
-* needs close to 300 ns.
+* needs close to 300 ns. Hold run high for all of it by moving the bursts out of the
+* run, because an edge after the 90 ns free-running window would be timed across them.
+alterparam tfree = 400n
 foreach trim 0 63
   alterparam code = $trim
   reset
