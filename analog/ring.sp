@@ -22,36 +22,24 @@ xmn5 pl nu t5 vss sg13_lv_nmos w=32u l=2u ng=32
 xms5 t5 trim5 vss vss sg13_lv_nmos w=4u l=0.13u $ wider: carries 32 units
 
 * starving lines
-* same as a stage's starving device: the stages source the trim current
-xmpd pl pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u
-* same as xmpd: copies the trim current to the NMOS line
-xmpm nl pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u
-* same as a stage's starving device: the stages sink the trim current
-xmnd nl nl vss vss sg13_lv_nmos w=0.2u l=0.25u
-* 150 fF: holds the lines against the starving devices' drain steps
-xcp pl vdd cap_cmim w=10u l=10u
-* 150 fF: as xcp
+xmpd pl pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u $ a stage's starving device: the stages source the trim current
+xmpm nl pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u $ copies the trim current to the NMOS line
+xmnd nl nl vss vss sg13_lv_nmos w=0.2u l=0.25u $ a stage's starving device: the stages sink the trim current
+xcp pl vdd cap_cmim w=10u l=10u $ 150 fF: holds the lines against the starving devices' drain steps
 xcn nl vss cap_cmim w=10u l=10u
 
 * enable, gate or run
-* minimum L: logic
-xmpo1 eo gate vdd vdd sg13_lv_pmos w=1u l=0.13u
-* minimum L: logic
+xmpo1 eo gate vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum L: logic
 xmpo2 enb run eo vdd sg13_lv_pmos w=1u l=0.13u
-* minimum L: logic
 xmno1 enb gate vss vss sg13_lv_nmos w=0.5u l=0.13u
-* minimum L: logic
 xmno2 enb run vss vss sg13_lv_nmos w=0.5u l=0.13u
-* minimum L: drives the seven NMOS switches
-xmpe en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* minimum L: drives the seven NMOS switches
+xmpe en enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the seven NMOS switches
 xmne en enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * start state
 * Off-state leakage pulls n0 low while the ring is stopped. Without it every stage
 * settles to the same voltage and the ring starts from its metastable point.
-* Minimum W, long L: its leakage must not move a stopped node within a clock.
-xmk n0 vss vss vss sg13_lv_nmos w=0.15u l=1u
+xmk n0 vss vss vss sg13_lv_nmos w=0.15u l=1u $ minimum W, long L: must not move a stopped node within a clock
 
 * stages
 xs0 vdd vss n6 n0 pl nl en enb ph0 ring_stage
@@ -93,28 +81,16 @@ cwph6 ph6 vss 12f
 * switched node, and the frozen output then creeps on by up to 0.2 code.
 .subckt ring_stage vdd vss in out pl nl en enb ph
 
-* small area, short L: little charge on the switched node
-xmpt mp pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u
-* minimum size: gating switch
-xmps dp enb mp vdd sg13_lv_pmos w=0.3u l=0.13u
-* strong against the starving current: the rate follows the current at every corner
-xmpi out in dp vdd sg13_lv_pmos w=3u l=0.13u
-* strong against the starving current, half the PMOS width
-xmni out in dn vss sg13_lv_nmos w=1.5u l=0.13u
-* minimum size: gating switch
+* starve and gate the inverter
+xmpt mp pl vdd vdd sg13_lv_pmos w=0.5u l=0.25u $ small area, short L: little charge on the switched node
+xmps dp enb mp vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum size: gating switch
+xmpi out in dp vdd sg13_lv_pmos w=3u l=0.13u $ strong against the starving current: the rate follows the current at every corner
+xmni out in dn vss sg13_lv_nmos w=1.5u l=0.13u $ half the PMOS width
 xmns dn en mn vss sg13_lv_nmos w=0.3u l=0.13u
-* small area, short L: little charge on the switched node
 xmnt mn nl vss vss sg13_lv_nmos w=0.2u l=0.25u
 
-* phase buffer
-* A stopped stage holds its node still, so a plain buffer reads it as a steady level. A
-* Schmitt trigger here stopped ngspice's step control at its snap in three modulator runs.
-xmp1 x out vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small: light load on the ring node
-xmn1 x out vss vss sg13_lv_nmos w=0.3u l=0.13u
-* minimum L: drives a flip-flop input
-xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u
-* minimum L: drives a flip-flop input
-xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
+* read the phase
+xbuf vdd vss out ph ring_buffer
 
 * wire estimates, 1 fF a net
 cwout out vss 1f
@@ -122,5 +98,29 @@ cwmp mp vss 1f
 cwdp dp vss 1f
 cwdn dn vss 1f
 cwmn mn vss 1f
-cwx x vss 1f
 .ends ring_stage
+
+* Phase buffer with hysteresis
+* A stopped stage can park its node anywhere, and a plain buffer then reads its creep
+* and its kicks at each start and stop as extra edges. The keeper gives a window of
+* 0.19 to 0.33 V. It acts on x rather than on the ring node and its long devices
+* bound its current, so the switch-over is a ramp of a few hundred picoseconds that
+* the solver follows. A Schmitt trigger on the ring node stalled ngspice's step
+* control at its snap.
+.subckt ring_buffer vdd vss in ph
+
+* sense the ring node
+xmpi x in vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ weak, so the keeper can shift its threshold
+xmni x in vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* drive the logic
+xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum L: drives a flip-flop input
+xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* keep the level
+xmpk x ph vdd vdd sg13_lv_pmos w=0.15u l=2u $ long L: bounded feedback current
+xmnk x ph vss vss sg13_lv_nmos w=0.15u l=6u $ longer than xmpk: centres the window
+
+* wire estimates, 1 fF a net
+cwx x vss 1f
+.ends ring_buffer
