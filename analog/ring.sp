@@ -101,12 +101,11 @@ cwmn mn vss 1f
 .ends ring_stage
 
 * Phase buffer with hysteresis
-* A stopped stage can park its node anywhere, and a plain buffer then reads its creep
-* and its kicks at each start and stop as extra edges. The keeper gives a window of
-* 0.19 to 0.33 V. It acts on x rather than on the ring node and its long devices
-* bound its current, so the switch-over is a ramp of a few hundred picoseconds that
-* the solver follows. A Schmitt trigger on the ring node stalled ngspice's step
-* control at its snap.
+* A stopped stage can park its node at any level and kicks it by tens of millivolts at
+* each stop and start, which a plain buffer passes on as extra edges. The keeper opens
+* a window 0.19 to 0.33 V wide around the threshold. It acts on x rather than on the
+* ring node and its long devices bound its current, because a Schmitt trigger on the
+* ring node stalled ngspice's step control at its snap.
 .subckt ring_buffer vdd vss in ph
 
 * sense the ring node

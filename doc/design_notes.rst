@@ -137,17 +137,59 @@ Phase buffer stalls the solver
    wire estimates, tt at 0.144 us with them, and slow_cold at 0.916 us with the new DAC and
    comparator) each ended with one stage's phase buffer, a Schmitt trigger, in its snap, while
    the logic's inputs were steady. Feedback devices 0.5 um long passed the tt point but not
-   the last one. The buffer is now two plain inverters, and every corner runs to the end. The
-   price is the hysteresis. A stopped node that creeps through the buffer's threshold now makes
-   extra phase-output edges, and the ring bench at fast_cold finds 8 edges against a ring
-   advance of 6.29 codes at 10 % duty. Its INL is 0.34 % at tt and 0.52 to 0.54 % at the slow
-   corners (0.44 % at tt with the soft Schmitt trigger, 0.54 % with the first one, all with
-   wire estimates). A buffer with hysteresis that the solver can follow is still needed.
+   the last one. The buffer then became two plain inverters, and every corner ran to the end,
+   but without hysteresis.
+
+Extra phase edges
+   With plain inverters as phase buffers, the ring bench at fast_cold found 8 phase-output
+   edges against a ring advance of 6.29 codes at 10 % duty and gave no INL. A stage stopped in
+   mid-transition held its node within a few millivolts of the buffer's threshold (0.68 V). At
+   each stop and start the gating switches' charge pushes the node that is finishing its
+   transition onward (38 mV in one stop at slow_hot), and that step reaches the node in
+   transition through the next inverter's gate capacitance and moves it back by 8 to 26 mV.
+   Between the kicks the node crept by about 0.5 mV/ns at fast_cold. The plain buffer amplified
+   all of this, so its output sat between the rails for 9 ns and crossed half supply three
+   times.
+
+   The phase buffer is now its own subcircuit, ``ring_buffer``. An inverter with 0.5 um input
+   devices drives the output inverter, and a weak keeper from the output holds the inner node.
+   The keeper opens a window of 0.19 to 0.33 V around the input threshold over the corners, far
+   wider than the kicks. Its 2 um and 6 um devices bound the feedback current, and it acts on
+   the inner node rather than on the ring node, so the switch-over is a ramp that the solver
+   follows. Every phase output now changes once per transition at every corner and at ff with
+   wcs passives on 1.32 V and 85 C, and the modulator at fast_cold runs to the end (26.4
+   minutes).
+
+Error at each stop
+   The INL still misses at slow_hot (0.82 %). Each stop and start moves the ring's phase by an
+   amount that depends on where in a transition the ring stops. A testbench copy that stops the
+   running ring for 5 ns at 14 points spread over a transition gives a spread of 0.066 code
+   peak to peak at slow_hot, and 0.051 code with the plain buffer. Stops of 1 ns give 0.052
+   code and stops of 9 ns 0.070 code, so most of it comes at the stop and the start and the
+   rest from creep. At every start the nodes in transition jump by 20 to 25 mV within 0.1 ns of
+   the switches closing, a rising node onward and a falling node back. During a stop the
+   starving devices charge mp and mn to the rails while dp and dn settle toward the ring node
+   through the part-on inverter devices, so the jump depends on how far each transition has
+   gone. The spread fell only to 0.042 code with 2 fF more on dp and dn, and stayed between
+   0.055 and 0.068 code with gating switches of half the width, with half-width dummy switches
+   on dp and dn, with 4 fF more on mp and mn and with a gate driven by sg13g2_buf_8.
+
+   A duty whose advance per clock is close to a whole number of codes stops at the same point
+   in every clock, so its error does not average out over the record. At slow_hot the 20 % and
+   40 % records lie 0.023 code below and 0.033 code above the best-fit line. The figure at any
+   corner therefore depends on where the records' stops fall, and a change of rate can move it
+   either way. The same bench at slow_hot gives 0.16 % at trim 18 and 0.48 % at trim 22. A
+   stage that holds its switched nodes through a stop is the likely mend, and it is not built
+   yet.
 
 Trim runs too short for slow silicon
    With the lower trim base, the ring at trim 0 runs near 16 MHz at slow_hot, and the ring
    bench's 140 ns trim runs ended before the third rising edge of ph0. The measure failed and
-   voided the whole run at slow_hot in CI. The trim runs now last 300 ns.
+   voided the whole run at slow_hot in CI. The trim runs were made 300 ns long, but run still
+   fell at 89 ns, so a late edge was timed across the gated bursts. At tt and 1.32 V the third
+   rising edge at trim 0 came at 126 ns and the bench printed 13.2 MHz for a ring running near
+   23 MHz. The trim runs now move the bursts out of their 300 ns, so run stays high for all of
+   it.
 
 OTA
 ---
@@ -283,9 +325,10 @@ most 31.3 uV).
 The comparator lost 5 of its 25 test pulses at ss with bcs passives and at ff with wcs passives
 on 1.32 V, where the carrier servo's margin also fell to 41.6 degrees and its mean to 86.6 mV
 above vcm. The DAC's DC share reached 0.84 % of full scale at ss with bcs passives, where the
-bias bench found no loop crossover in its sweep. The ring's phase outputs gave extra edges at
-ff with wcs passives on 1.32 V, the same fault as at fast_cold. These cases are listed in
-``signoff/pending`` and are not mended yet.
+bias bench found no loop crossover in its sweep. These cases are listed in ``signoff/pending``
+and are not mended yet. The ring's phase outputs gave extra edges at ff with wcs passives on
+1.32 V, the same fault as at fast_cold. With the keeper in the phase buffers the ring bench
+there gives no extra edge and an INL of 0.15 %.
 
 Noise bench
 -----------

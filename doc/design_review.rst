@@ -152,11 +152,12 @@ to B10. Each case below has the change that answers it and the run that covers i
        microsecond, and stopped with "timestep too small" at the other corners and in three
        mismatch samples.
      - blocker
-     - The ring's phase buffers are plain inverters (their Schmitt triggers stalled the step
-       control at the snap), the DAC lost its per-half-cell multiplexers (197 to 105 devices),
-       the bridges ramp like the kit's flip-flop (80 and 60 ps), the bench restores the usual
-       truncation tolerance (xtrtol), and the co-simulation's time precision is 10 ps so that a
-       rejected step no longer reverses Icarus's time.
+     - The ring's phase buffers hold their level with a weak keeper on an inner node (Schmitt
+       triggers on the ring nodes stalled the step control at their snap), the DAC lost its
+       per-half-cell multiplexers (197 to 105 devices), the bridges ramp like the kit's
+       flip-flop (80 and 60 ps), the bench restores the usual truncation tolerance (xtrtol),
+       and the co-simulation's time precision is 10 ps so that a rejected step no longer
+       reverses Icarus's time.
      - ``modulator`` at every corner and mismatch sample, which prints ``run_minutes``.
    * - B2
      - No block carried wire loads, so every timing figure was optimistic.

@@ -70,13 +70,21 @@ The crossed-supply rows are met. The carrier's mean sits 101.9 mV above vcm on f
 ring at trim 63 on slow silicon at 85 C and 1.32 V runs 64.7 MHz (at least 42.9). The whole of
 CI took 32 minutes.
 
+The ring's phase buffers have since gained a weak keeper, and the table's ring rows predate it.
+With it, the `ring` bench run one corner at a time with `signoff sim` gives an INL of 0.26, 0.82,
+0.13 and 0.08 % at tt, slow_hot, slow_cold and fast_cold, and every phase output changes once per
+transition. The ring at trim 0 runs 34.1 MHz on fast silicon at -40 C and 1.08 V, and at trim 63
+63.0 MHz on slow silicon at 85 C and 1.32 V. The modulator at fast_cold runs to the end in
+26.4 minutes with a DC error of 1.56 % (mean codes 2.46875, 3.4375 and 4.4375, against 1.17 %
+in the table). The other corners and the mismatch samples have not been run with the keeper yet.
+
 The whole modulator now runs to the end at every corner and in every mismatch sample, and its
 loop, calibration and power behave as designed. The DC rows are not met. Every level settles
 0.03 to 0.06 code low, because each DAC bit edge leaves about +0.014 code of charge whichever
 way it switches, and the loop sees about 4.5 edges a clock. The `dac` bench takes its codes
-away from the edges, so it does not show this yet. The ring's INL misses at the slow corners and
-gives no value at fast_cold since its phase buffers lost their hysteresis (see
-`doc/design_notes.rst`). The model (SNDR and its agreement with the transistors), the logic
+away from the edges, so it does not show this yet. The ring's INL misses at slow_hot, because
+each stop moves the ring's phase by an amount that depends on where in a transition it stops
+(see `doc/design_notes.rst`). The model (SNDR and its agreement with the transistors), the logic
 bench and the logic's flow are not built yet. `signoff/pending` lists every open item with its
 figure.
 
