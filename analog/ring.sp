@@ -109,8 +109,8 @@ cwmn mn vss 1f
 .subckt ring_buffer vdd vss in ph
 
 * sense the ring node
-xmpi x in vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ weak, so the keeper can shift its threshold
-xmni x in vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmp1 x in vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ weak, so the keeper can shift its threshold
+xmn1 x in vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * drive the logic
 xmpo ph x vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum L: drives a flip-flop input

@@ -143,7 +143,7 @@ Phase buffer stalls the solver
 Extra phase edges
    With plain inverters as phase buffers, the ring bench at fast_cold found 8 phase-output
    edges against a ring advance of 6.29 codes at 10 % duty and gave no INL. A stage stopped in
-   mid-transition held its node within a few millivolts of the buffer's threshold (0.68 V). At
+   mid-transition held its node within a few millivolts of the buffer's threshold (0.68 V at fast_cold). At
    each stop and start the gating switches' charge pushes the node that is finishing its
    transition onward (38 mV in one stop at slow_hot), and that step reaches the node in
    transition through the next inverter's gate capacitance and moves it back by 8 to 26 mV.
