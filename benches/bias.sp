@@ -40,6 +40,12 @@ vdn2 dn2 0 0.3
 xlp2 dp2 ibp2 vdd2 vdd2 sg13_lv_pmos w=2u l=2u m=120
 vdp2 dp2 0 0.6
 
+* start the loop copy's operating point at its working point
+* Without it the solver stopped on a point that is no solution at ss, bcs, -40 C and
+* 1.08 V (x2 at 0.80 V and sense2 at 0.37 V across the closed break), and the loop
+* gain from that point never crossed 0 dB.
+.nodeset v(x2)=0.4 v(sense2)=0.4
+
 .control
 save i(vpn) i(vpp) i(vrep) v(vcm) v(ibn) v(ibp) v(x2) v(sense2)
 tran 0.5n 1.5u
@@ -66,6 +72,14 @@ echo "ibp_unit_ua = $&ip_ua"
 echo "vcm_v = $&vcm_v"
 echo "ibn_error_pct = $&ibn_error_pct"
 
+* check that the loop copy sits at its working point
+op
+let break_mv = abs(v(x2) - v(sense2))*1000
+set break_mv = "$&break_mv"
+if break_mv > 1
+  echo "loop copy off its working point by $&break_mv mV, no margin printed"
+end
+
 ac dec 20 1k 10g
 let loop = -v(x2)/v(sense2)
 let loopdb = db(loop)
@@ -75,7 +89,10 @@ meas ac phase find loopph at=ugf
 meas ac dc_gain find loopdb at=1k
 let pm = 180 + phase
 let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
+let break_ac = $break_mv
+if break_ac < 1
+  echo "pm_deg = $&pm"
+end
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_gain"
 .endc
