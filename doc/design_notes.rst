@@ -26,6 +26,19 @@ Slow start-up
    pull-up was so weak that the kick came 200 ns late. The amplifier tail is now 20 uA and the
    pull-up is shorter, which gives 283 to 554 ns over the corners.
 
+Loop margin from a false operating point
+   The lab run at ss with bcs passives, -40 C and 1.08 V printed no phase margin, and the loop
+   gain at 1 kHz read -16 dB, as if the crossover lay outside the sweep. The loop had not
+   failed. The bench's open-loop copy closes its loop at DC through a 1 MH inductor, and the
+   operating-point solver gave up after gmin and source stepping on a point that is no
+   solution (x2 at 0.80 V, sense2 at 0.37 V across the closed break). The ac sweep then ran
+   from that point. A nodeset at the working point (x2 and sense2 at VREF) now starts the
+   solver, and the bench prints no margin when the two ends of the break differ by more than
+   1 mV. At that corner the margin is 64.5 degrees at 8.0 MHz with 40 dB of loop gain, and the
+   locked corners give the figures they gave before. Note that the error amplifier's tail sits
+   at 50 mV there, below saturation, and the loop gain is 40 dB against 44 to 53 dB at the
+   locked corners.
+
 DAC
 ---
 
