@@ -77,16 +77,14 @@ xnbd jd nb vss vss sg13_lv_nmos w=2u l=2u
 xct tri vss cap_cmim w=10.3u l=10.3u
 
 * level reference, vcm + 0.11 V
-* one unit: 5.3 uA through the resistor
+* one unit lifts a mid-supply divider by I_u R/2: a resistor ratio like the bias
+* current, so no device threshold enters the 0.11 V (vcm is left unused, the
+* divider gives the same vdd/2)
 xrp ref ibp vdd vdd sg13_lv_pmos w=2u l=2u
-* 18.8 kohm: 0.1 V at the unit current plus 10 mV from the followers, tracks I_b
-xrr ref x vss rsil w=0.5u l=1372u
-* W/L 2 at 8 um: weak inversion, the pair's Vgs differ by under 10 mV
-xrb x x a vss sg13_lv_nmos w=16u l=8u
-* same as xrb: follower from vcm, so x sits at vcm
-xra vdd vcm a vss sg13_lv_nmos w=16u l=8u
-* 2 units: one for each follower
-xrs a nb vss vss sg13_lv_nmos w=4u l=2u m=2
+* 42 kohm each: 21 kohm seen from ref
+xrt vdd ref vss rsil w=0.5u l=3112u
+* same as xrt
+xrv ref vss vss rsil w=0.5u l=3112u
 * 150 fF: absorbs the servo pair's kick on ref
 xrc ref vss cap_cmim w=10u l=10u
 
@@ -122,8 +120,9 @@ xpj1 e1 d1 vdd vdd sg13_lv_pmos w=3.4u l=0.5u
 xne1 e1 e1 vss vss sg13_lv_nmos w=1u l=4u
 * same as xne1: discharges hold with the tri-side current
 xnj hold e1 vss vss sg13_lv_nmos w=1u l=4u
-* 1 pF: with xtr, sets the loop zero for a damping near 0.55
-xci hold vss cap_cmim w=26u l=26u
+* 1.44 pF: with xtr, sets the loop zero. The trim's gm is highest on fast silicon
+* at 85 C and 1.32 V, and 1 pF left that corner 42 degrees of margin.
+xci hold vss cap_cmim w=31u l=31u
 * long L: about 10 uS of trim per volt of hold, 0 to 13 uA range
 xtr nt hold vdd vdd sg13_lv_pmos w=2u l=4u
 
@@ -142,8 +141,6 @@ cwsn sn vss 1f $ estimate
 cwjt jt vss 1f $ estimate
 cwjd jd vss 1f $ estimate
 cwref ref vss 1f $ estimate
-cwx x vss 1f $ estimate
-cwa a vss 1f $ estimate
 cwst st vss 1f $ estimate
 cwd1 d1 vss 1f $ estimate
 cwd2 d2 vss 1f $ estimate

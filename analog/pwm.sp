@@ -10,11 +10,12 @@ xpc1 pcg nb vss vss sg13_lv_nmos w=4u l=1u
 xpc2 pcg pcg vdd vdd sg13_lv_pmos w=1u l=1u $ W/L 1: holds the fold nodes about 0.1 V under vdd
 
 * set the level reference, vcm + 0.11 V
-xrp ref ibp vdd vdd sg13_lv_pmos w=2u l=2u $ one unit through the resistor
-xrr ref x vss rsil w=0.5u l=1372u $ 18.8 kohm: 0.1 V at the unit current plus 10 mV from the followers
-xrb x x a vss sg13_lv_nmos w=16u l=8u $ weak inversion: the two Vgs differ by under 10 mV
-xra vdd vcm a vss sg13_lv_nmos w=16u l=8u
-xrs a nb vss vss sg13_lv_nmos w=4u l=1u m=2
+* The unit current lifts a mid-supply divider by I_u R/2, which is a resistor ratio
+* like the bias current itself, so no device threshold enters the 0.11 V. The vcm
+* port is left unused because the divider gives the same vdd/2.
+xrp ref ibp vdd vdd sg13_lv_pmos w=2u l=2u $ one unit, 5.25 uA at tt
+xrt vdd ref vss rsil w=0.5u l=3112u $ 42 kohm: 21 kohm seen from ref gives 0.11 V
+xrv ref vss vss rsil w=0.5u l=3112u
 xrc ref vss cap_cmim w=14u l=14u $ 300 fF: absorbs the input pair's kick
 
 * compare vp against tri and ref against vn
@@ -80,8 +81,6 @@ cwnb nb vss 1f $ estimate
 cwpl pl vss 1f $ estimate
 cwpcg pcg vss 1f $ estimate
 cwref ref vss 1f $ estimate
-cwx x vss 1f $ estimate
-cwa a vss 1f $ estimate
 cws1 s1 vss 1f $ estimate
 cws2 s2 vss 1f $ estimate
 cws3 s3 vss 1f $ estimate

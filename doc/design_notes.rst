@@ -286,6 +286,39 @@ Carrier mean at the lowest supply
    2 mV for every 10 fF taken off C_tri, because the top of the ramp is clipped, so C_tri is
    159 fF and the carrier is 0.49 V pp at tt. The mean is then 102 mV above vcm there.
 
+Level reference on followers
+   Both blocks first made vcm + 0.11 V from a pair of source followers whose currents came from
+   one PMOS unit and a two-unit NMOS sink. The two mirrors sit at different drain voltages, so
+   the followers' currents parted at the crossed corners, and the comparator's reference moved
+   from -19.5 mV (ff with wcs passives, 85 C, 1.32 V) to +11.7 mV (ss with bcs passives, -40 C,
+   1.08 V) against its aim. At ff with wcs passives on 1.32 V the carrier swings only 0.40 V pp,
+   so a reference 19 mV low shortened every pulse by about 0.5 ns and all five 10 % pulses were
+   lost. The same error put the carrier's own reference 11.5 mV low there. Each block now lifts
+   its own mid-supply divider (two 42 kohm rsil resistors) by one ibp unit. The lift is
+   I_u R/2, a ratio of rsil resistors like I_b itself, and an operating-point run of both
+   blocks with the bias puts the reference within 2 mV of its aim at the four locked corners
+   and at the four crossings. The vcm port of both blocks is now unused. Each divider draws
+   14 uA at tt and holds about 3,100 um2 of rsil, so the carrier and comparator need more room
+   than the floorplan sketch gives them.
+
+Servo margin on fast silicon at 85 C
+   At ff with wcs passives, 85 C and 1.32 V the level servo's margin was 41.6 degrees, and with
+   the new reference still 41.8 degrees. The trim device xtr sets the loop zero together with
+   C_i, and its transconductance is highest there. C_i is now 1.44 pF instead of 1 pF, which
+   gives 55.0 degrees at that crossing and 59.9 to 65.5 degrees at the locked corners (48.7 to
+   54.7 before). The carrier's mean there is 104.6 mV above vcm. The servo itself still leaves
+   the mean 12 mV under its reference at fast_cold and 10 mV over it at slow_cold, and the row
+   on fast silicon at -40 C and 1.08 V gives 101.5 mV against its 100 mV minimum.
+
+Lost 10 % pulses at ss with bcs passives
+   At ss with bcs passives, -40 C and 1.08 V the carrier swings 0.64 V pp, from 0.34 V to
+   0.97 V, so the 10 % crossing lies near 0.40 V while vp sits at 0.52 V. The sources of the vp
+   pair then fall to 20 to 40 mV, its tails leave saturation, and the comparator no longer sees
+   the carrier. All five 10 % pulses are lost, and the other levels keep their pulses. Input
+   devices four times wider did not help, and their load on tri cost the 10 % pulses at ff with
+   wcs passives on 1.32 V. This case is not mended. It needs an input stage that works over the
+   whole carrier span on 1.08 V at ss and -40 C, or a smaller carrier span with bcs passives.
+
 Crossed corners
 ---------------
 
