@@ -127,30 +127,38 @@ foreach duty 10 30 50 70 90
   meas tran tbf when v(tri)=$&lowk fall=1 from=$&tp to=$&tq
   meas tran tbr when v(tri)=$&lowk rise=1 from=$&tp to=$&tq
   let tbot = (tbf + tbr)/2
-  meas tran tcf when v(tri)=$&thrk fall=1 from=$&tp to=$&tbot
-  meas tran tcr when v(tri)=$&thrk rise=1 from=$&tbot to=$&tq
+* find the carrier crossings
+* A carrier that no longer reaches the level counts as a lost pulse, not as a
+* failed measure.
+  meas tran topf max v(tri) from=$&tp to=$&tbot
+  meas tran topr max v(tri) from=$&tbot to=$&tq
+  let ok = 0
+  if topf > thrk & topr > thrk & bot < thrk
+    meas tran tcf when v(tri)=$&thrk fall=1 from=$&tp to=$&tbot
+    meas tran tcr when v(tri)=$&thrk rise=1 from=$&tbot to=$&tq
 
 * Each edge is looked for only where the pwm level shows one, because a failed
 * measure would keep the previous level's value. A narrow pulse can rise after
 * the rising crossing, so its fall is looked for after its rise.
-  let ok = 0
-  let tcf3 = tcf + 3n
-  meas tran pwmcf find v(pwm) at=$&tcf
-  meas tran pwmhi max v(pwm) from=$&tcf to=$&tcf3
-  if pwmcf < vhalf & pwmhi > vhalf
-    meas tran tpr when v(pwm)=$&vhalf rise=1 from=$&tcf to=$&tcf3
-    let tfs = tcr
-    if tpr > tcr
-      let tfs = tpr + 20p
-    end
-    let tfs3 = tcr + 3n
-    meas tran pwmfs find v(pwm) at=$&tfs
-    meas tran pwmlo min v(pwm) from=$&tfs to=$&tfs3
-    if pwmfs > vhalf & pwmlo < vhalf
-      meas tran tpf when v(pwm)=$&vhalf fall=1 from=$&tfs to=$&tfs3
-      let ok = 1
+    let tcf3 = tcf + 3n
+    meas tran pwmcf find v(pwm) at=$&tcf
+    meas tran pwmhi max v(pwm) from=$&tcf to=$&tcf3
+    if pwmcf < vhalf & pwmhi > vhalf
+      meas tran tpr when v(pwm)=$&vhalf rise=1 from=$&tcf to=$&tcf3
+      let tfs = tcr
+      if tpr > tcr
+        let tfs = tpr + 20p
+      end
+      let tfs3 = tcr + 3n
+      meas tran pwmfs find v(pwm) at=$&tfs
+      meas tran pwmlo min v(pwm) from=$&tfs to=$&tfs3
+      if pwmfs > vhalf & pwmlo < vhalf
+        meas tran tpf when v(pwm)=$&vhalf fall=1 from=$&tfs to=$&tfs3
+        let ok = 1
+      end
     end
   end
+
   if ok = 1
     let dr = (tpr - tcf)*1e9
     let df = (tpf - tcr)*1e9

@@ -304,7 +304,7 @@ Level reference on followers
 Servo margin on fast silicon at 85 C
    At ff with wcs passives, 85 C and 1.32 V the level servo's margin was 41.6 degrees, and with
    the new reference still 41.8 degrees. The trim device xtr sets the loop zero together with
-   C_i, and its transconductance is highest there. C_i is now 1.44 pF instead of 1 pF, which
+   C_i, so a larger C_i lowers the zero. C_i is now 1.44 pF instead of 1 pF, which
    gives 55.0 degrees at that crossing and 59.9 to 65.5 degrees at the locked corners (48.7 to
    54.7 before). The carrier's mean there is 104.6 mV above vcm. The servo itself still leaves
    the mean 12 mV under its reference at fast_cold and 10 mV over it at slow_cold, and the row
@@ -315,23 +315,159 @@ Lost 10 % pulses at ss with bcs passives
    0.97 V, so the 10 % crossing lies near 0.40 V while vp sits at 0.52 V. The sources of the vp
    pair then fall to 20 to 40 mV, its tails leave saturation, and the comparator no longer sees
    the carrier. All five 10 % pulses are lost, and the other levels keep their pulses. Input
-   devices four times wider did not help, and their load on tri cost the 10 % pulses at ff with
-   wcs passives on 1.32 V. This case is not mended. It needs an input stage that works over the
+   devices four times wider did not help, and with them the crossing at ff with wcs passives on
+   1.32 V lost its 10 % pulses again (its carrier fell from 0.395 to 0.381 V pp). This case is
+   not mended. It needs an input stage that works over the
    whole carrier span on 1.08 V at ss and -40 C, or a smaller carrier span with bcs passives.
+
+Lost pulse voided the carrier bench
+   With the servo's capacitor at a quarter of its size (the planted fault), the carrier at
+   slow_hot rang and no longer reached the 90 % level in the last period. The carrier crossing's
+   measure failed, and signoff voided the run instead of counting a lost pulse and a low margin.
+   The bench now looks for a level's carrier crossings only where the carrier reaches that level,
+   so the same run gives one lost pulse and a margin of 22.7 degrees.
 
 Crossed corners
 ---------------
 
-Each short bench was run once outside CI at three crossings of the locked corners: ff with wcs
-passives at 85 C (1.08 V and 1.32 V) and ss with bcs passives at -40 C and 1.08 V. The OTA rows,
-the noise and the ring's free run held at every crossing (OTA lag at most 0.067 ns, noise at
-most 31.3 uV).
-The comparator lost 5 of its 25 test pulses at ss with bcs passives and at ff with wcs passives
-on 1.32 V, where the carrier servo's margin also fell to 41.6 degrees and its mean to 86.6 mV
-above vcm. The DAC's DC share reached 0.84 % of full scale at ss with bcs passives, where the
-bias bench found no loop crossover in its sweep. The ring's phase outputs gave extra edges at
-ff with wcs passives on 1.32 V, the same fault as at fast_cold. These cases are listed in
-``signoff/pending`` and are not mended yet.
+The locked corners pair ff with bcs passives and ss with wcs passives, and a signoff row cannot
+cross the resistor corner with the MOS corner. Each short bench was therefore run once outside
+CI, by a lab runner that writes the same header as signoff, at four crossings: ff with wcs
+passives at 85 C and ss with bcs passives at -40 C, each at 1.08 V and 1.32 V. The table gives
+each figure against its limit. The carrier's mean is held to the 100 to 120 mV of its row on fast
+silicon at -40 C and 1.08 V, and the ring's trim-0 rate to the 50 MHz of its row. The ring's INL
+limit applies to the extracted layout, and every figure here is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ff, wcs, 85 C, 1.08 V
+     - ff, wcs, 85 C, 1.32 V
+     - ss, bcs, -40 C, 1.08 V
+     - ss, bcs, -40 C, 1.32 V
+   * - ``bias``
+     - pm_deg (degrees)
+     - at least 45
+     - 59.1
+     - 57.9
+     - 64.5
+     - 62.3
+   * - ``bias``
+     - startup_ns (ns)
+     - at most 1000
+     - 518.8
+     - 385.6
+     - 366.1
+     - 291.4
+   * - ``ota``
+     - pm_deg (degrees)
+     - at least 55
+     - 69.3
+     - 67.0
+     - 73.0
+     - 70.7
+   * - ``ota``
+     - gain_db (dB)
+     - at least 50
+     - 64.8
+     - 65.6
+     - 68.9
+     - 69.3
+   * - ``ota``
+     - cm_pm_deg (degrees)
+     - at least 45
+     - 69.6
+     - 69.4
+     - 61.7
+     - 65.2
+   * - ``ota``
+     - lag_ns (ns)
+     - at most 0.1
+     - 0.0263
+     - 0.0673
+     - 0.0588
+     - 0.0299
+   * - ``ota``
+     - startup_ns (ns)
+     - at most 1000
+     - 804.3
+     - 824.0
+     - 565.8
+     - 492.6
+   * - ``carrier``
+     - pm_deg (degrees)
+     - at least 45
+     - 64.4
+     - 55.0
+     - no overshoot
+     - 59.9
+   * - ``carrier``
+     - lost_pulses (count)
+     - 0
+     - 0
+     - 0
+     - 5, unmet
+     - 0
+   * - ``carrier``
+     - mean_offset_mv (mV)
+     - 100 to 120
+     - 112.2
+     - 104.6
+     - 110.0
+     - 106.0
+   * - ``ring``
+     - freq_mhz_trim0 (MHz)
+     - at most 50
+     - 6
+     - 4.39
+     - 28.9
+     - 31.6
+   * - ``ring``
+     - freq_mhz_trim63 (MHz)
+     - at least 42.9
+     - 71.3
+     - 68.5
+     - 72.3
+     - 96.3
+   * - ``ring``
+     - inl_pct (% of full scale)
+     - at most 0.5
+     - 0.0552
+     - no value, unmet
+     - 0.441
+     - 0.212
+   * - ``noise``
+     - vn_uv (uV rms)
+     - at most 35
+     - 31.3
+     - 31.3
+     - 20.0
+     - 20.0
+   * - ``dac``
+     - dc_error_pct (% of full scale)
+     - at most 0.5
+     - 0.00756
+     - 0.49
+     - 0.843, unmet
+     - 0.00565
+
+Three misses of the first lab run are mended: the comparator's lost pulses and the carrier
+servo's margin and mean at ff with wcs passives on 1.32 V (see Level reference on followers and
+Servo margin on fast silicon at 85 C), and the bias loop's margin at ss with bcs passives on
+1.08 V (see Loop margin from a false operating point). None of them can be a row, because each
+needs a resistor corner that its MOS corner does not carry, so ``signoff/pending`` keeps them
+under ``crossed-corners`` with their figures.
+
+The comparator still loses its five 10 % pulses at ss with bcs passives on 1.08 V (see Lost
+10 % pulses at ss with bcs passives). At that crossing the carrier servo's step response has no
+overshoot, so the carrier bench prints no margin. In the bench's second-order model that means
+a damping above 1, which is a margin above 76 degrees. The DAC's DC share misses at ss with bcs
+passives on 1.08 V, and at ff with wcs passives on 1.32 V the ring's phase outputs give extra
+edges and no INL, as they do at fast_cold. Neither of these two blocks was changed for the
+crossings.
 
 Noise bench
 -----------
