@@ -120,8 +120,8 @@ xpj1 e1 d1 vdd vdd sg13_lv_pmos w=3.4u l=0.5u
 xne1 e1 e1 vss vss sg13_lv_nmos w=1u l=4u
 * same as xne1: discharges hold with the tri-side current
 xnj hold e1 vss vss sg13_lv_nmos w=1u l=4u
-* 1.44 pF: with xtr, sets the loop zero. The trim's gm is highest on fast silicon
-* at 85 C and 1.32 V, and 1 pF left that corner 42 degrees of margin.
+* 1.44 pF: with xtr, sets the loop zero. With 1 pF the margin fell to 42 degrees
+* on fast silicon with wcs passives at 85 C and 1.32 V.
 xci hold vss cap_cmim w=31u l=31u
 * long L: about 10 uS of trim per volt of hold, 0 to 13 uA range
 xtr nt hold vdd vdd sg13_lv_pmos w=2u l=4u
