@@ -325,7 +325,11 @@ Lost pulse voided the carrier bench
    slow_hot rang and no longer reached the 90 % level in the last period. The carrier crossing's
    measure failed, and signoff voided the run instead of counting a lost pulse and a low margin.
    The bench now looks for a level's carrier crossings only where the carrier reaches that level,
-   so the same run gives one lost pulse and a margin of 22.7 degrees.
+   so the same run gives one lost pulse and a margin of 22.7 degrees. With that bench,
+   ``signoff run --only faults`` gives the planted fault 14.1 to 26.7 degrees at the four
+   corners, against 59.9 to 65.5 degrees without it. The faults check then compares with a
+   clean copy of the whole specification, the modulator included, and that part was stopped
+   unfinished, so its own verdict has not been printed yet.
 
 Crossed corners
 ---------------
