@@ -404,7 +404,9 @@ The locked corners pair ff with bcs passives and ss with wcs passives, and a sig
 cross the resistor corner with the MOS corner. Each short bench was therefore run once outside
 CI, by a lab runner that writes the same header as signoff, at four crossings: ff with wcs
 passives at 85 C and ss with bcs passives at -40 C, each at 1.08 V and 1.32 V. The table gives
-each figure against its limit. The carrier's mean is held to the 100 to 120 mV of its row on fast
+each figure against its limit. The ring and DAC rows were run again after the phase buffers'
+keeper, the break-before-make DAC switches and the DAC's second clock inverter; the ring's old
+trim-run rates (4 to 6 MHz at trim 0) were timed across the gate bursts. The carrier's mean is held to the 100 to 120 mV of its row on fast
 silicon at -40 C and 1.08 V, and the ring's trim-0 rate to the 50 MHz of its row. The ring's INL
 limit applies to the extracted layout, and every figure here is from the schematic.
 
@@ -491,24 +493,24 @@ limit applies to the extracted layout, and every figure here is from the schemat
    * - ``ring``
      - freq_mhz_trim0 (MHz)
      - at most 50
-     - 6
-     - 4.39
-     - 28.9
-     - 31.6
+     - 19.5
+     - 16.9
+     - 27.9
+     - 30.8
    * - ``ring``
      - freq_mhz_trim63 (MHz)
      - at least 42.9
-     - 71.3
-     - 68.5
-     - 72.3
-     - 96.3
+     - 69.2
+     - 66.7
+     - 70.0
+     - 92.9
    * - ``ring``
      - inl_pct (% of full scale)
      - at most 0.5
-     - 0.0552
-     - no value, unmet
-     - 0.441
-     - 0.212
+     - 0.169
+     - 0.150
+     - 0.708, unmet
+     - 0.287
    * - ``noise``
      - vn_uv (uV rms)
      - at most 35
@@ -519,10 +521,10 @@ limit applies to the extracted layout, and every figure here is from the schemat
    * - ``dac``
      - dc_error_pct (% of full scale)
      - at most 0.5
-     - 0.00756
-     - 0.49
-     - 0.843, unmet
-     - 0.00565
+     - 0.127
+     - 0.393
+     - 0.155
+     - 0.164
 
 Three misses of the first lab run are mended: the comparator's lost pulses and the carrier
 servo's margin and mean at ff with wcs passives on 1.32 V (see Level reference on followers and
@@ -534,10 +536,11 @@ under ``crossed-corners`` with their figures.
 The comparator still loses its five 10 % pulses at ss with bcs passives on 1.08 V (see Lost
 10 % pulses at ss with bcs passives). At that crossing the carrier servo's step response has no
 overshoot, so the carrier bench prints no margin. In the bench's second-order model that means
-a damping above 1, which is a margin above 76 degrees. The DAC's DC share misses at ss with bcs
-passives on 1.08 V, and at ff with wcs passives on 1.32 V the ring's phase outputs give extra
-edges and no INL, as they do at fast_cold. Neither of these two blocks was changed for the
-crossings.
+a damping above 1, which is a margin above 76 degrees. With the DAC's break-before-make switches and its
+second clock inverter the DAC's DC share is within 0.39 % at every crossing (0.84 % before). With
+the keeper in the phase buffers the ring gives no extra edge at any crossing, but its INL is
+0.71 % at ss with bcs passives on 1.08 V, from the same stop error as at slow_hot (see Error at
+each stop).
 
 Noise bench
 -----------
