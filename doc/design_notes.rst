@@ -26,6 +26,19 @@ Slow start-up
    pull-up was so weak that the kick came 200 ns late. The amplifier tail is now 20 uA and the
    pull-up is shorter, which gives 283 to 554 ns over the corners.
 
+Loop margin from a false operating point
+   The lab run at ss with bcs passives, -40 C and 1.08 V printed no phase margin, and the loop
+   gain at 1 kHz read -16 dB, as if the crossover lay outside the sweep. The loop had not
+   failed. The bench's open-loop copy closes its loop at DC through a 1 MH inductor, and the
+   operating-point solver gave up after gmin and source stepping on a point that is no
+   solution (x2 at 0.80 V, sense2 at 0.37 V across the closed break). The ac sweep then ran
+   from that point. A nodeset at the working point (x2 and sense2 at VREF) now starts the
+   solver, and the bench prints no margin when the two ends of the break differ by more than
+   1 mV. At that corner the margin is 64.5 degrees at 8.0 MHz with 40 dB of loop gain, and the
+   locked corners give the figures they gave before. Note that the error amplifier's tail sits
+   at 50 mV there, below saturation, and the loop gain is 40 dB against 44 to 53 dB at the
+   locked corners.
+
 DAC
 ---
 
@@ -56,8 +69,17 @@ Short window at the slow corners
    sg13g2_buf_4 take 100 to 290 ps (10 to 90 %). The charge window is 1.5 % shorter at slow_hot
    than at tt, and with the bias unit's own -0.64 % the DAC's DC error there is 0.56 % of full
    scale against the 0.5 % budget. With an ideal 20 ps clkq the window's spread over the four
-   corners falls from 2.6 % to 0.9 %, and with sg13g2_buf_8 driving clkq to 1.6 %. This is not
-   fixed, because clkq's driver is in the top cell.
+   corners falls from 2.6 % to 0.9 %, and with sg13g2_buf_8 driving clkq to 1.6 %.
+
+   The DAC now drives its window gates (qt) through a second inverter after the rest gates' (qb),
+   as the carrier drives its switches through two inverters after clk. clkq then carries only
+   the first inverter, and the window opens and closes where qt and qb cross. qb's PMOS (4.5 um)
+   sets the width: 4 um gave 5.000 ns and 6 um 4.965 ns as the charge saw it at tt. The
+   ``dac`` bench's ``dc_error_pct``, with the bit edges, is 0.037 % at tt, 0.059 % at slow_hot,
+   0.43 % at slow_cold and 0.026 % at fast_cold (lab runs of the bench).
+   The window centre in the modulator moved from 0.111 to 0.085 ns before the carrier
+   minimum at tt (short lab run, with 12 um in qb's PMOS), because the carrier's clock also
+   passes two inverters. The modulator bench measures the window where qt and qb cross.
 
 Bit-edge charge in the bench
    The first fit of charge against code gave -0.008 codes of offset and 0.007 codes of
@@ -77,8 +99,23 @@ Charge at every bit edge
    ahead of its complement at xdo. Gates that always make before they break give -0.013 code
    an edge, and a complement that arrives with the bit gives -0.005. Data switches of 1 um
    instead of 4 um give 0.0027 code an edge but move the charge per code by -2.6 %, and a
-   four times stronger complement inverter gives 0.010. None of these is good enough, and the
-   tt DC row stays open. The bench must also measure toggling bits.
+   four times stronger complement inverter gives 0.010. None of these is good enough.
+
+   The cause is a charge pump between the virtual grounds. With the complement one inverter
+   late, the switches overlap when the bit rises and part when it falls. A switch that opens
+   while the data node floats sends all of its channel charge to its own virtual ground, but
+   one that closes while the other is still on draws half of it through the data node from the
+   far side, so each pair of edges moves about one channel charge (7 fF of gate at 0.45 V of
+   overdrive, near 3 fC or 0.014 code) from one virtual ground to the other. The fix is a
+   break-before-make driver in each unit: two inverters with a weak PMOS (0.3/0.6 um) close
+   each switch late and open it fast, so both switches always move with the data node
+   floating and each returns its charge where it took it. The toggling bench copy then gives
+   0.0001 code an edge at tt, slow_cold and fast_cold, and the modulator at tt settles at
+   2.5, 3.4844 and 4.5 (0.39 %, lab run of the modulator bench), and at 0.39 % at the three
+   other corners. The ``dac`` bench now toggles d0 for 32 edges after its code sweep and adds
+   the edge charge, at seven edges a clock, to its ``dc_error_pct``. It toggles between codes
+   3 and 4: between 6 and 7 the integrated charge is large, and the solver's relative error
+   (reltol 1e-4) gave up to 3.6e-4 code an edge, which moved with unrelated sizes.
 
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
@@ -137,17 +174,59 @@ Phase buffer stalls the solver
    wire estimates, tt at 0.144 us with them, and slow_cold at 0.916 us with the new DAC and
    comparator) each ended with one stage's phase buffer, a Schmitt trigger, in its snap, while
    the logic's inputs were steady. Feedback devices 0.5 um long passed the tt point but not
-   the last one. The buffer is now two plain inverters, and every corner runs to the end. The
-   price is the hysteresis. A stopped node that creeps through the buffer's threshold now makes
-   extra phase-output edges, and the ring bench at fast_cold finds 8 edges against a ring
-   advance of 6.29 codes at 10 % duty. Its INL is 0.34 % at tt and 0.52 to 0.54 % at the slow
-   corners (0.44 % at tt with the soft Schmitt trigger, 0.54 % with the first one, all with
-   wire estimates). A buffer with hysteresis that the solver can follow is still needed.
+   the last one. The buffer then became two plain inverters, and every corner ran to the end,
+   but without hysteresis.
+
+Extra phase edges
+   With plain inverters as phase buffers, the ring bench at fast_cold found 8 phase-output
+   edges against a ring advance of 6.29 codes at 10 % duty and gave no INL. A stage stopped in
+   mid-transition held its node within a few millivolts of the buffer's threshold (0.68 V at fast_cold). At
+   each stop and start the gating switches' charge pushes the node that is finishing its
+   transition onward (38 mV in one stop at slow_hot), and that step reaches the node in
+   transition through the next inverter's gate capacitance and moves it back by 8 to 26 mV.
+   Between the kicks the node crept by about 0.5 mV/ns at fast_cold. The plain buffer amplified
+   all of this, so its output sat between the rails for 9 ns and crossed half supply three
+   times.
+
+   The phase buffer is now its own subcircuit, ``ring_buffer``. An inverter with 0.5 um input
+   devices drives the output inverter, and a weak keeper from the output holds the inner node.
+   The keeper opens a window of 0.19 to 0.33 V around the input threshold over the corners, far
+   wider than the kicks. Its 2 um and 6 um devices bound the feedback current, and it acts on
+   the inner node rather than on the ring node, so the switch-over is a ramp that the solver
+   follows. Every phase output now changes once per transition at every corner and at ff with
+   wcs passives on 1.32 V and 85 C, and the modulator at fast_cold runs to the end (26.4
+   minutes).
+
+Error at each stop
+   The INL still misses at slow_hot (0.82 %). Each stop and start moves the ring's phase by an
+   amount that depends on where in a transition the ring stops. A testbench copy that stops the
+   running ring for 5 ns at 14 points spread over a transition gives a spread of 0.066 code
+   peak to peak at slow_hot, and 0.051 code with the plain buffer. Stops of 1 ns give 0.052
+   code and stops of 9 ns 0.070 code, so most of it comes at the stop and the start and the
+   rest from creep. At every start the nodes in transition jump by 20 to 25 mV within 0.1 ns of
+   the switches closing, a rising node onward and a falling node back. During a stop the
+   starving devices charge mp and mn to the rails while dp and dn settle toward the ring node
+   through the part-on inverter devices, so the jump depends on how far each transition has
+   gone. The spread fell only to 0.042 code with 2 fF more on dp and dn, and stayed between
+   0.055 and 0.068 code with gating switches of half the width, with half-width dummy switches
+   on dp and dn, with 4 fF more on mp and mn and with a gate driven by sg13g2_buf_8.
+
+   A duty whose advance per clock is close to a whole number of codes stops at the same point
+   in every clock, so its error does not average out over the record. At slow_hot the 20 % and
+   40 % records lie 0.023 code below and 0.033 code above the best-fit line. The figure at any
+   corner therefore depends on where the records' stops fall, and a change of rate can move it
+   either way. The same bench at slow_hot gives 0.16 % at trim 18 and 0.48 % at trim 22. A
+   stage that holds its switched nodes through a stop is the likely mend, and it is not built
+   yet.
 
 Trim runs too short for slow silicon
    With the lower trim base, the ring at trim 0 runs near 16 MHz at slow_hot, and the ring
    bench's 140 ns trim runs ended before the third rising edge of ph0. The measure failed and
-   voided the whole run at slow_hot in CI. The trim runs now last 300 ns.
+   voided the whole run at slow_hot in CI. The trim runs were made 300 ns long, but run still
+   fell at 89 ns, so a late edge was timed across the gated bursts. At tt and 1.32 V the third
+   rising edge at trim 0 came at 126 ns and the bench printed 13.2 MHz for a ring running near
+   23 MHz. The trim runs now move the bursts out of their 300 ns, so run stays high for all of
+   it.
 
 Drawn ring runs at half its rate
    The first drawn ring, with every device terminal strapped to its own track in a routing
@@ -324,19 +403,195 @@ Carrier mean at the lowest supply
    2 mV for every 10 fF taken off C_tri, because the top of the ramp is clipped, so C_tri is
    159 fF and the carrier is 0.49 V pp at tt. The mean is then 102 mV above vcm there.
 
+Level reference on followers
+   Both blocks first made vcm + 0.11 V from a pair of source followers whose currents came from
+   one PMOS unit and a two-unit NMOS sink. The two mirrors sit at different drain voltages, so
+   the followers' currents parted at the crossed corners, and the comparator's reference moved
+   from -19.5 mV (ff with wcs passives, 85 C, 1.32 V) to +11.7 mV (ss with bcs passives, -40 C,
+   1.08 V) against its aim. At ff with wcs passives on 1.32 V the carrier swings only 0.40 V pp,
+   so a reference 19 mV low shortened every pulse by about 0.5 ns and all five 10 % pulses were
+   lost. The same error put the carrier's own reference 11.5 mV low there. Each block now lifts
+   its own mid-supply divider (two 42 kohm rsil resistors) by one ibp unit. The lift is
+   I_u R/2, a ratio of rsil resistors like I_b itself, and an operating-point run of both
+   blocks with the bias puts the reference within 2 mV of its aim at the four locked corners
+   and at the four crossings. The vcm port of both blocks is now unused. Each divider draws
+   14 uA at tt and holds about 3,100 um2 of rsil, so the carrier and comparator need more room
+   than the floorplan sketch gives them.
+
+Servo margin on fast silicon at 85 C
+   At ff with wcs passives, 85 C and 1.32 V the level servo's margin was 41.6 degrees, and with
+   the new reference still 41.8 degrees. The trim device xtr sets the loop zero together with
+   C_i, so a larger C_i lowers the zero. C_i is now 1.44 pF instead of 1 pF, which
+   gives 55.0 degrees at that crossing and 59.9 to 65.5 degrees at the locked corners (48.7 to
+   54.7 before). The carrier's mean there is 104.6 mV above vcm. The servo itself still leaves
+   the mean 12 mV under its reference at fast_cold and 10 mV over it at slow_cold, and the row
+   on fast silicon at -40 C and 1.08 V gives 101.5 mV against its 100 mV minimum.
+
+Lost 10 % pulses at ss with bcs passives
+   At ss with bcs passives, -40 C and 1.08 V the carrier swings 0.64 V pp, from 0.34 V to
+   0.97 V, so the 10 % crossing lies near 0.40 V while vp sits at 0.52 V. The sources of the vp
+   pair then fall to 20 to 40 mV, its tails leave saturation, and the comparator no longer sees
+   the carrier. All five 10 % pulses are lost, and the other levels keep their pulses. Input
+   devices four times wider did not help, and with them the crossing at ff with wcs passives on
+   1.32 V lost its 10 % pulses again (its carrier fell from 0.395 to 0.381 V pp). This case is
+   not mended. It needs an input stage that works over the
+   whole carrier span on 1.08 V at ss and -40 C, or a smaller carrier span with bcs passives.
+
+Lost pulse voided the carrier bench
+   With the servo's capacitor at a quarter of its size (the planted fault), the carrier at
+   slow_hot rang and no longer reached the 90 % level in the last period. The carrier crossing's
+   measure failed, and signoff voided the run instead of counting a lost pulse and a low margin.
+   The bench now looks for a level's carrier crossings only where the carrier reaches that level,
+   so the same run gives one lost pulse and a margin of 22.7 degrees. With that bench,
+   ``signoff run --only faults`` gives the planted fault 14.1 to 26.7 degrees at the four
+   corners, against 59.9 to 65.5 degrees without it. The faults check then compares with a
+   clean copy of the whole specification, the modulator included, and that part was stopped
+   unfinished, so its own verdict has not been printed yet.
+
 Crossed corners
 ---------------
 
-Each short bench was run once outside CI at three crossings of the locked corners: ff with wcs
-passives at 85 C (1.08 V and 1.32 V) and ss with bcs passives at -40 C and 1.08 V. The OTA rows,
-the noise and the ring's free run held at every crossing (OTA lag at most 0.067 ns, noise at
-most 31.3 uV).
-The comparator lost 5 of its 25 test pulses at ss with bcs passives and at ff with wcs passives
-on 1.32 V, where the carrier servo's margin also fell to 41.6 degrees and its mean to 86.6 mV
-above vcm. The DAC's DC share reached 0.84 % of full scale at ss with bcs passives, where the
-bias bench found no loop crossover in its sweep. The ring's phase outputs gave extra edges at
-ff with wcs passives on 1.32 V, the same fault as at fast_cold. These cases are listed in
-``signoff/pending`` and are not mended yet.
+The locked corners pair ff with bcs passives and ss with wcs passives, and a signoff row cannot
+cross the resistor corner with the MOS corner. Each short bench was therefore run once outside
+CI, by a lab runner that writes the same header as signoff, at four crossings: ff with wcs
+passives at 85 C and ss with bcs passives at -40 C, each at 1.08 V and 1.32 V. The table gives
+each figure against its limit. The ring and DAC rows were run again after the phase buffers'
+keeper, the break-before-make DAC switches and the DAC's second clock inverter; the ring's old
+trim-run rates (4 to 6 MHz at trim 0) were timed across the gate bursts. The carrier's mean is held to the 100 to 120 mV of its row on fast
+silicon at -40 C and 1.08 V, and the ring's trim-0 rate to the 50 MHz of its row. The ring's INL
+limit applies to the extracted layout, and every figure here is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ff, wcs, 85 C, 1.08 V
+     - ff, wcs, 85 C, 1.32 V
+     - ss, bcs, -40 C, 1.08 V
+     - ss, bcs, -40 C, 1.32 V
+   * - ``bias``
+     - pm_deg (degrees)
+     - at least 45
+     - 59.1
+     - 57.9
+     - 64.5
+     - 62.3
+   * - ``bias``
+     - startup_ns (ns)
+     - at most 1000
+     - 518.8
+     - 385.6
+     - 366.1
+     - 291.4
+   * - ``ota``
+     - pm_deg (degrees)
+     - at least 55
+     - 69.3
+     - 67.0
+     - 73.0
+     - 70.7
+   * - ``ota``
+     - gain_db (dB)
+     - at least 50
+     - 64.8
+     - 65.6
+     - 68.9
+     - 69.3
+   * - ``ota``
+     - cm_pm_deg (degrees)
+     - at least 45
+     - 69.6
+     - 69.4
+     - 61.7
+     - 65.2
+   * - ``ota``
+     - lag_ns (ns)
+     - at most 0.1
+     - 0.0263
+     - 0.0673
+     - 0.0588
+     - 0.0299
+   * - ``ota``
+     - startup_ns (ns)
+     - at most 1000
+     - 804.3
+     - 824.0
+     - 565.8
+     - 492.6
+   * - ``carrier``
+     - pm_deg (degrees)
+     - at least 45
+     - 64.4
+     - 55.0
+     - no overshoot
+     - 59.9
+   * - ``carrier``
+     - lost_pulses (count)
+     - 0
+     - 0
+     - 0
+     - 5, unmet
+     - 0
+   * - ``carrier``
+     - mean_offset_mv (mV)
+     - 100 to 120
+     - 112.2
+     - 104.6
+     - 110.0
+     - 106.0
+   * - ``ring``
+     - freq_mhz_trim0 (MHz)
+     - at most 50
+     - 19.5
+     - 16.9
+     - 27.9
+     - 30.8
+   * - ``ring``
+     - freq_mhz_trim63 (MHz)
+     - at least 42.9
+     - 69.2
+     - 66.7
+     - 70.0
+     - 92.9
+   * - ``ring``
+     - inl_pct (% of full scale)
+     - at most 0.5
+     - 0.169
+     - 0.150
+     - 0.708, unmet
+     - 0.287
+   * - ``noise``
+     - vn_uv (uV rms)
+     - at most 35
+     - 31.3
+     - 31.3
+     - 20.0
+     - 20.0
+   * - ``dac``
+     - dc_error_pct (% of full scale)
+     - at most 0.5
+     - 0.127
+     - 0.393
+     - 0.155
+     - 0.164
+
+Three misses of the first lab run are mended: the comparator's lost pulses and the carrier
+servo's margin and mean at ff with wcs passives on 1.32 V (see Level reference on followers and
+Servo margin on fast silicon at 85 C), and the bias loop's margin at ss with bcs passives on
+1.08 V (see Loop margin from a false operating point). None of them can be a row, because each
+needs a resistor corner that its MOS corner does not carry, so ``signoff/pending`` keeps them
+under ``crossed-corners`` with their figures.
+
+The comparator still loses its five 10 % pulses at ss with bcs passives on 1.08 V (see Lost
+10 % pulses at ss with bcs passives). At that crossing the carrier servo's step response has no
+overshoot, so the carrier bench prints no margin. In the bench's second-order model that means
+a damping above 1, which is a margin above 76 degrees. With the DAC's break-before-make switches and its
+second clock inverter the DAC's DC share is within 0.39 % at every crossing (0.84 % before). With
+the keeper in the phase buffers the ring gives no extra edge at any crossing, but its INL is
+0.71 % at ss with bcs passives on 1.08 V, from the same stop error as at slow_hot (see Error at
+each stop).
 
 Noise bench
 -----------

@@ -157,11 +157,13 @@ proc place_row {band side x_start devices} {
 proc phase_buffer {stage_nets} {
     lassign $stage_nets out x ph
     set upper [list \
-        [list pmos 0.6 0.13 1 [list vdd $out $x]] \
-        [list pmos 1 0.13 1 [list vdd $x $ph]]]
+        [list pmos 0.3 0.5 1 [list vdd $out $x]] \
+        [list pmos 1 0.13 1 [list vdd $x $ph]] \
+        [list pmos 0.15 2 1 [list vdd $ph $x]]]
     set lower [list \
-        [list nmos 0.3 0.13 1 [list vss $out $x]] \
-        [list nmos 0.5 0.13 1 [list vss $x $ph]]]
+        [list nmos 0.15 0.5 1 [list vss $out $x]] \
+        [list nmos 0.5 0.13 1 [list vss $x $ph]] \
+        [list nmos 0.15 6 1 [list vss $ph $x]]]
     return [list $upper $lower]
 }
 
@@ -254,12 +256,12 @@ set x_lower [place_row trim_control lower $x_devices [list \
     {nmos 4 0.13 1 {t5 trim5 vss}}]]
 set band_right(trim_control) [expr {max($x_upper, $x_lower)}]
 
-# Trim mirror: the 38-finger diode and the base, each split over two rows
+# Trim mirror: the 26-finger diode and the base, each split over two rows
 set x_upper [place_row trim_mirror upper $x_devices [list \
-    {nmos 19 2 19 {nu nu vss}} \
+    {nmos 13 2 13 {nu nu vss}} \
     {nmos 10 2 10 {pl nu tb}}]]
 set x_lower [place_row trim_mirror lower $x_devices [list \
-    {nmos 19 2 19 {nu nu vss}} \
+    {nmos 13 2 13 {nu nu vss}} \
     {nmos 10 2 10 {pl nu tb}}]]
 set band_right(trim_mirror) [expr {max($x_upper, $x_lower)}]
 
