@@ -32,9 +32,10 @@ $(NETLIST): synth/synth.tcl $(RTL)
 layout: $(LAYOUT)
 
 # Magic reads its commands from the terminal after a failed script, so stdin is closed
-$(LAYOUT): scripts/ring_layout.tcl
+$(LAYOUT): scripts/ring_layout.tcl analog/ring.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/ring_layout.tcl < /dev/null
 	test -s $@
+	grep -v '^cw' analog/ring.sp > $(BUILD)/layout/ring_lvs.sp
 
 # Picture of the ring layout for the documents
 layout-png: doc/ring_layout.png

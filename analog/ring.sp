@@ -3,7 +3,7 @@
 
 * trim unit
 xmpu nu ibp vdd vdd sg13_lv_pmos w=2u l=2u $ bias unit: 5 uA from the PMOS line
-xmnu nu nu vss vss sg13_lv_nmos w=26u l=2u ng=26 $ 26 fingers: 0.19 uA per trim unit carries the drawn ring's 12 fF nodes into the band at the slow corners
+xmnu nu nu vss vss sg13_lv_nmos w=38u l=2u ng=38 $ 38 fingers: 0.13 uA per trim unit sets the rate step near 3 %
 
 * trim, base 20 units and six binary bits
 xmnb pl nu tb vss sg13_lv_nmos w=20u l=2u ng=20 $ base: fast silicon at -40 C and 1.08 V stays below the band at code 0
@@ -50,6 +50,20 @@ xs4 vdd vss n3 n4 pl nl en enb ph4 ring_stage
 xs5 vdd vss n4 n5 pl nl en enb ph5 ring_stage
 xs6 vdd vss n5 n6 pl nl en enb ph6 ring_stage
 
+* wire estimates, 1 fF a net
+cwnu nu vss 1f
+cwtb tb vss 1f
+cwt0 t0 vss 1f
+cwt1 t1 vss 1f
+cwt2 t2 vss 1f
+cwt3 t3 vss 1f
+cwt4 t4 vss 1f
+cwt5 t5 vss 1f
+cwpl pl vss 1f
+cwnl nl vss 1f
+cweo eo vss 1f
+cwenb enb vss 1f
+cwen en vss 1f
 .ends ring
 
 * Current-starved stage with its phase buffer
@@ -68,6 +82,13 @@ xmnt mn nl vss vss sg13_lv_nmos w=0.2u l=0.25u
 
 * read the phase
 xbuf vdd vss out ph ring_buffer
+
+* wire estimates, 1 fF a net
+cwout out vss 1f
+cwmp mp vss 1f
+cwdp dp vss 1f
+cwdn dn vss 1f
+cwmn mn vss 1f
 .ends ring_stage
 
 * Phase buffer with hysteresis
@@ -89,4 +110,7 @@ xmno ph x vss vss sg13_lv_nmos w=0.5u l=0.13u
 * keep the level
 xmpk x ph vdd vdd sg13_lv_pmos w=0.15u l=2u $ long L: bounded feedback current
 xmnk x ph vss vss sg13_lv_nmos w=0.15u l=6u $ longer than xmpk: centres the window
+
+* wire estimates, 1 fF a net
+cwx x vss 1f
 .ends ring_buffer

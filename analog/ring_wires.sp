@@ -1,6 +1,6 @@
 * Ring phase routes to the logic
-* The ring is drawn, and its extraction covers every net inside the block. These 60 um
-* routes to the logic lie outside it, so their estimates sit here, beside every ring instance.
+* These 60 um routes to the logic lie outside the ring's drawing, so their estimates sit
+* here, beside every ring instance, and the drawn ring's extraction can replace ring.sp alone.
 .subckt ring_wires vss ph0 ph1 ph2 ph3 ph4 ph5 ph6
 
 * wire estimates, phases to the logic, 60 um

@@ -268,6 +268,16 @@ Free run shorter than a cycle
    silicon at 85 C, so the phase script gave no INL there. The free run now lasts 200 ns. On
    the schematic at tt this moves the INL from 0.34 % to 0.25 %.
 
+Drawn ring too slow for the band
+   The drawn ring's nodes carry 11 to 13 fF of wiring, and trim 63 reaches only 36.5 MHz at
+   slow_hot and 40.0 MHz at slow_cold (``ring`` bench, extracted), below the calibrated band's
+   42.9 MHz. A 26-finger trim diode instead of 38 fingers raised the trim current 1.46 times,
+   but a lab run of the calibration with that drawn ring still ended at 37.1 MHz at slow_hot
+   (trim 62) and 42.3 MHz at tt, so the stage's own wiring, not its current, sets the rate
+   there. The trim diode keeps its 38 fingers. The models configuration simulates the
+   schematic until a compact stage, whose ring nodes stay within the stage on Metal1 and
+   Metal2, is drawn.
+
 Trim runs read a gated ring
    The ``ring`` bench's trim runs kept the gate bursts, which start 90 ns into each run. The
    drawn ring at trim 0 had not made three periods by then, so the bursts stretched the

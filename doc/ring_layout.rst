@@ -18,8 +18,10 @@ Build the layout and check it::
 ``make layout`` writes ``build/layout/ring.gds`` and the Magic cells beside it, and
 ``make layout-png`` redraws the picture above from that GDS. The ``ring`` configuration
 checks DRC and LVS, extracts the block (capacitance only) and runs the ``ring_start`` bench on
-the extracted netlist. The ``ring`` cell of the models configuration names the same GDS, so
-the ``ring`` and ``modulator`` benches simulate the extracted ring as well. Run
+the extracted netlist. LVS compares the layout with ``build/layout/ring_lvs.sp``, which
+``make layout`` writes from ``analog/ring.sp`` without its wire estimates. The models
+configuration still simulates the schematic with its estimates, because the drawn ring is
+too slow for the calibration at the slow corners (see Results). Run
 ``signoff extract signoff/ring.toml ring`` to see the extracted netlist in
 ``build/extracted/ring.spice`` within seconds.
 
@@ -105,9 +107,11 @@ ph net, so keep the buffer's output on one NMOS contact.
 Results
 -------
 
-The block measures 134 um by 73 um (signoff gives 9,791 um2), against 80 um by 50 um in the
-floorplan sketch. DRC (the kit's KLayout deck) finds no error, and LVS matches 98 devices and
-19 pins after the dummies are dropped. Magic's extraction puts 11.4 to 13.3 fF of wiring on
+With the keeper in every phase buffer the block measures 15,298 um2 (signoff), against 80 um
+by 50 um in the floorplan sketch, and ``signoff run signoff/ring.toml`` passes DRC, LVS, the
+extraction and its one row. The figures below were taken before the keeper, on a block of
+9,791 um2 with plain phase buffers, where DRC (the kit's KLayout deck) found no error and LVS
+matched 98 devices and 19 pins after the dummies were dropped. Magic's extraction puts 11.4 to 13.3 fF of wiring on
 each ring node (1 fF in the schematic's estimates), 3.9 to 4.1 fF on each buffer's inner node,
 2.7 to 2.9 fF on each phase output and about 1 fF on each gated node.
 
@@ -161,5 +165,14 @@ calibrated band, so the calibration cannot reach its band there. At trim 0 on ff
 passives at -40 C and 1.08 V the ring runs 22.9 MHz (at most 50). The
 INL meets its limit at tt and fast_cold and misses it at both slow corners. A compact stage,
 whose inverter and buffer share diffusion and whose ring nodes stay on Metal1 and Metal2
-within the stage, or a larger trim unit and base, is needed before the modulator is run with
-the drawn ring.
+within the stage, is needed before the modulator is run with the drawn ring. A larger trim
+unit alone does not do it: with the keeper buffers and a 26-finger trim diode (1.46 times the
+trim current), a lab run of the calibration alone ended at 37.1 MHz (trim 62) at slow_hot,
+38.7 MHz (trim 55) at slow_cold and 42.3 MHz (trim 34) at tt.
+
+Planted fault
+-------------
+
+``tests/faults/ring_phase_labels.patch`` labels the phase pins on the exits from left to right,
+as if the stages stood in index order. Only ph0 then lands on its own stage, and signoff's LVS
+reports the ring nodes wired differently (``signoff run signoff/ring.toml --only faults``).

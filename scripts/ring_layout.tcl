@@ -256,12 +256,12 @@ set x_lower [place_row trim_control lower $x_devices [list \
     {nmos 4 0.13 1 {t5 trim5 vss}}]]
 set band_right(trim_control) [expr {max($x_upper, $x_lower)}]
 
-# Trim mirror: the 26-finger diode and the base, each split over two rows
+# Trim mirror: the 38-finger diode and the base, each split over two rows
 set x_upper [place_row trim_mirror upper $x_devices [list \
-    {nmos 13 2 13 {nu nu vss}} \
+    {nmos 19 2 19 {nu nu vss}} \
     {nmos 10 2 10 {pl nu tb}}]]
 set x_lower [place_row trim_mirror lower $x_devices [list \
-    {nmos 13 2 13 {nu nu vss}} \
+    {nmos 19 2 19 {nu nu vss}} \
     {nmos 10 2 10 {pl nu tb}}]]
 set band_right(trim_mirror) [expr {max($x_upper, $x_lower)}]
 
