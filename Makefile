@@ -8,7 +8,7 @@ RTL       := rtl/lazuli_gate_logic.sv
 COSIM     := $(BUILD)/lazuli_gate_cosim
 NETLIST   := $(BUILD)/synth/lazuli_gate_logic.v
 
-.PHONY: all cosim synth test modulator-tt sim-tt signoff clean
+.PHONY: all cosim synth flow test modulator-tt sim-tt signoff clean
 
 all: cosim synth
 
@@ -24,6 +24,10 @@ synth: $(NETLIST)
 
 $(NETLIST): synth/synth.tcl $(RTL)
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
+
+# Routed logic through the stock OpenROAD flow, slack at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
 
 # Measurement tests
 test:

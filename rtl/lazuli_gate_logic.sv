@@ -29,6 +29,8 @@ module lazuli_gate_logic (
     } state_t;
 
     logic       clk_div;
+    logic       clk_root;
+    logic       clk_copy;
     logic       clkq_div;
     logic [1:0] reset_sync;
     logic       reset_done;
@@ -54,6 +56,7 @@ module lazuli_gate_logic (
 `ifndef SYNTHESIS
     initial begin
         clk_div  = 1'b0;
+        clk_copy = 1'b0;
         clkq_div = 1'b0;
         swap     = 1'b0;
     end
@@ -62,14 +65,34 @@ module lazuli_gate_logic (
     // Divide clk2x by two
     always_ff @(posedge clk2x) clk_div <= ~clk_div;
 
+    // Copy the divider for the clk output
+    // The clk and clkq outputs each come from a register that drives nothing
+    // else, so both follow clk2x through matched paths. The copy takes the
+    // divider's next state, so it never runs out of phase with the logic's
+    // clock, and it is a kit cell because synthesis would merge it with the divider.
+`ifdef SYNTHESIS
+    sg13g2_dfrbpq_1 clock_copy (.CLK(clk2x), .D(~clk_div), .RESET_B(1'b1), .Q(clk_copy));
+`else
+    always_ff @(posedge clk2x) clk_copy <= ~clk_div;
+`endif
+
     // Quadrature phase, half a clk2x period later
     always_ff @(negedge clk2x) clkq_div <= clk_div;
 
-    assign clk  = clk_div;
+    assign clk  = clk_copy;
     assign clkq = clkq_div;
 
+    // Buffer the divided clock into its tree
+    // The flow's generated clock sits on this buffer's output, because
+    // OpenROAD's tree builder stops on one at the divider register's own output.
+`ifdef SYNTHESIS
+    sg13g2_buf_1 clock_root (.A(clk_div), .X(clk_root));
+`else
+    assign clk_root = clk_div;
+`endif
+
     // Synchronise reset release to clk
-    always_ff @(posedge clk_div or negedge rst_n) begin
+    always_ff @(posedge clk_root or negedge rst_n) begin
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
@@ -77,7 +100,7 @@ module lazuli_gate_logic (
     assign reset_done = reset_sync[1];
 
     // Sample the ring phases every clock
-    always_ff @(posedge clk_div or negedge reset_done) begin
+    always_ff @(posedge clk_root or negedge reset_done) begin
         if (!reset_done) begin
             sample   <= '0;
             previous <= '0;
@@ -116,7 +139,7 @@ module lazuli_gate_logic (
     assign stepped = 7'(trim) + ((step == 7'd0) ? 7'd1 : step);
 
     // Calibrate the ring, then convert
-    always_ff @(posedge clk_div or negedge reset_done) begin
+    always_ff @(posedge clk_root or negedge reset_done) begin
         if (!reset_done) begin
             state        <= START;
             run          <= 1'b0;
@@ -177,7 +200,7 @@ module lazuli_gate_logic (
     end
 
     // Exchange the RZ half-cells every clock
-    always_ff @(posedge clk_div) swap <= ~swap;
+    always_ff @(posedge clk_root) swap <= ~swap;
 
     assign ready       = valid[1];
     assign transitions = sample ^ previous;
@@ -186,7 +209,7 @@ module lazuli_gate_logic (
     assign dac = ready ? transitions : (swap ? 7'b0001111 : 7'b0000111);
 
     // Count the transitions
-    always_ff @(posedge clk_div or negedge reset_done) begin
+    always_ff @(posedge clk_root or negedge reset_done) begin
         if (!reset_done) code <= 3'd0;
         else             code <= 3'(dac[0] + dac[1] + dac[2] + dac[3] + dac[4] + dac[5] + dac[6]);
     end
