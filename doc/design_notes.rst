@@ -126,6 +126,30 @@ DAC pattern during reset
    clock divider, and the 4/3 alternation holds the integrator still until the first samples
    are valid.
 
+clkq window at the routed logic's ports
+   In the first routed logic the clk port was driven by the divider register, which also feeds
+   the divided clock's tree and its own next state. At the slow corner clk left its port about
+   0.29 ns later than clkq left its own, against the 0.1 ns budget. The clk port now has its
+   own copy of the divider, a kit flip-flop that synthesis cannot merge away, so both ports
+   leave a register that drives nothing else. That left 0.141 ns at slow with a 5 % derate,
+   because the window compares each clkq edge with both clk edges and the registers' outputs
+   rise slower than they fall. buf_8 drivers on both ports gave 0.120 ns. The drivers are now
+   chosen by hand after the tree (buf_1 on clk, buf_2 on clkq), and the routed logic gives
+   0.082 ns at slow and 0.036 ns at fast.
+
+Forwarded clock in the repair session
+   With the slow and fast corners loaded together, the repair after the clock tree reported the
+   clkq window failing both ways at once (setup slack -0.38 ns, hold slack -0.60 ns), because
+   the forwarded clock's latency mixes the two corners. The repair could not mend it and would have added delay to clkq. The
+   SDC now creates the forwarded clock only with one corner loaded, and the flow script judges
+   the window in its own session at each corner.
+
+Density markers of the block
+   KLayout's DRC on the routed logic reports the global density rules of a chip (Activ,
+   GatPoly and Metal1 to Metal5 density, and their coverage in 800 um windows). The block has
+   no spacing or width marker. The flow's metal fill removed four of the fifteen markers. The
+   stock flow places no Activ or GatPoly fill, so the count cannot reach zero on the block alone.
+
 Ring
 ----
 

@@ -30,5 +30,6 @@ export POST_CTS_TCL           = $(LAZULI_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS   = $(LAZULI_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LAZULI_ROOT)/flow/fastroute.tcl
 
-# Fill without decap cells
+# Fill without decap cells, and fill the metals to their density
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 1

@@ -84,14 +84,17 @@ loop, calibration and power behave as designed. The DC rows are not met. Every l
 way it switches, and the loop sees about 4.5 edges a clock. The `dac` bench takes its codes
 away from the edges, so it does not show this yet. The ring's INL misses at slow_hot, because
 each stop moves the ring's phase by an amount that depends on where in a transition it stops
-(see `doc/design_notes.rst`). The model (SNDR and its agreement with the transistors), the logic
-bench and the logic's flow are not built yet. `signoff/pending` lists every open item with its
+(see `doc/design_notes.rst`). The model (SNDR and its agreement with the transistors) and the logic
+bench are not built yet. The logic is routed by the stock OpenROAD flow with no router violation
+and positive slack at the slow and fast corners (`doc/logic_flow.rst`), but KLayout still reports
+11 chip density markers on it. `signoff/pending` lists every open item with its
 figure.
 
 ## Set-up
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE
 code models and Icarus Verilog's `ivlng` library, Icarus Verilog, Yosys with `read_slang`,
+OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME` (for `make flow`),
 Tcl 8.6 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
