@@ -33,3 +33,16 @@ expect_error "slack against its delays" {flow_reports::endpoint_slacks [flow_tes
 expect_error "cut row" {flow_reports::endpoint_slacks [flow_test::case flow_setup_cut.rpt]} "unreadable line*"
 expect_error "no paths" {flow_reports::endpoint_slacks [flow_test::case flow_setup_no_paths.rpt]} "unreadable line*"
 expect_error "no matching endpoint" {flow_reports::worst_slack [list $fast] ready} "no matching endpoint*"
+
+# Take the router's last count, only from a finished route
+expect_equal "route violations cleared" {flow_reports::route_violations [flow_test::case flow_route.log]} 0
+expect_equal "route violations left" {flow_reports::route_violations [flow_test::case flow_route_left.log]} 3
+expect_error "unfinished route" {flow_reports::route_violations [flow_test::case flow_route_unfinished.log]} "detailed routing did not complete*"
+expect_error "route log without counts" {flow_reports::route_violations [flow_test::case flow_setup_slow.rpt]} "no violation count*"
+expect_error "missing route log" {flow_reports::route_violations [flow_test::case flow_route_absent.log]} "missing report*"
+
+# Count DRC markers in a whole report database
+expect_equal "DRC markers" {flow_reports::drc_markers [flow_test::case flow_drc.lyrdb]} 2
+expect_equal "clean DRC" {flow_reports::drc_markers [flow_test::case flow_drc_clean.lyrdb]} 0
+expect_error "cut DRC report" {flow_reports::drc_markers [flow_test::case flow_drc_cut.lyrdb]} "not a whole KLayout report database*"
+expect_error "empty DRC report" {flow_reports::drc_markers [flow_test::case empty.txt]} "empty report*"
