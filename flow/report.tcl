@@ -10,11 +10,10 @@ foreach liberty $::env(FLOW_LIBERTY) {
     read_liberty $liberty
 }
 read_db $results/$::env(FLOW_ODB)
-if {[file exists $results/6_final.spef]} {
-    read_spef $results/6_final.spef
-} else {
-    estimate_parasitics -placement
+if {![file exists $results/6_final.spef]} {
+    error "missing parasitics $results/6_final.spef"
 }
+read_spef $results/6_final.spef
 
 # Constrain the built tree
 set ::clock_tree_built 1
