@@ -1,7 +1,7 @@
 # Logic timing constraints
 
 set period 5.0
-set clk_out_ports [get_ports {dac[*] swap code[*] trim[*] run ready}]
+set clocked_outputs [get_ports {dac[*] swap code[*] trim[*] run ready}]
 
 # Define the clocks
 create_clock -name clk2x -period $period [get_ports clk2x]
@@ -27,8 +27,8 @@ set_false_path -from [get_ports rst_n]
 # Settle the outputs before the RZ window
 # The DAC takes dac and swap when clkq rises T/4 after clk, so every output
 # must settle within 2.5 ns of the ideal clk edge.
-set_output_delay -clock clk -max 7.5 $clk_out_ports
-set_output_delay -clock clk -min 0.0 $clk_out_ports
+set_output_delay -clock clk -max 7.5 $clocked_outputs
+set_output_delay -clock clk -min 0.0 $clocked_outputs
 
 # Hold clkq at T/4 after clk
 # clk is forwarded as a clock on its port, and clkq must follow each of its

@@ -36,10 +36,10 @@ stops the script with a non-zero exit, and no figure is printed.
        (``route_violations`` and ``drc_violations``)
      - 0
    * - ``setup_slack_ns``
-     - worst setup or recovery slack at the slow and fast corners
+     - worst setup or recovery slack at the slow and fast corners, the clkq window aside
      - at least 0
    * - ``hold_slack_ns``
-     - worst hold or removal slack at the slow and fast corners
+     - worst hold or removal slack at the slow and fast corners, the clkq window aside
      - at least 0
    * - ``clkq_skew_ns``
      - largest offset of a clkq edge from 2.5 ns after the clk edge before it, at the ports
