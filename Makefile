@@ -11,7 +11,7 @@ NETLIST   := $(BUILD)/synth/lazuli_gate_logic.v
 LAYOUT    := $(BUILD)/layout/ring.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim synth layout layout-png test modulator-tt sim-tt signoff clean
+.PHONY: all cosim synth layout layout-png flow test modulator-tt sim-tt signoff clean
 
 all: cosim synth
 
@@ -42,6 +42,10 @@ layout-png: doc/ring_layout.png
 
 doc/ring_layout.png: $(LAYOUT) scripts/ring_layout_png.py
 	$(PYTHON_EXE) scripts/ring_layout_png.py $(LAYOUT) $@
+
+# Routed logic through the stock OpenROAD flow, slack at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
 
 # Measurement tests
 test:
