@@ -127,6 +127,15 @@ Strongest clock buffer
 Logic and co-simulation
 -----------------------
 
+Calibration stop at the band's edge
+   With the stop at 49 transitions in 8 clocks (43.75 MHz), the modulator at slow_cold
+   calibrated to 42.90 MHz against the band's 42.9 MHz floor. A count of 49 can come from any
+   rate between 42.9 and 44.6 MHz, because the 8-clock window catches one transition more or
+   less, and an Icarus run of the logic against a ring whose rate follows units to the power
+   0.852 stopped at 42.33 to 42.89 MHz for trim-0 rates of 15, 19 and 35 MHz. The stop is now
+   at 50 (44.6 MHz), and the same runs end between 43.08 and 46.0 MHz for trim-0 rates of
+   15 to 46 MHz, ready within 44 clocks.
+
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
    reached ph[6] and the divider never toggled. ngspice's d_cosim maps the first node of a

@@ -52,7 +52,7 @@ First review
      - serious
      - Six-bit trim on a base of 20 half-size units (steps near 3 %), 8-clock counts, start
        code from a 16-entry table of the trim-0 count, at most two verify steps sized from the
-       missing count, stop at 49 transitions in 8 clocks.
+       missing count, stop at 50 transitions in 8 clocks.
      - ``modulator`` calibrates from reset and prints ``trim``, ``ready_clocks`` and
        ``cal_mhz``, held by row ``ring_calibrated_mhz`` at every corner. The logic bench is not
        built yet.

@@ -14,8 +14,9 @@ module lazuli_gate_logic (
     output logic       ready
 );
 
-    // Calibration: 49 transitions in 8 clocks is 43.75 MHz, the ring's base is 20 units
-    localparam int unsigned TARGET   = 49;
+    // Calibration: 50 transitions in 8 clocks is 44.6 MHz, the ring's base is 20 units
+    // A count of 50 can come from 43.75 to 45.5 MHz, which keeps the stop inside 42.9 to 46.9 MHz.
+    localparam int unsigned TARGET   = 50;
     localparam int unsigned BASE     = 20;
     localparam int unsigned WINDOW   = 8;
     localparam int unsigned SETTLE   = 2;
@@ -118,7 +119,7 @@ module lazuli_gate_logic (
 
     // Start code from the trim-0 count
     // Each entry is one code below the code at which a ring in the middle of
-    // that count reaches 49, with the rate taken as units to the power 0.852
+    // that count reaches 49 (one to two below 50), with the rate taken as units to the power 0.852
     // (measured from 14 to 26 units at tt and on fast silicon). A ring faster
     // than the table starts from code 0 and steps up.
     function automatic logic [5:0] start_code(input logic [5:0] count);
@@ -133,7 +134,7 @@ module lazuli_gate_logic (
     endfunction
 
     // Step up by the codes that the missing transitions ask for, rounded down:
-    // one code adds about 0.852 / (BASE + trim) of the rate, and 3/128 stands in for 1 / (0.852 x 49).
+    // one code adds about 0.852 / (BASE + trim) of the rate, and 3/128 stands in for 1 / (0.852 x 50).
     assign deficit = 6'(TARGET) - next_tally;
     assign step    = 7'((13'(BASE + trim) * 13'(deficit) * 13'd3) >> 7);
     assign stepped = 7'(trim) + ((step == 7'd0) ? 7'd1 : step);

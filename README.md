@@ -28,8 +28,8 @@ The RZ window is clkq, high from T/4 to 3T/4 and centred on the carrier minimum.
 resistor R_z in series with each C_int cancels the integrator's lag, and the OTA's tail copies a
 beta multiplier on rsil, so the loop's unity gain and the R_z C_int zero both follow R C of the
 kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
-picks a start code from a table, and steps up at most twice until a count of 49 in 8 clocks
-(43.75 MHz) is reached. The ring then runs between 42.9 and 46.9 MHz, and ready rises within
+picks a start code from a table, and steps up at most twice until a count of 50 in 8 clocks
+(44.6 MHz) is reached. The ring then runs between 42.9 and 46.9 MHz, and ready rises within
 48 clocks. You must reset the converter after a change of 10 C or 2 % of supply.
 
 ## Results
