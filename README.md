@@ -24,7 +24,10 @@ The mean output code is 3.5 + 10 x V_id (volts), so -50 %, 0 and +50 % of full s
 3.5 and 4.5. The gain is set by the ratio of R_b to R_in, because the DAC unit current is
 VREF / R_b and R_b is four R_in units in series.
 
-The RZ window is clkq, high from T/4 to 3T/4 and centred on the carrier minimum. An rsil
+The RZ window is clkq, high from T/4 to 3T/4 and centred on the carrier minimum. Inside the
+DAC, clkq passes two inverters, as clk does in the carrier, so the window follows the carrier
+over the corners, and each unit's steering switches break before they make, so that a bit edge
+leaves no charge on the virtual grounds. An rsil
 resistor R_z in series with each C_int cancels the integrator's lag, and the OTA's tail copies a
 beta multiplier on rsil, so the loop's unity gain and the R_z C_int zero both follow R C of the
 kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
@@ -95,7 +98,8 @@ figure.
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE
 code models and Icarus Verilog's `ivlng` library, Icarus Verilog, Yosys with `read_slang`,
-OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME` (for `make flow`),
+Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME`
+(for `make flow`),
 Tcl 8.6 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
