@@ -117,6 +117,16 @@ Charge at every bit edge
    3 and 4: between 6 and 7 the integrated charge is large, and the solver's relative error
    (reltol 1e-4) gave up to 3.6e-4 code an edge, which moved with unrelated sizes.
 
+Compression in the loop
+   With the DAC's window gates behind the second inverter, the eight modulator runs of CI put
+   -50 % of full scale at 2.5156 and +50 % at 4.4707 on average, a span of 1.955 codes against
+   2, and the typical DC row missed by two counts in 64 (0.78 %). Four lab runs with the
+   break-before-make switches alone spanned 2.004 codes on average, and three lab runs with the
+   second inverter 1.974. The ``dac`` bench, with the virtual grounds held at 0.35 V, gives a
+   gain error of -0.06 % at tt, so the loop sees a window that the bench does not: qb's PMOS
+   was cut from 12 to 4.5 um to set the width, and a slow crossing lets the virtual ground's
+   movement during the window change the charge. This is not mended yet.
+
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
    DC error from 0.56 to 0.20 % of full scale at slow_hot, but from 0.012 to 0.24 % at tt,

@@ -37,62 +37,57 @@ picks a start code from a table, and steps up at most twice until a count of 50 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run
-signoff/lazuli_gate.toml`, all benches at the four locked corners and four mismatch samples,
-eight runs at a time on eight cores). Every figure is from the schematic with estimated wire
-loads, and the logic runs as RTL in co-simulation. The ring has since been drawn, and its
-benches now simulate the extracted layout (see `doc/ring_layout.rst` for its figures). Noise is an
-estimate from .noise, because ngspice's transient is noiseless. The run time is that of one
-bench at tt with the other runs beside it (the modulator's over all its corners and samples).
+The figures below come from one run of `.ci/run` on a clean clone of commit 7ef2254, which starts
+`signoff run signoff/lazuli_gate.toml` (every bench at the four locked corners and four mismatch
+samples, eight modulator runs at a time on eight cores) and `signoff run signoff/ring.toml` at
+once. Unless a row says extracted, every figure is from the schematic with estimated wire loads,
+and the logic runs as RTL in co-simulation. Noise is an estimate from .noise, because ngspice's
+transient is noiseless. The modulator's run time is its own `run_minutes` at tt beside the other
+runs.
 
-| Bench | Figure | tt | slow_hot | slow_cold | fast_cold | Limit | Run time |
+| Bench | Figure | Source | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct (% of full scale) | 1.56 | 1.95 | 1.17 | 1.17 | 0.75 at tt, 1.5, unmet | 22 to 27 min |
-| `modulator` | mean codes at -50, 0, +50 % | 2.4375, 3.4375, 4.4375 | 2.4375, 3.4219, 4.4531 | 2.4531, 3.4531, 4.5 | 2.4688, 3.4531, 4.4531 | 2.5, 3.5, 4.5 | |
-| `modulator` | error_pct in four mismatch samples | 1.95 in each | | | | 1.5, unmet | |
-| `modulator` | power_mw | 1.55 | 1.02 | 1.31 | 2.49 | 3 at tt | |
-| `modulator` | cal_mhz (calibrated ring) and trim | 44.41, 18 | 43.28, 32 | 42.98, 23 | 44.34, 8 | 42.9 to 46.9 | |
-| `modulator` | window_offset_ns (clkq centre to carrier minimum) | 0.156 | 0.229 | 0.191 | 0.094 | | |
-| `noise` | vn_uv (uV rms) | 25.7 | 31.7 | 22.9 | 19.7 | 35 | 6 s |
-| `ota` | pm_deg | 73.7 | 78.8 | 80.8 | 68.0 | 55 | 62 s |
-| `ota` | gain_db | 69.9 | 66.2 | 72.6 | 70.7 | 50 | |
-| `ota` | cm_pm_deg | 68.1 | 73.1 | 66.7 | 63.4 | 45 | |
-| `ota` | lag_ns at the comparator inputs | 0.003 | 0.013 | 0.020 | 0.001 | 0.1 | |
-| `ota` | startup_ns | 627 | 763 | 592 | 487 | 1000 | |
-| `ring` | inl_pct | 0.34 | 0.52 | 0.54 | no value | 0.5, extracted, unmet | 4.2 min |
-| `ring` | freq_mhz at trim 20 | 46.6 | 35.9 | 40.8 | 62.4 | | |
-| `bias` | startup_ns | 327 | 558 | 319 | 287 | 1000 | 4 s |
-| `bias` | pm_deg | 60.4 | 63.9 | 60.4 | 55.8 | 45 | |
-| `carrier` | pm_deg | 48.7 | 49.0 | 51.6 | 54.7 | 45 | 3.2 min |
-| `carrier` | lost_pulses over 10 to 90 % duty | 0 | 0 | 0 | 0 | 0 | |
-| `carrier` | pp_v | 0.49 | 0.32 | 0.44 | 0.81 | | |
-| `carrier` | comparator delay_spread_ns | 0.25 | 0.13 | 0.30 | 0.44 | | |
-| `dac` | dc_error_pct (offset and gain of the charge per code) | 0.012 | 0.56 | 0.34 | 0.24 | 0.05 at tt, 0.5, unmet at slow_hot | 38 s |
+| `modulator` | error_pct (% of full scale) | schematic | 0.78 | 1.17 | 1.17 | 0.39 | 0.75 at tt, unmet; 1.5 |
+| `modulator` | mean codes at -50, 0, +50 % | schematic | 2.5313, 3.5, 4.4688 | 2.5313, 3.5, 4.4531 | 2.5156, 3.5156, 4.4531 | 2.5156, 3.5156, 4.5 | 2.5, 3.5, 4.5 |
+| `modulator` | error_pct in mismatch samples 1 to 4 | schematic | 0.78, 0.78, 0.39, 1.17 | | | | 1.5 |
+| `modulator` | power_mw | schematic | 1.58 | 1.05 | 1.34 | 2.53 | 3 at tt |
+| `modulator` | cal_mhz (calibrated ring) and trim | schematic | 44.26, 19 | 43.28, 35 | 44.09, 27 | 44.81, 9 | 42.9 to 46.9 |
+| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.073 | 0.104 | 0.054 | 0.041 | 0.1 at tt |
+| `modulator` | run_minutes | | 23.9 | 22.1 | 23.0 | 26.7 | 60 |
+| `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
+| `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
+| `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
+| `ota` | cm_pm_deg | schematic | 67.9 | 72.9 | 66.5 | 63.0 | 45 |
+| `ota` | lag_ns at the comparator inputs | schematic | 0.0001 | 0.015 | 0.022 | 0.004 | 0.1 |
+| `ota` | startup_ns | schematic | 627 | 763 | 588 | 487 | 1000 |
+| `ring` | inl_pct | schematic | 0.22 | 0.36 | 0.15 | 0.30 | 0.5, judged extracted |
+| `ring` | freq_mhz at trim 20 | schematic | 45.3 | 34.9 | 39.5 | 60.7 | |
+| `ring_start` | freq_mhz at trim 0 | extracted | 13.6 | 10.6 | 12.2 | 18.5 | 50 |
+| `bias` | startup_ns | schematic | 327 | 558 | 319 | 287 | 1000 |
+| `bias` | pm_deg | schematic | 60.4 | 63.9 | 60.4 | 55.8 | 45 |
+| `carrier` | pm_deg | schematic | 59.9 | 65.5 | 61.8 | 63.4 | 45 |
+| `carrier` | lost_pulses over 10 to 90 % duty | schematic | 0 | 0 | 0 | 0 | 0 |
+| `carrier` | pp_v | schematic | 0.49 | 0.31 | 0.44 | 0.81 | |
+| `carrier` | comparator delay_spread_ns | schematic | 0.15 | 0.11 | 0.31 | 0.31 | |
+| `dac` | dc_error_pct (charge per code and bit edges) | schematic | 0.035 | 0.059 | 0.434 | 0.026 | 0.05 at tt, 0.5 |
 
-The crossed-supply rows are met. The carrier's mean sits 101.9 mV above vcm on fast silicon at
--40 C and 1.08 V (100 to 120 mV), the ring at trim 0 there runs 35.2 MHz (at most 50), and the
-ring at trim 63 on slow silicon at 85 C and 1.32 V runs 64.7 MHz (at least 42.9). The whole of
-CI took 32 minutes.
+The crossed-supply rows are met on the schematic: the carrier's mean sits 101.5 mV above vcm on
+fast silicon at -40 C and 1.08 V (100 to 120 mV), the ring at trim 0 there runs 34.1 MHz (at
+most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 63.0 MHz (at least 42.9).
+The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.814 ns, a hold slack of
+0.116 ns and a clk-to-clkq skew of 0.083 ns (at most 0.1) over its slow and fast corners, with
+no router violation but 11 chip density markers from KLayout. The ring's layout
+(`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its planted
+layout fault is caught by LVS. The whole of CI took 38 minutes.
 
-The ring's phase buffers have since gained a weak keeper, and the table's ring rows predate it.
-With it, the `ring` bench run one corner at a time with `signoff sim` gives an INL of 0.26, 0.82,
-0.13 and 0.08 % at tt, slow_hot, slow_cold and fast_cold, and every phase output changes once per
-transition. The ring at trim 0 runs 34.1 MHz on fast silicon at -40 C and 1.08 V, and at trim 63
-63.0 MHz on slow silicon at 85 C and 1.32 V. The modulator at fast_cold runs to the end in
-26.4 minutes with a DC error of 1.56 % (mean codes 2.46875, 3.4375 and 4.4375, against 1.17 %
-in the table). The other corners and the mismatch samples have not been run with the keeper yet.
-
-The whole modulator now runs to the end at every corner and in every mismatch sample, and its
-loop, calibration and power behave as designed. The DC rows are not met. Every level settles
-0.03 to 0.06 code low, because each DAC bit edge leaves about +0.014 code of charge whichever
-way it switches, and the loop sees about 4.5 edges a clock. The `dac` bench takes its codes
-away from the edges, so it does not show this yet. The ring's INL misses at slow_hot, because
-each stop moves the ring's phase by an amount that depends on where in a transition it stops
-(see `doc/design_notes.rst`). The model (SNDR and its agreement with the transistors) and the logic
-bench are not built yet. The logic is routed by the stock OpenROAD flow with no router violation
-and positive slack at the slow and fast corners (`doc/logic_flow.rst`), but KLayout still reports
-11 chip density markers on it. `signoff/pending` lists every open item with its
-figure.
+The DC transfer now carries no offset from the DAC's bit edges, which used to pull every level
+0.03 to 0.06 code low. Every corner and mismatch sample meets its 1.5 %, but the typical row
+misses by two counts in 64: the eight runs together show a compression near -2 % of the span
+that most likely came with the DAC's slower window gates, and the 64-cycle window term sits on
+top of it. The drawn ring is not yet simulated in the models configuration, because its nodes
+carry 11 to 13 fF of wiring and the calibration cannot reach its band at the slow corners with
+it. The model (SNDR and its agreement with the transistors) and the logic bench are not built
+yet. `signoff/pending` lists every open item with its figure.
 
 ## Set-up
 
