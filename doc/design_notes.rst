@@ -125,7 +125,10 @@ Compression in the loop
    second inverter 1.974. The ``dac`` bench, with the virtual grounds held at 0.35 V, gives a
    gain error of -0.06 % at tt, so the loop sees a window that the bench does not: qb's PMOS
    was cut from 12 to 4.5 um to set the width, and a slow crossing lets the virtual ground's
-   movement during the window change the charge. This is not mended yet.
+   movement during the window change the charge. A lab run at tt of the present design with the
+   earlier window gates (clkq direct, 12 um in qb's PMOS) gave 2.5, 3.4688 and 4.4844, a span of
+   1.984 codes, but missed the row as well (0.78 %), because the state changed by -96 mV across
+   the 0 % window. This is not mended yet.
 
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the

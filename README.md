@@ -53,7 +53,7 @@ runs.
 | `modulator` | power_mw | schematic | 1.58 | 1.05 | 1.34 | 2.53 | 3 at tt |
 | `modulator` | cal_mhz (calibrated ring) and trim | schematic | 44.26, 19 | 43.28, 35 | 44.09, 27 | 44.81, 9 | 42.9 to 46.9 |
 | `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.073 | 0.104 | 0.054 | 0.041 | 0.1 at tt |
-| `modulator` | run_minutes | | 23.9 | 22.1 | 23.0 | 26.7 | 60 |
+| `modulator` | run_minutes | | 25.3 | 23.3 | 24.7 | 27.2 | 60 |
 | `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
 | `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
 | `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
