@@ -78,7 +78,11 @@ The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.814 ns, a hold 
 0.116 ns and a clk-to-clkq skew of 0.083 ns (at most 0.1) over its slow and fast corners, with
 no router violation but 11 chip density markers from KLayout. The ring's layout
 (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its planted
-layout fault is caught by LVS. The whole of CI took 38 minutes.
+layout fault is caught by LVS. At tt, with the other runs beside them, the benches took 51 s
+(`noise`), 60 s (`ota`), 4.3 min (`ring`), 4 s (`bias`), 2.6 min (`carrier`) and 2.7 min
+(`dac`), and the flow 8.2 min. The whole of CI took 40 minutes and ended in SIGNOFF OPEN for
+the models configuration (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for the
+ring.
 
 The DC transfer now carries no offset from the DAC's bit edges, which used to pull every level
 0.03 to 0.06 code low. Every corner and mismatch sample meets its 1.5 %, but the typical row
