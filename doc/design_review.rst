@@ -118,9 +118,10 @@ or as an item of ``signoff/pending``.
        silicon at -40 C and 1.08 V, so the trim now has six bits on a lower base.
      - Rows ``ring_fast_low_supply_mhz`` (trim 0, ff, -40 C, 1.08 V) and
        ``ring_slow_high_supply_mhz`` (trim 63, ss, 85 C, 1.32 V) on the ``ring`` bench. A lab
-       run of the calibration alone (the modulator bench cut at 950 ns, outside CI) ends at
-       trim 5, 43.35 MHz, ready after 43.8 clocks on ff/bcs at -40 C and 1.08 V, and at trim
-       31, 43.69 MHz, ready after 33.8 clocks on ss/wcs at 85 C and 1.32 V.
+       run of the calibration alone (the modulator bench cut at 950 ns, outside CI, with the
+       stop still at 49 transitions) ends at trim 5, 43.35 MHz, ready after 43.8 clocks on
+       ff/bcs at -40 C and 1.08 V, and at trim 31, 43.69 MHz, ready after 33.8 clocks on ss/wcs
+       at 85 C and 1.32 V. It has not been rerun with the stop at 50.
    * - R3
      - clkq's edges come from the falling edges of clk2x, so the window centre moves by
        (duty - 50 %) x 5 ns. A 45 % clk2x puts it 0.25 ns early.
