@@ -51,20 +51,15 @@ module lazuli_gate_logic (
     logic [6:0] step;
     logic [6:0] stepped;
 
-    // The divider and swap have no reset, so the clocks, the carrier and the
-    // DAC's 4/3 alternation run while rst_n is low. Any power-up state of
-    // these toggles is valid; simulation starts them at zero.
-`ifndef SYNTHESIS
-    initial begin
-        clk_div  = 1'b0;
-        clk_copy = 1'b0;
-        clkq_div = 1'b0;
-        swap     = 1'b0;
-    end
-`endif
-
     // Divide clk2x by two
-    always_ff @(posedge clk2x) clk_div <= ~clk_div;
+    // rst_n clears the divider, its copies and swap, because the gate netlist has
+    // no power-up state, so the clocks stand still in reset. The release needs no
+    // synchroniser, because any phase of the divider is valid and each copy follows
+    // it within one clk2x edge.
+    always_ff @(posedge clk2x or negedge rst_n) begin
+        if (!rst_n) clk_div <= 1'b0;
+        else        clk_div <= ~clk_div;
+    end
 
     // Copy the divider for the clk output
     // The clk and clkq outputs each come from a register that drives nothing
@@ -72,13 +67,19 @@ module lazuli_gate_logic (
     // divider's next state, so it never runs out of phase with the logic's
     // clock, and it is a kit cell because synthesis would merge it with the divider.
 `ifdef SYNTHESIS
-    sg13g2_dfrbpq_1 clock_copy (.CLK(clk2x), .D(~clk_div), .RESET_B(1'b1), .Q(clk_copy));
+    sg13g2_dfrbpq_1 clock_copy (.CLK(clk2x), .D(~clk_div), .RESET_B(rst_n), .Q(clk_copy));
 `else
-    always_ff @(posedge clk2x) clk_copy <= ~clk_div;
+    always_ff @(posedge clk2x or negedge rst_n) begin
+        if (!rst_n) clk_copy <= 1'b0;
+        else        clk_copy <= ~clk_div;
+    end
 `endif
 
     // Quadrature phase, half a clk2x period later
-    always_ff @(negedge clk2x) clkq_div <= clk_div;
+    always_ff @(negedge clk2x or negedge rst_n) begin
+        if (!rst_n) clkq_div <= 1'b0;
+        else        clkq_div <= clk_div;
+    end
 
     assign clk  = clk_copy;
     assign clkq = clkq_div;
@@ -201,7 +202,10 @@ module lazuli_gate_logic (
     end
 
     // Exchange the RZ half-cells every clock
-    always_ff @(posedge clk_root) swap <= ~swap;
+    always_ff @(posedge clk_root or negedge rst_n) begin
+        if (!rst_n) swap <= 1'b0;
+        else        swap <= ~swap;
+    end
 
     assign ready       = valid[1];
     assign transitions = sample ^ previous;
