@@ -11,7 +11,7 @@ NETLIST   := $(BUILD)/synth/lazuli_gate_logic.v
 LAYOUT    := $(BUILD)/layout/ring.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim synth layout layout-png flow test modulator-tt sim-tt signoff clean
+.PHONY: all cosim synth layout layout-png flow logic test modulator-tt sim-tt signoff clean
 
 all: cosim synth
 
@@ -46,6 +46,10 @@ doc/ring_layout.png: $(LAYOUT) scripts/ring_layout_png.py
 # Routed logic through the stock OpenROAD flow, slack at the slow and fast corners
 flow:
 	tclsh scripts/flow.tcl
+
+# Logic bench on the RTL and reset test on the gate netlist, in Icarus
+logic:
+	tclsh tests/logic/run.tcl
 
 # Measurement tests
 test:
