@@ -156,10 +156,11 @@ Bit order of d_cosim
    from its most significant bit.
 
 DAC pattern during reset
-   With swap held in reset, the DAC rested at code 3 in every clock instead of alternating 4
-   and 3, so the integrator would ramp for the whole reset. swap now toggles freely like the
-   clock divider, and the 4/3 alternation holds the integrator still until the first samples
-   are valid.
+   With swap held in reset and clkq running, the DAC rested at code 3 in every clock instead of
+   alternating 4 and 3, so the integrator would ramp for the whole reset. swap was then left to
+   toggle freely like the clock divider. Both are cleared by rst_n again (see Unknown clocks in
+   the gate netlist), but clkq now stays low in reset as well, so the RZ units rest in their
+   split state and put no charge on the integrator.
 
 clkq window at the routed logic's ports
    In the first routed logic the clk port was driven by the divider register, which also feeds
@@ -184,6 +185,24 @@ Density markers of the block
    GatPoly and Metal1 to Metal5 density, and their coverage in 800 um windows). The block has
    no spacing or width marker. The flow's metal fill removed four of the fifteen markers. The
    stock flow places no Activ or GatPoly fill, so the count cannot reach zero on the block alone.
+
+Unknown clocks in the gate netlist
+   The reset test of the gate netlist found ``dac[3]``, clk, clkq and swap unknown after the
+   release, and the logic never left reset. The divider, its copies and swap had no reset and
+   took their first value from ``initial`` blocks, which synthesis drops, so the divided clock
+   stayed unknown and nothing behind it was clocked. rst_n now clears them, the ``initial``
+   blocks are gone, and the test finds no unknown bit. The clocks now stand still in reset, so
+   the carrier does not ramp and its level servo starts at the release. Lab runs of the bias
+   and the carrier alone, with clk held low until 405 ns, put the carrier's mean within 0.2 mV
+   of its final value from 0.9 us on at tt, slow_hot and slow_cold, and from 1.0 us on at
+   fast_cold (0.6 us with a free-running clock), before the modulator's first window at
+   1.06 us. The modulator bench has not been run with this reset.
+
+Ring above the band at trim 0
+   In the logic bench a ring that runs at 47 MHz on trim 0 ends at 46.99 MHz, above the
+   42.9 to 46.9 MHz band, because the trim only raises the rate and the calibration cannot
+   slow the ring. There is no fix in the logic. The ring must stay under 46.9 MHz at trim 0 at
+   every corner, and the four 47 MHz cases stay in the bench as misses.
 
 Ring
 ----

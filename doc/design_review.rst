@@ -54,14 +54,15 @@ First review
        code from a 16-entry table of the trim-0 count, at most two verify steps sized from the
        missing count, stop at 50 transitions in 8 clocks.
      - ``modulator`` calibrates from reset and prints ``trim``, ``ready_clocks`` and
-       ``cal_mhz``, held by row ``ring_calibrated_mhz`` at every corner. The logic bench is not
-       built yet.
+       ``cal_mhz``, held by row ``ring_calibrated_mhz`` at every corner. The ``logic`` bench
+       sweeps the trim-0 rate from 21 to 47 MHz at trim exponents of 0.80, 0.852 and 0.90.
    * - 6
      - Both sample registers are clear after reset, so the first XOR is the phase itself.
      - serious
      - The DAC holds a 4/3 alternation until both registers hold ring samples, and the
        calibration takes a reference sample on the first clk after run rises.
-     - ``modulator`` runs from reset. The logic bench is not built yet.
+     - ``modulator`` runs from reset. The ``logic`` bench starts a 46 MHz ring at trim 0 with
+       four phases high.
    * - 7
      - The 64-cycle mean errs by the change of integrator state across the window, up to 0.78 %
        of full scale.

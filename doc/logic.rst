@@ -1,0 +1,271 @@
+Converter logic
+===============
+
+The logic divides the 200 MHz bench clock clk2x into the 100 MHz sampling clock clk and its
+quadrature clkq, samples the seven ring phases on every rising clk, and XORs each sample with
+the one before. Each XOR bit drives one DAC unit, and the registered count of the bits is the
+output code. After reset the logic calibrates the ring before it raises ready. It is written in
+SystemVerilog (``rtl/lazuli_gate_logic.sv``) and synthesised onto sg13g2_stdcell.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk2x``
+     - in
+     - 1
+     - bench clock, 200 MHz
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``ph``
+     - in
+     - 7
+     - buffered ring phases, asynchronous to the clock
+   * - ``dac``
+     - out
+     - 7
+     - one bit per DAC unit, valid 2.5 ns after the rising clk
+   * - ``code``
+     - out
+     - 3
+     - count of the ``dac`` bits of the clock before
+   * - ``trim``
+     - out
+     - 6
+     - ring trim code, added to the ring's base of 20 units
+   * - ``run``
+     - out
+     - 1
+     - runs the ring free during the calibration
+   * - ``clk``
+     - out
+     - 1
+     - clk2x divided by two
+   * - ``clkq``
+     - out
+     - 1
+     - clk delayed by a quarter period (2.5 ns)
+   * - ``swap``
+     - out
+     - 1
+     - exchanges the RZ half-cells, toggles every clock
+   * - ``ready``
+     - out
+     - 1
+     - asserted once the ring is calibrated and both samples are ring data
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock
+     - Reset
+     - Function
+   * - ``clk_div``
+     - rising clk2x
+     - ``rst_n``
+     - divider, drives the logic's clock tree through ``clock_root``
+   * - ``clk_copy`` (cell ``clock_copy``)
+     - rising clk2x
+     - ``rst_n``
+     - copy of the divider for the ``clk`` port
+   * - ``clkq_div``
+     - falling clk2x
+     - ``rst_n``
+     - quadrature clock for the ``clkq`` port
+   * - ``swap``
+     - rising clk
+     - ``rst_n``
+     - RZ half-cell exchange
+   * - ``reset_sync``
+     - rising clk
+     - ``rst_n``
+     - two-stage synchroniser, its last stage is ``reset_done``
+   * - ``sample``, ``previous``
+     - rising clk
+     - ``reset_done``
+     - the last two phase samples
+   * - ``state``, ``run``, ``trim``, ``wait_count``, ``window_count``, ``tally``, ``steps``,
+       ``first_window``, ``valid``
+     - rising clk
+     - ``reset_done``
+     - calibration
+   * - ``code``
+     - rising clk
+     - ``reset_done``
+     - count of the ``dac`` bits
+
+``clock_copy`` and the buffer ``clock_root`` are kit cells in synthesis, so that the copy is not
+merged with the divider and the generated clock has a pin to sit on. The Logic flow document
+describes why.
+
+Reset
+-----
+
+While ``rst_n`` is low every register is cleared. The divider, its copies and swap are cleared
+by ``rst_n`` itself, so clk and clkq stay low and the RZ units stay in their split state, with
+no differential current into the integrator. The carrier does not ramp while clk is low, so
+its level servo settles after the release, within 0.6 us at every locked corner. Hold ``rst_n``
+low until the bias has started, 0.4 us after the supply ramp.
+
+The first rising clk2x edge after the release starts the clocks. clk rises on that edge and clkq
+half a clk2x period later. The rest of the logic leaves reset on the second clk edge, through
+the synchroniser. The release of the divider needs no synchroniser, because any phase of the
+divider is valid and each copy follows the divider within one clk2x edge.
+
+Calibration
+-----------
+
+The calibration starts as soon as the logic leaves reset. It raises ``run``, takes a reference
+sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. A start code
+is taken from a 16-entry table of that count. The logic then counts again, and steps the trim up
+by the codes that the missing transitions ask for, at most twice, until a count reaches 50
+transitions in 8 clocks (44.6 MHz). It then drops ``run`` and raises ``ready`` two clocks later.
+Until ``ready`` the DAC alternates between 4 and 3 units, which is mid-code on average. The ring
+must run below 46.9 MHz at trim 0, because the trim only speeds it up. You must reset the
+converter after a change of 10 C or 2 % of supply.
+
+Testbench
+---------
+
+Run the testbench and the reset test from the project's root:
+
+    make logic
+
+``make logic`` runs ``tclsh tests/logic/run.tcl``, which is also the ``logic`` bench of
+``signoff/lazuli_gate.toml``. The script brings the gate netlist up to date (``make synth``),
+compiles and runs both benches in Icarus, echoes one line per case as it goes, and prints
+``failures`` and ``x_outputs``. A missing file, a compile error or a missing count line ends it
+with a non-zero exit.
+
+The ring around the logic is ``lazuli_gate_ring_model`` from the project's model
+(``model/lazuli_gate_model.sv``). Until that file exists, the bench uses the provisional copy in
+``tests/logic/ring_model_provisional.sv``, and it prints which one it used. At trim k the ring
+runs at F0 x ((20 + k)/20) to the power of the trim exponent, its seven phases change one after
+another every 1/(14 f), and it stands still while neither ``gate`` nor ``run`` is high.
+
+Every case is its own copy of the logic and the ring, and all cases run side by side on one
+clk2x. Reset is held from power-up and released at 101.25 ns, between clk2x edges. Before the
+release, each case moves its ring by 0 to 6 phases, so the calibration starts from a ring that
+was stopped mid-rotation. After the release, ``gate`` carries a pulse centred on the falling clk
+in every clock, 1 to 9 ns wide. Each case runs for 900 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Trim-0 rate (MHz)
+     - Trim exponent
+     - Jitter (ps rms per transition)
+     - Phases moved in reset
+   * - 0 to 26
+     - 21 to 47 in 1 MHz steps
+     - 0.852
+     - 0
+     - case number modulo 7
+   * - 27 to 53
+     - 21 to 47
+     - 0.80
+     - 0
+     - as above
+   * - 54 to 80
+     - 21 to 47
+     - 0.90
+     - 0
+     - as above
+   * - 81 to 83
+     - 46
+     - 0.852, 0.80, 0.90
+     - 0
+     - 4
+   * - 84 to 86
+     - 21, 34, 47
+     - 0.852
+     - 5
+     - 1, 2, 3
+
+The exponent 0.852 is the ring's own at tt and on fast silicon, and 0.80 and 0.90 stand for the
+corners. Cases 81 to 83 are the design review's finding 6, a ring at 46 MHz on trim 0 that
+stopped with four phases high. The sweep covers finding 5.
+
+Each case checks every clock against its own reference. Outputs are read in the middle of the
+clock, and the reference samples the phases on the rising clk as the logic does. A check that
+fails adds one to ``failures``.
+
+- Once ``ready`` is high, ``dac`` equals the last phase sample XORed with the one before.
+- ``code`` equals the number of ``dac`` bits of the clock before.
+- ``swap`` changes in every clock.
+- Every clk edge follows the last by 5 ns, and every clkq edge follows a clk edge of the same
+  direction by 2.5 ns, within 1 ps.
+- Before ``ready``, ``dac`` holds 3 or 4 bits, alternately.
+- ``ready`` rises within 48 clocks of the release and never falls.
+- The ring's free-running rate at the final trim lies between 42.9 and 46.9 MHz, and at no trim
+  of the search is it above 50 MHz. Each rate comes from the mean interval between the ring's
+  transitions while ``run`` is high.
+
+The phases reach the logic 0.25 ps after the ring model changes them. The clocks sit half a
+picosecond off the ring model's picosecond grid, so a phase edge never shares a time step with
+a sampling edge and the logic and the reference always see the same sample.
+
+Reset test
+----------
+
+The reset test runs the gate netlist (``build/synth/lazuli_gate_logic.v``) with the kit's
+standard-cell Verilog models, without delays, in Icarus. clk2x runs at 200 MHz, ``rst_n`` is low
+from power-up and released at 101.25 ns, and the ring model with a trim-0 rate of 30 MHz feeds
+``ph``. From 4 clocks after the release, every one of the 21 output bits is looked at between
+each pair of clk2x edges for 60 clocks, and ``x_outputs`` counts the bits that were ever x or z.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/lazuli_gate.toml logic --corner tt`` with the
+provisional ring model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - ``failures``
+     - 4
+     - 0
+   * - ``x_outputs``
+     - 0
+     - 0
+   * - final ring rate, trim-0 rates of 21 to 46 MHz
+     - 43.03 to 45.99 MHz
+     - 42.9 to 46.9 MHz
+   * - highest rate in the search, same cases
+     - 45.99 MHz
+     - 50 MHz
+   * - ``ready`` after the release, every case
+     - 14 to 44 clocks
+     - 48 clocks
+
+The four failures are the cases with a ring at 47 MHz on trim 0 (cases 26, 53, 80 and 86). The
+trim can only raise the rate, so these rings stay at 46.98 to 46.99 MHz, above the band. They
+stay in the bench as listed misses. Every other check passes in every case.
+
+Before the divider, its copies and swap had their reset, the reset test found 4 unknown bits
+(``dac[3]``, ``clk``, ``clkq`` and ``swap``), and the logic never left reset, because the divided
+clock stayed unknown.
+
+Planted fault
+-------------
+
+``tests/faults/calibration_window.patch`` closes each count window after 7 clocks instead of 8.
+On a patched copy the bench reports 167 failures. Every case then ends between 49.0 and 55.0 MHz,
+and 80 of the 87 run above 50 MHz in the search.
