@@ -1,7 +1,7 @@
 // Self-checking logic bench
 `timescale 1ns/1fs
 
-// One calibration case: the logic, its ring and the checks
+// Check one calibration case
 module lazuli_gate_logic_case #(
     parameter integer INDEX         = 0,
     parameter real    F0_MHZ        = 30.0,
@@ -47,7 +47,7 @@ module lazuli_gate_logic_case #(
     integer     clk_edges = 0;
     real        width_ns;
 
-    // Rate of the ring at one trim setting
+    // Track the ring's rate at each trim
     real        segment_first = 0.0;
     real        segment_last = 0.0;
     integer     segment_edges = 0;
@@ -81,9 +81,9 @@ module lazuli_gate_logic_case #(
     );
 
     // Delay the phases by a quarter picosecond
-    // The clocks sit half a picosecond off the picosecond grid and the ring's
-    // edges on it or half way, so no phase edge can share a time step with a
-    // clock edge and the logic and the reference sample the same value.
+    // The ring model's edges fall on whole or half picoseconds and the clocks on
+    // half picoseconds, so the delay keeps every phase edge off a clock edge, and
+    // the logic and the reference always sample the same value.
     assign #0.00025 ph_seen = ph;
 
     function automatic integer ones(input logic [6:0] bits);
@@ -223,7 +223,7 @@ module lazuli_gate_logic_bench;
     integer case_failures [CASES];
     integer total;
 
-    // Trim exponents of the corners and of the typical ring
+    // Pick a trim exponent, typical first
     function automatic real exponent_of(input integer group);
         return (group == 0) ? 0.852 : (group == 1) ? 0.80 : 0.90;
     endfunction

@@ -13,7 +13,8 @@ module lazuli_gate_ring_model #(
     output logic [6:0] ph
 );
 
-    // Progress counts transition intervals, so a trim or gate change mid-interval keeps the phase.
+    // Count progress in transition intervals
+    // A trim or gate change in the middle of an interval then keeps the ring's phase.
     real    progress;
     real    interval_length;
     real    rate_per_ns;
