@@ -147,7 +147,8 @@ RC.
 Results
 -------
 
-The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow``.
+The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow --corner tt``,
+with the divider, its copies and swap cleared by ``rst_n``.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +158,17 @@ The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml fl
      - fast
      - Printed
    * - setup slack (ns)
-     - 0.662
-     - 1.736
-     - 0.6623
+     - 0.703
+     - 1.752
+     - 0.7026
    * - hold slack (ns)
-     - 0.291
-     - 0.123
-     - 0.1234
+     - 0.295
+     - 0.125
+     - 0.1247
    * - clkq skew (ns)
-     - 0.082
-     - 0.036
-     - 0.0822
+     - 0.063
+     - 0.028
+     - 0.0632
    * - router violations
      -
      -
@@ -175,10 +176,14 @@ The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml fl
    * - DRC markers
      -
      -
-     - 11
+     - 12
+
+The same script on the logic before that reset gave 0.814 ns of setup slack, 0.116 ns of hold
+slack, 0.083 ns of skew and 11 markers. Yosys and ABC in the flow map the logic differently
+after the change (1018 cells against 970), and the worst setup path, to ``dac[4]`` at the slow
+corner, lost 0.11 ns.
 
 Every DRC marker is one of the deck's global density rules of a chip: Activ, GatPoly and
-Metal1 to Metal5 density over the whole layout, and Metal1 to Metal3 coverage in 800 um
-windows. There is no spacing or width marker. The flow's metal fill removes four of the
-fifteen density markers, but the stock flow places no Activ or GatPoly fill, so the
-``violations`` row stays open in ``signoff/pending``.
+Metal1 to Metal5 density over the whole layout, and Metal1 to Metal4 coverage in 800 um
+windows. There is no spacing or width marker. The stock flow places no Activ or GatPoly fill,
+so the ``violations`` row stays open in ``signoff/pending``.
