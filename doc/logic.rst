@@ -32,7 +32,7 @@ Ports
    * - ``dac``
      - out
      - 7
-     - one bit per DAC unit, valid 2.5 ns after the rising clk
+     - one bit per DAC unit, settled within 2.5 ns of the rising clk
    * - ``code``
      - out
      - 3
@@ -159,7 +159,7 @@ Every case is its own copy of the logic and the ring, and all cases run side by 
 clk2x. Reset is held from power-up and released at 101.25 ns, between clk2x edges. Before the
 release, each case moves its ring by 0 to 6 phases, so the calibration starts from a ring that
 was stopped mid-rotation. After the release, ``gate`` carries a pulse centred on the falling clk
-in every clock, 1 to 9 ns wide. Each case runs for 900 ns.
+in every clock, 1 to 9 ns wide. The run ends at 900 ns, 80 clocks after the release.
 
 .. list-table::
    :header-rows: 1
