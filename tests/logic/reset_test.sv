@@ -71,10 +71,10 @@ module lazuli_gate_reset_test;
 
         // Skip the reset synchroniser, then look between every pair of clk2x edges
         #(SETTLE_CLOCKS * 4 * HALF_PERIOD_NS);
-        repeat (CHECK_CLOCKS * 2) begin
+        repeat (CHECK_CLOCKS * 4) begin
             for (int index = 0; index < 21; index++)
                 if ($isunknown(outputs[index])) unknown[index] = 1'b1;
-            #(2 * HALF_PERIOD_NS);
+            #(HALF_PERIOD_NS);
         end
 
         // Report every bit that was unknown at least once
