@@ -113,4 +113,8 @@ Run the measurement tests:
 
     make test
 
+Run the logic bench and the reset test of the gate netlist in Icarus:
+
+    make logic
+
 `make signoff` runs every bench at every locked corner and the mismatch samples, as CI does.
