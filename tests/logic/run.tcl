@@ -3,12 +3,16 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set here [file join $root tests logic]
-set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 
 proc fail {message} {
     puts stderr "logic: $message"
     exit 1
 }
+
+if {![info exists ::env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 
 # Run a command, echo its lines as they come, and return them
 proc run_echoed {command {skip {}}} {
