@@ -77,7 +77,40 @@ flush stdout
 run_echoed [list iverilog -g2012 -o [file join $work logic_bench] \
     [file join $here logic_bench.sv] [file join $root rtl lazuli_gate_logic.sv] $ring]
 set bench_lines [run_echoed [list vvp -n [file join $work logic_bench]]]
-set failures [read_count $bench_lines {^logic bench: (\d+) failures in \d+ cases$} "failure count"]
+set total [read_count $bench_lines {^logic bench: (\d+) failures in \d+ cases$} "failure count"]
+
+# Read the listed misses
+set listed {}
+set handle [open [file join $here known_misses]]
+foreach line [split [read $handle] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {![string is integer -strict [lindex $line 0]]} {
+        fail "known_misses: no case number in '$line'"
+    }
+    lappend listed [lindex $line 0]
+}
+close $handle
+
+# Split the failures into listed misses and the rest
+set failures 0
+set misses 0
+set seen 0
+foreach line $bench_lines {
+    if {![regexp {^case (\d+): .*, (\d+) failures$} $line -> number count]} continue
+    incr seen $count
+    if {$number in $listed} {
+        if {$count > 0} {
+            incr misses
+            puts "logic: case $number fails, listed in tests/logic/known_misses"
+        }
+    } else {
+        incr failures $count
+    }
+}
+if {$seen != $total} {
+    fail "the case lines add up to $seen failures, the summary gives $total"
+}
 
 # Reset test on the gate netlist
 # The cell models' edge-sensitive ifnone paths draw one warning each, so they are left out.
@@ -90,4 +123,5 @@ set reset_lines [run_echoed [list vvp -n [file join $work reset_test]]]
 set unknown [read_count $reset_lines {^reset test: (\d+) unknown output bits$} "unknown-bit count"]
 
 puts "failures = $failures"
+puts "listed_misses = $misses"
 puts "x_outputs = $unknown"

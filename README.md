@@ -91,8 +91,8 @@ that most likely came with the DAC's slower window gates, and the 64-cycle windo
 top of it. The drawn ring is not yet simulated in the models configuration, because its nodes
 carry 11 to 13 fF of wiring and the calibration cannot reach its band at the slow corners with
 it. The model (SNDR and its agreement with the transistors) is not built yet. The logic bench
-(`doc/logic.rst`), run with `signoff sim` outside CI, fails 4 of its 87 cases. These are the
-rings at 47 MHz on trim 0, which no trim can bring down into the band. The reset test of the
+(`doc/logic.rst`) passes 83 of its 87 cases. The other four are the rings at 47 MHz on trim 0,
+which no trim can bring down into the band, and they are printed as listed misses. The reset test of the
 gate netlist finds no unknown output. `signoff/pending` lists every open item with its figure.
 
 ## Set-up
