@@ -67,13 +67,15 @@ def analyse(codes, sample_rate, bandwidth, full_scale):
     lobe = np.arange(max(tone - LOBE_BINS, DC_BINS + 1), min(tone + LOBE_BINS, band) + 1)
     signal = power[lobe].sum()
 
-    # Noise and distortion in the band, with the tone's and DC's bins filled at the
-    # mean density of the rest
-    rest = np.ones(band + 1, dtype=bool)
-    rest[:DC_BINS + 1] = False
-    rest[lobe] = False
-    noise = power[1:band + 1][rest[1:]].sum()
-    noise *= band / rest[1:].sum()
+    # Noise and distortion in the band
+    # The tone's lobe and the DC bins hold noise too. They are filled at the mean of
+    # the five bins beside them, which follows a shaped noise floor better than the
+    # band's mean would.
+    noise = power[DC_BINS + 1:band + 1].sum() - signal
+    beside = [k for k in range(lobe[0] - 5, lobe[-1] + 6)
+              if DC_BINS < k <= band and not lobe[0] <= k <= lobe[-1]]
+    noise += len(lobe) * power[beside].mean()
+    noise += DC_BINS * power[DC_BINS + 1:DC_BINS + 6].mean()
     if noise <= 0.0:
         raise RecordError("no noise in the band: the record is not a modulator output")
 
