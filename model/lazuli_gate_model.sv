@@ -95,7 +95,9 @@ module lazuli_gate_model #(
     always @(negedge clkq) window_close = $realtime - clk_edge;
 
     // Input sample of each period
-    // The input is averaged over the period, which is exact for its integral.
+    // The input is averaged over the period, which is exact for its integral. It is
+    // applied once ready rises, as the transistor bench applies its levels after the
+    // calibration, so the integrator never winds up while the DAC holds mid-code.
     // Noise comes from a file of per-period samples made from the .noise spectrum.
     integer noise_file;
     real    noise_sample;
@@ -295,7 +297,7 @@ module lazuli_gate_model #(
                 $finish(1);
             end
         end
-        slope = INPUT_SLOPE * (input_mean(clk_edge, clk_edge + PERIOD) + noise_sample);
+        slope = INPUT_SLOPE * ((ready === 1'b1 ? input_mean(clk_edge, clk_edge + PERIOD) : 0.0) + noise_sample);
         rz_from = window_open + DAC_DELAY_NS + LAG_NS + WINDOW_OFFSET_NS;
         rz_to   = window_close + DAC_DELAY_NS + LAG_NS + WINDOW_OFFSET_NS;
         state_start = state;

@@ -207,3 +207,40 @@ proc model::sndr {codes length} {
     }
     return [require [figures $output] {sndr_db tone_dbfs} spectrum]
 }
+
+# Read a model record: lines of code and integrator state in codes
+proc model::read_record {path} {
+    set rows {}
+    set number 0
+    foreach line [split [phase::slurp $path] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 2} {
+            error "$path:$number: expected a code and a state"
+        }
+        lassign $fields code state
+        if {![string is integer -strict $code] || $code < 0 || $code > 7
+                || ![string is double -strict $state]} {
+            error "$path:$number: bad code or state: $line"
+        }
+        lappend rows [list $code $state]
+    }
+    return $rows
+}
+
+# State-corrected mean code over a window
+# The first row is the last settling clock and gives the state before the window;
+# the next count rows are the window. The change of state, in codes, is the charge
+# that the window's codes still owe, so adding it removes the window's chance.
+proc model::corrected_mean {rows count} {
+    if {[llength $rows] != $count + 1} {
+        error "[llength $rows] rows, expected $count + 1"
+    }
+    set sum 0.0
+    foreach row [lrange $rows 1 end] {
+        set sum [expr {$sum + [lindex $row 0] - 3.5}]
+    }
+    set change [expr {[lindex $rows end 1] - [lindex $rows 0 1]}]
+    return [expr {3.5 + ($sum + $change) / $count}]
+}
