@@ -11,7 +11,8 @@ NETLIST   := $(BUILD)/synth/lazuli_gate_logic.v
 LAYOUT    := $(BUILD)/layout/ring.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim synth layout layout-png flow test modulator-tt sim-tt signoff clean
+.PHONY: all cosim synth layout layout-png flow test modulator-tt sim-tt signoff clean \
+	model-fit model-levels model-window model-duty model-dc
 
 all: cosim synth
 
@@ -58,6 +59,29 @@ modulator-tt: cosim layout
 # One bench at the typical corner: make sim-tt BENCH=ota
 sim-tt: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner tt --samples 0
+
+# Model fitted at the typical corner, kept for the sweeps
+MODEL_CORNER ?= tt
+MODEL_RUN    := $(BUILD)/signoff/lazuli_gate.sim.model/spec/model/$(MODEL_CORNER)
+MODEL_FIT    := $(BUILD)/model/$(MODEL_CORNER)
+
+model-fit: $(MODEL_FIT)/model_parameters.txt
+
+# signoff sim exits non-zero when a row misses, so the fit is judged by its file
+$(MODEL_FIT)/model_parameters.txt: model/lazuli_gate_model.sv model/lazuli_gate_ring_model.sv \
+		scripts/model.tcl scripts/lib/model.tcl $(wildcard benches/model/*.sp analog/*.sp)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0
+	test -s $(MODEL_RUN)/model_parameters.txt
+	mkdir -p $(MODEL_FIT)
+	cp $(MODEL_RUN)/model_parameters.txt $(MODEL_RUN)/noise_sequence.txt $(MODEL_FIT)/
+
+# SNDR against input level, RZ window offset and clk2x duty, into doc/model_sweeps.rst
+model-levels model-window model-duty: model-%: $(MODEL_FIT)/model_parameters.txt
+	tclsh scripts/model_sweep.tcl $* $(MODEL_FIT) $(MODEL_CORNER)
+
+# State-corrected DC transfer of the model
+model-dc: $(MODEL_FIT)/model_parameters.txt
+	tclsh scripts/model_dc.tcl $(MODEL_FIT)/model_parameters.txt
 
 # Every check at every corner
 signoff: all layout

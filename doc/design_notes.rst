@@ -662,3 +662,49 @@ Shares scaled from the output
    resistors instead of the 12.9 uV of 4kTR. The shares are now each contribution's output
    spectrum divided by the gain at every frequency and integrated, and the groups must add up to
    the input total within 2 %.
+
+Model
+-----
+
+Ring model stuck at time zero
+   The first ring model waited for its enable with ``if (!enabled)``. At time zero the enable
+   is still unknown, so the test passed, the run loop found it false at once and the process
+   spun without advancing time. The model now waits for ``enabled === 1``.
+
+Integrator fit with open outputs
+   The first fit deck took the integrator from the OTA bench without its probe sources, so the
+   OTA drove nothing and an RZ pulse of code 5 moved cp - cn by 4 mV instead of about 110 mV.
+   The OTA outputs now connect to the integrator's output nodes.
+
+Charge lost through R_in during a pulse
+   The DAC's own charge for a pulse of three net units gave 37.9 mV per unit at tt, but cp - cn
+   moved by 36.3 mV per unit. While the RZ current steps, the virtual grounds move and about
+   4 % of the charge returns through R_in. The fit now takes the response at the comparator
+   inputs, with only the bench's 500 kohm DC path removed, so the model carries that loss.
+
+Wound-up integrator in DC runs
+   With the input applied from time zero, a DC run at +50 % of full scale ramped the integrator
+   through the calibration, while the DAC held mid-code, to 30 codes of state, and 16 settling
+   clocks could not bring it back. The input now starts when ready rises, as the transistor
+   bench applies its levels after the calibration.
+
+Spectrum fill-in
+   The spectrum first filled the tone's lobe and the DC bins at the band's mean density. A
+   record with spurs at a known 60 dB then read 59.25 dB, because the spurs were spread over
+   the filled bins. The fill now takes the mean of the five bins beside each gap, and the known
+   record reads 60.00 dB.
+
+Noise sequence short of its spectrum
+   Gaussian white noise shaped by the ``.noise`` density gave 23.0 uV in the band against the
+   spectrum's 24.7 uV at tt, because a single record's bins scatter. Every bin now gets exactly
+   the density's power with a random phase, and the band is scaled to ngspice's own integral.
+
+Second harmonic from the comparator
+   At tt the noiseless model gives 69.5 dB, limited by a second harmonic at -70.4 dBc. The
+   comparator's fall delay is shorter than its rise delay by 0.05 ns at 50 % duty and by 0.12
+   to 0.14 ns at 10 and 90 %, so the pulse width loses an amount that is even in the distance
+   from mid-scale, and only the integrator shapes it. With the delays of every level set equal
+   the model gives 75.7 dB. Moving the RZ window 0.2 ns earlier gives 75.5 dB, because the fit
+   puts the window's charge 0.11 ns after the carrier minimum (the DAC's clock-to-charge delay
+   of 0.28 ns and the 0.05 ns lag against the carrier's 0.22 ns). Both are circuit changes,
+   recorded here for the comparator and the DAC.
