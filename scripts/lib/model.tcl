@@ -71,7 +71,7 @@ proc model::simulate {name directory header netlist} {
     dict set figures run_seconds $seconds
     puts [format "model: %s took %.1f s" $name $seconds]
     foreach line [split $output \n] {
-        if {[regexp {^(Transient timepoints|Rejected timepoints|Transient iterations|Load time|Total analysis time)\s*=\s*(\S+)} $line -> key value]} {
+        if {[regexp {^(Transient timepoints|Rejected timepoints|Transient iterations|Transient analysis time|Transient load time)\s*=\s*(\S+)} $line -> key value]} {
             puts "model:   $name $key = $value"
         }
     }
