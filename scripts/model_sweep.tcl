@@ -10,8 +10,8 @@ lassign $argv sweep folder corner
 
 # Points of each sweep: parameter, values, column heading and the section's title
 set sweeps {
-    levels {TONE_DBFS {-60 -50 -40 -30 -20 -10 -6 -3 -2 -1 0} "Tone (dBFS)" "Input level"}
-    window {WINDOW_OFFSET_NS {0 0.1 0.2} "Window offset (ns)" "Window offset"}
+    levels {TONE_DBFS {-60 -50 -40 -30 -20 -10 -6 -3 -2 -1 0} "Input (dBFS)" "Input level"}
+    window {WINDOW_OFFSET_NS {-0.2 -0.1 0 0.1 0.2} "Window offset (ns)" "Window offset"}
     duty {CLK2X_DUTY {0.48 0.49 0.50 0.51 0.52} "clk2x duty" "Clock duty"}
 }
 if {![dict exists $sweeps $sweep]} {
@@ -68,6 +68,11 @@ proc line {widths cells} {
 set section [list $title [string repeat - [string length $title]] ""]
 lappend section "Made by \`\`make model-$sweep\`\` at $corner, with the parameters that the \`\`model\`\`"
 lappend section "bench fitted at that corner and its noise sequence (seed 1)."
+if {$sweep eq "window"} {
+    set fitted [expr {[dict get $parameters DAC_DELAY_NS] + [dict get $parameters LAG_NS] - [dict get $parameters APEX_NS]}]
+    lappend section [format "The fitted window's charge already sits %.3f ns after the carrier minimum, and" $fitted]
+    lappend section "the offset in the table is added to it."
+}
 lappend section ""
 lappend section [rule $widths] [line $widths [list $heading "SNDR (dB)" "Tone (dBFS)"]] [rule $widths]
 foreach row $rows {
