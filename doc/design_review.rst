@@ -25,7 +25,8 @@ First review
      - blocker
      - The RZ window is centred on the pulse, so half of each RZ step is the direct path and
        tracks RC. The NRZ step is cut to about 10 mV per code (5 uA into R_s = 1 kohm).
-     - ``modulator`` DC rows at every corner. The ``model`` SNDR row is not built yet.
+     - ``modulator`` DC rows at every corner, and the ``model`` SNDR row (65.4 to 72.0 dB over
+       the corners, unmet at fast_cold).
    * - 2
      - RZ current in the second half of the period slopes the integrator during only the trailing
        half of the pulse, so the width carries the product of successive codes (SNDR 46 to 63 dB).
@@ -33,8 +34,8 @@ First review
      - clk2x is divided into clk and clkq. The RZ window is clkq (T/4 to 3T/4), centred on the
        carrier minimum, and clk and clkq leave the logic through the same buffer cell.
      - ``modulator`` prints ``window_offset_ns``, the offset of the window centre (where the
-       units' window and rest gates cross) from the carrier minimum. The model sweep of the
-       offset is not built yet.
+       units' window and rest gates cross) from the carrier minimum. ``make model-window``
+       records the model's SNDR with the window moved by -0.2 to 0.2 ns at tt.
    * - 3
      - Pulses above 80 % duty start before the logic bits and a slow NRZ node have settled.
      - blocker
@@ -73,7 +74,8 @@ First review
        fails by chance.
      - serious
      - Compare state-corrected means in both runs.
-     - Not built yet (the model).
+     - ``make model-dc`` gives the model's state-corrected means, and a unit test checks the
+       correction on a synthetic record. The modulator bench does not compare them yet.
    * - 9
      - DAC flicker noise was left out of the budget.
      - serious
@@ -127,7 +129,8 @@ or as an item of ``signoff/pending``.
        (duty - 50 %) x 5 ns. A 45 % clk2x puts it 0.25 ns early.
      - serious
      - A clk2x duty limit and a routed clk-to-clkq skew constraint, together within 0.1 ns.
-     - Not built yet (the flow and the model's offset sweep), listed as ``clk2x-duty``.
+     - ``flow_clkq_skew_ns`` holds the routed skew, and ``make model-duty`` records the model's
+       SNDR at a clk2x duty of 48 to 52 %. The duty limit is listed as ``clk2x-duty``.
    * - R4
      - With bcs resistors at -40 C the carrier current rises while a 1.08 V supply leaves the PMOS
        source least headroom, so the ramp bends near its top and the servo moves the mean.

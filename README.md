@@ -90,8 +90,15 @@ misses by two counts in 64: the eight runs together show a compression near -2 %
 that most likely came with the DAC's slower window gates, and the 64-cycle window term sits on
 top of it. The drawn ring is not yet simulated in the models configuration, because its nodes
 carry 11 to 13 fF of wiring and the calibration cannot reach its band at the slow corners with
-it. The model (SNDR and its agreement with the transistors) and the logic bench are not built
-yet. `signoff/pending` lists every open item with its figure.
+it. The model's agreement with the transistors and the logic bench are not built yet.
+`signoff/pending` lists every open item with its figure.
+
+The real-number model (`doc/model.rst`) is not in the CI run above. Run by `signoff sim` at each
+corner, its bench gives an SNDR of 67.73 dB at tt, 68.21 dB at slow_hot, 72.00 dB at slow_cold
+and 65.37 dB at fast_cold for a -3 dBFS tone, with noise estimated from .noise and the ring's
+jitter estimated, so the row misses at fast_cold. Its fits and loop took 2.7 to 4.3 minutes of
+one core at a corner beside other runs. `make model-levels`, `make model-window` and
+`make model-duty` record its sweeps at tt in `doc/model_sweeps.rst`.
 
 ## Set-up
 
@@ -110,5 +117,9 @@ Run the modulator at the typical corner:
 Run the measurement tests:
 
     make test
+
+Run the model at one corner:
+
+    signoff sim signoff/lazuli_gate.toml model --corner tt
 
 `make signoff` runs every bench at every locked corner and the mismatch samples, as CI does.
