@@ -118,6 +118,70 @@ phases from seed 1, interpolated in log-log between the points of the spectrum a
 ends outside 1 kHz to 1 MHz. Its band is scaled to ngspice's own integral (``vn_uv``), which
 reads a few percent above the trapezoids over the spectrum's points.
 
+Results
+-------
+
+The figures below come from one ``signoff sim`` run of the bench at each corner. The window
+offset is where the fitted RZ charge sits after the carrier minimum, the width loss is the
+comparator's fall delay less its rise delay at 10, 50 and 90 % duty, and the ring's INL is that
+of the fit run's five duties at the trim nearest 44.6 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - ``sndr_db`` (dB, at least 66)
+     - 67.73
+     - 68.21
+     - 72.00
+     - 65.37
+   * - noise, ``vn_uv`` of the fit (uV rms)
+     - 25.7
+     - 31.7
+     - 22.9
+     - 19.7
+   * - trim chosen by the logic in the model
+     - 20
+     - 35
+     - 28
+     - 9
+   * - mean code per volt of input
+     - 9.906
+     - 9.931
+     - 9.741
+     - 9.903
+   * - window offset (ns)
+     - 0.109
+     - 0.134
+     - 0.105
+     - 0.118
+   * - width loss at 10, 50, 90 % (ns)
+     - 0.12, 0.05, 0.14
+     - 0.05, 0.04, 0.10
+     - 0.34, 0.01, 0.01
+     - 0.30, 0.04, 0.13
+   * - ring INL at the fit trim (% of full scale)
+     - 0.26
+     - 0.51
+     - 0.47
+     - 0.48
+   * - jitter per transition (ps, an estimate)
+     - 0.92
+     - 1.31
+     - 1.07
+     - 0.69
+
+The trims agree within one code with those that the transistor modulator's calibration reached
+in CI (19, 35, 27 and 9). Without its noise the model gives 69.5 dB at tt and 65.6 dB at
+fast_cold. The second harmonic from the comparator's width loss, which grows away from
+mid-scale, is the largest term at both corners. The ring's residuals and the window offset
+follow, as the model sweeps document records for the window at tt.
+
 Running the model
 -----------------
 
