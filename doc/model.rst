@@ -60,7 +60,8 @@ Parameters
 ----------
 
 Each parameter comes from a deck in ``benches/model`` that the bench runs at the corner with
-signoff's header and netlist. The four runs take about 3.5 minutes of one core together at tt.
+signoff's header and netlist. The four runs and the loop took 3.5 to 4.2 minutes of one core at
+each corner, beside other runs.
 
 .. list-table::
    :header-rows: 1

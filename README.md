@@ -96,7 +96,7 @@ it. The model's agreement with the transistors and the logic bench are not built
 The real-number model (`doc/model.rst`) is not in the CI run above. Run by `signoff sim` at each
 corner, its bench gives an SNDR of 67.73 dB at tt, 68.21 dB at slow_hot, 72.00 dB at slow_cold
 and 65.37 dB at fast_cold for a -3 dBFS tone, with noise estimated from .noise and the ring's
-jitter estimated, so the row misses at fast_cold. Its fits and loop took 2.7 to 4.3 minutes of
+jitter estimated, so the row misses at fast_cold. Its fits and loop took 3.5 to 4.2 minutes of
 one core at a corner beside other runs. `make model-levels`, `make model-window` and
 `make model-duty` record its sweeps at tt in `doc/model_sweeps.rst`.
 
