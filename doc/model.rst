@@ -186,7 +186,7 @@ follow, as the model sweeps document records for the window at tt.
 Running the model
 -----------------
 
-Run the bench at one corner::
+You can run the bench at one corner::
 
     signoff sim signoff/lazuli_gate.toml model --corner tt
 
