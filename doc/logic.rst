@@ -150,8 +150,7 @@ compiles and runs both benches in Icarus, echoes one line per case as it goes, a
 with a non-zero exit.
 
 The ring around the logic is ``lazuli_gate_ring_model`` from the project's model
-(``model/lazuli_gate_model.sv``). Until that file exists, the bench uses the provisional copy in
-``tests/logic/ring_model_provisional.sv``, and it prints which one it used. At trim k the ring
+(``model/lazuli_gate_ring_model.sv``, included by ``model/lazuli_gate_model.sv``). At trim k the ring
 runs at F0 x ((20 + k)/20) to the power of the trim exponent, its seven phases change one after
 another every 1/(14 f), and it stands still while neither ``gate`` nor ``run`` is high.
 
@@ -230,8 +229,7 @@ each pair of clk2x edges for 60 clocks, and ``x_outputs`` counts the bits that w
 Results
 -------
 
-The figures below come from ``signoff sim signoff/lazuli_gate.toml logic --corner tt`` with the
-provisional ring model.
+The figures below come from ``tclsh tests/logic/run.tcl`` with the model's ring.
 
 .. list-table::
    :header-rows: 1

@@ -51,10 +51,10 @@ set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file j
 file mkdir $work
 file delete [file join $work logic_bench] [file join $work reset_test]
 
-# Use the project's ring model once it exists
-set ring [file join $root model lazuli_gate_model.sv]
+# Use the project's ring model
+set ring [file join $root model lazuli_gate_ring_model.sv]
 if {![file exists $ring]} {
-    set ring [file join $here ring_model_provisional.sv]
+    fail "missing $ring"
 }
 puts "logic: ring model from [string range $ring [string length $root/] end]"
 
