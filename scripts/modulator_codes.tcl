@@ -33,3 +33,52 @@ if {[catch {
     exit 1
 }
 puts [format "run_minutes = %.2f" $minutes]
+
+# Fit the model's integrator and DAC at this corner
+# The model's DC transfer follows its charge balance, so only the integrator and DAC
+# are fitted here; the carrier, comparator and ring keep the model's typical values.
+source [file join [file dirname [info script]] lib model.tcl]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "modulator_codes: $name is not set"
+        exit 1
+    }
+}
+set folder [file join $env(SIGNOFF_DIR) model_dc]
+file mkdir $folder
+if {[catch {
+    set parameters [model::fit_lag [model::simulate lag $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
+    set step [dict get $parameters UNIT_STEP_V]
+
+    # Run the model at each level, 16 settling and 64 measured clocks
+    dict set parameters TONE_DBFS -300
+    dict set parameters SETTLE 15
+    dict set parameters RECORD 65
+    set model_means {}
+    foreach {name fraction} {m50 -0.5 0 0.0 p50 0.5} {
+        puts "modulator_codes: running the model at $fraction of full scale"
+        dict set parameters DC_FRACTION $fraction
+        set record [file join $folder codes_$name.txt]
+        model::run_loop $folder $parameters $record
+        dict set model_means $name [model::corrected_mean [model::read_record $record] 64]
+    }
+
+    # Correct the transistor means by their integrator state
+    set corrected {}
+    dict for {name result} [dict get $summary levels] {
+        dict set corrected $name [codes::corrected_mean [dict get $result mean] \
+            [dict get $result count] [dict get $result state_change] $step]
+    }
+    set agree [codes::agreement $corrected $model_means]
+} message]} {
+    puts stderr "modulator_codes: $message"
+    exit 1
+}
+
+# Print both transfers and their worst difference
+puts [format "unit_step_mv = %.3f" [expr {1e3 * $step}]]
+dict for {name mean} $corrected {
+    puts [format "corrected_%s = %.5f" $name $mean]
+    puts [format "model_%s = %.5f" $name [dict get $model_means $name]]
+}
+puts [format "agree_pct = %.4f" $agree]

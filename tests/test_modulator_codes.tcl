@@ -106,6 +106,18 @@ expect_error "levels without a level" {codes::read_levels [file join $root tests
 expect_error "levels with a bad value" {codes::read_levels [file join $root tests cases levels_garbled.txt]} "*not a number*"
 expect_error "missing levels" {codes::read_levels [file join $scratch absent.txt]} "*missing*"
 
+# State correction and agreement
+# A window of 2.53125 whose integrator ends 77 mV higher, at -38.5 mV a unit, owes one code.
+expect_near "corrected mean" {codes::corrected_mean 2.53125 64 0.077 -0.0385} [expr {2.53125 - 1.0/64}] 1e-9
+expect_near "corrected mean, state falls" {codes::corrected_mean 4.46875 64 -0.154 -0.0385} [expr {4.46875 + 2.0/64}] 1e-9
+expect_near "corrected mean, steady state" {codes::corrected_mean 3.5 64 0.0 -0.0385} 3.5 1e-9
+expect_error "corrected mean, positive step" {codes::corrected_mean 3.5 64 0.01 0.0385} "*must be negative*"
+expect_error "corrected mean, empty window" {codes::corrected_mean 3.5 0 0.01 -0.0385} "*no clocks*"
+expect_near "agreement, worst last" {codes::agreement {m50 2.50 0 3.50 p50 4.50} {m50 2.51 0 3.50 p50 4.48}} 0.5 1e-9
+expect_near "agreement, worst first" {codes::agreement {m50 2.48 0 3.50 p50 4.50} {m50 2.50 0 3.50 p50 4.49}} 0.5 1e-9
+expect_error "agreement, missing level" {codes::agreement {m50 2.5 p50 4.5} {m50 2.5}} "*no level p50*"
+expect_error "agreement, nothing" {codes::agreement {} {}} "*no levels*"
+
 # Run time from the wall-clock stamps
 set start_file [file join $scratch start.txt]
 set stop_file [file join $scratch stop.txt]

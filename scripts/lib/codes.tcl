@@ -117,6 +117,38 @@ proc codes::level {rows vid start end period threshold bits} {
     return [dict create mean $mean error_pct $error_pct state_change $state count $count]
 }
 
+# State-corrected mean code of a window
+# The comparator inputs step by step_v for each unit of (2 x code - 7) in one RZ pulse,
+# and they are the integrator's output crossed, so a window that ends with the
+# integrator state_change volts higher still owes state_change / (2 x step_v) codes.
+proc codes::corrected_mean {mean count state_change step_v} {
+    if {$count < 1} {
+        error "no clocks in the window"
+    }
+    if {$step_v >= 0.0} {
+        error "unit step $step_v must be negative"
+    }
+    return [expr {$mean + $state_change / (2.0 * $step_v) / $count}]
+}
+
+# Worst difference of two sets of level means, in % of full scale
+proc codes::agreement {ours theirs} {
+    set worst ""
+    dict for {name mean} $ours {
+        if {![dict exists $theirs $name]} {
+            error "no level $name to compare"
+        }
+        set difference [expr {25.0 * abs($mean - [dict get $theirs $name])}]
+        if {$worst eq "" || $difference > $worst} {
+            set worst $difference
+        }
+    }
+    if {$worst eq ""} {
+        error "no levels to compare"
+    }
+    return $worst
+}
+
 # Name of a level in percent of full scale: m50, 0, p50
 proc codes::level_name {vid} {
     set percent [expr {round($vid / 0.2 * 100)}]
