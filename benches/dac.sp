@@ -91,8 +91,66 @@ cwvn vn 0 16f
 * place the DAC
 xdut vdd_dac 0 clkq swap d0 d1 d2 d3 d4 d5 d6 ip in vp vn ibn ibp dac
 
+* load a second DAC with the integrator
+* The virtual grounds of the loop lag the input and DAC currents by their slope over the
+* OTA's unity gain, about 4 mV at +-50 % of full scale, and every window edge shares the
+* tail capacitance between them. A copy of the DAC therefore drives its own OTA and
+* integrator network from a 0.7 V input through 10 ohm per side, with alternating codes
+* whose mean matches the input, and its charge is taken against that of the input.
+xbias2 vdd 0 vref ibp2 ibn2 vcm2 bias
+xota2 vdd 0 lxb lxa loutp loutn vcm2 ibp2 ota
+xint2 0 lvinp lvinn lxa lxb loutp loutn lcp lcn integrator
+vlinp lvinp_source 0 pwl(0 0.7 80n 0.7 80.1n 0.65 280n 0.65 280.1n 0.7 480n 0.7 480.1n 0.75)
+vlinn lvinn_source 0 pwl(0 0.7 80n 0.7 80.1n 0.75 280n 0.75 280.1n 0.7 480n 0.7 480.1n 0.65)
+rinp lvinp_source lvinp 10
+rinn lvinn_source lvinn 10
+vtri2 tri2 0 {vdd/2 + 0.21}
+xpwm2 vdd 0 lcp lcn tri2 vcm2 pwm2 ibp2 pwm
+xbclkq2 clkq2 clkq_source vdd 0 sg13g2_buf_4
+xbswap2 swap2 swap_source vdd 0 sg13g2_buf_2
+cwclkq2 clkq2 0 24f
+cwswap2 swap2 0 20f
+.ic v(loutp)={vdd/2} v(loutn)={vdd/2}
+
+* alternate the codes of each level
+* From 40 ns codes 3 and 4 alternate, then 2 and 3 at -50 % of full scale from 80 ns,
+* 3 and 4 at 0 from 280 ns, and 4 and 5 at +50 % from 480 ns. Only one bit moves each clock.
+ve0 e0 0 {vdd}
+ve1 e1 0 {vdd}
+ve2 e2_source 0 pwl(0 {vdd} 80.3n {vdd} 80.4n 0 90.3n 0 90.4n {vdd} 100.3n {vdd}
++ 100.4n 0 110.3n 0 110.4n {vdd} 120.3n {vdd} 120.4n 0 130.3n 0 130.4n {vdd} 140.3n {vdd}
++ 140.4n 0 150.3n 0 150.4n {vdd} 160.3n {vdd} 160.4n 0 170.3n 0 170.4n {vdd} 180.3n {vdd}
++ 180.4n 0 190.3n 0 190.4n {vdd} 200.3n {vdd} 200.4n 0 210.3n 0 210.4n {vdd} 220.3n {vdd}
++ 220.4n 0 230.3n 0 230.4n {vdd} 240.3n {vdd} 240.4n 0 250.3n 0 250.4n {vdd} 260.3n {vdd}
++ 260.4n 0 270.3n 0 270.4n {vdd})
+ve3 e3_source 0 pwl(0 0 40.4n 0 40.5n {vdd} 50.4n {vdd} 50.5n 0 60.4n 0 60.5n {vdd} 70.4n {vdd}
++ 70.5n 0 290.4n 0 290.5n {vdd} 300.4n {vdd} 300.5n 0 310.4n 0 310.5n {vdd} 320.4n {vdd}
++ 320.5n 0 330.4n 0 330.5n {vdd} 340.4n {vdd} 340.5n 0 350.4n 0 350.5n {vdd} 360.4n {vdd}
++ 360.5n 0 370.4n 0 370.5n {vdd} 380.4n {vdd} 380.5n 0 390.4n 0 390.5n {vdd} 400.4n {vdd}
++ 400.5n 0 410.4n 0 410.5n {vdd} 420.4n {vdd} 420.5n 0 430.4n 0 430.5n {vdd} 440.4n {vdd}
++ 440.5n 0 450.4n 0 450.5n {vdd} 460.4n {vdd} 460.5n 0 470.4n 0 470.5n {vdd})
+ve4 e4_source 0 0
+ve5 e5_source 0 pwl(0 0 490.4n 0 490.5n {vdd} 500.4n {vdd} 500.5n 0 510.4n 0 510.5n {vdd}
++ 520.4n {vdd} 520.5n 0 530.4n 0 530.5n {vdd} 540.4n {vdd} 540.5n 0 550.4n 0 550.5n {vdd}
++ 560.4n {vdd} 560.5n 0 570.4n 0 570.5n {vdd} 580.4n {vdd} 580.5n 0 590.4n 0 590.5n {vdd}
++ 600.4n {vdd} 600.5n 0 610.4n 0 610.5n {vdd} 620.4n {vdd} 620.5n 0 630.4n 0 630.5n {vdd}
++ 640.4n {vdd} 640.5n 0 650.4n 0 650.5n {vdd} 660.4n {vdd} 660.5n 0 670.4n 0 670.5n {vdd})
+ve6 e6 0 0
+xbe2 e2 e2_source vdd 0 sg13g2_buf_2
+xbe3 e3 e3_source vdd 0 sg13g2_buf_2
+xbe4 e4 e4_source vdd 0 sg13g2_buf_2
+xbe5 e5 e5_source vdd 0 sg13g2_buf_2
+cwe2 e2 0 20f
+cwe3 e3 0 20f
+cwe4 e4 0 20f
+cwe5 e5 0 20f
+xloaded vdd_dac 0 clkq2 swap2 e0 e1 e2 e3 e4 e5 e6 lxad lxbd lcn lcp ibn2 ibp2 dac
+vxa lxa lxad 0
+vxb lxb lxbd 0
+
 .control
 save i(vip) i(vin) i(vreplica) i(vddd) v(vdd) v(vp) v(vn) v(xdut.qt) v(xdut.qb)
++ i(vlinp) i(vlinn) i(vxa) i(vxb)
 tran 0.5n 960n
 rusage all
 let points = length(time)
@@ -188,8 +246,32 @@ echo "toggle_codes = $&toggle_codes"
 * This is the error at +-50 % of full scale, one code being 25 % of full scale. The
 * edges are taken at their highest rate, seven a clock.
 let edge_offset_pct = 25*7*abs(toggle_codes)
-let dc_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4 + edge_offset_pct
+let static_error_pct = 25*abs(offset_codes) + abs(gain_error_pct)/4 + edge_offset_pct
 echo "edge_offset_pct = $&edge_offset_pct"
+echo "static_error_pct = $&static_error_pct"
+
+* weigh the loaded DAC against its input
+* Each level is taken over its last 16 clocks, from 1 ns before a clock edge. A charge
+* left over on the integrator moves the loop's mean code by that charge over the charge of
+* one code, towards mid-scale where the DAC gives too much.
+let balance = i(vxa) - i(vxb) + i(vlinp) - i(vlinn)
+meas tran left_m50 integ balance from=119n to=279n
+meas tran left_0 integ balance from=319n to=479n
+meas tran left_p50 integ balance from=519n to=679n
+let loaded_m50_codes = -left_m50/16/ideal
+let loaded_0_codes = -left_0/16/ideal
+let loaded_p50_codes = -left_p50/16/ideal
+echo "loaded_m50_codes = $&loaded_m50_codes"
+echo "loaded_0_codes = $&loaded_0_codes"
+echo "loaded_p50_codes = $&loaded_p50_codes"
+let loaded_worst = abs(loaded_m50_codes)
+if abs(loaded_0_codes) > loaded_worst
+  let loaded_worst = abs(loaded_0_codes)
+end
+if abs(loaded_p50_codes) > loaded_worst
+  let loaded_worst = abs(loaded_p50_codes)
+end
+let dc_error_pct = 25*loaded_worst + edge_offset_pct
 echo "dc_error_pct = $&dc_error_pct"
 
 * measure the unit current

@@ -27,9 +27,10 @@ rinn vinn_source vinn 10
 vclk clk2x_source 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 rclk clk2x_source clk2x 50
 
-* reset released at 0.4 us, half a clk2x period after a clk edge; the ring
+* reset released half a clk2x period before 0.4 us, so that clk first rises at 0.4 us and
+* every later clk edge falls on a multiple of 10 ns; the ring
 * calibration then takes at most 48 clocks
-vrst rst_source 0 pwl(0 0 402.5n 0 402.55n {vdd})
+vrst rst_source 0 pwl(0 0 397.5n 0 397.55n {vdd})
 rrst rst_source rst_n 50
 
 xdut vdd 0 vinp vinn vref clk2x rst_n code0 code1 code2 ready lazuli_gate
@@ -71,7 +72,7 @@ let t_from = t_run - 60n
 meas tran t_ph1 when v(xdut.ph0)=$&half rise=1 from=$&t_from to=$&t_run
 meas tran t_ph2 when v(xdut.ph0)=$&half rise=2 from=$&t_from to=$&t_run
 let cal_mhz = 1e-6/(t_ph2 - t_ph1)
-let ready_clocks = (t_ready - 402.5n)/10n
+let ready_clocks = (t_ready - 400n)/10n
 meas tran b0 find v(xdut.trim0) at=3300n
 meas tran b1 find v(xdut.trim1) at=3300n
 meas tran b2 find v(xdut.trim2) at=3300n
