@@ -12,7 +12,7 @@ LAYOUT    := $(BUILD)/layout/ring.gds
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all cosim synth layout layout-png flow logic test modulator-tt sim-tt signoff clean \
-	model-fit model-levels model-window model-duty model-dc
+	model-fit model-levels model-window model-duty model-dc datasheet-plots
 
 all: cosim synth
 
@@ -86,6 +86,13 @@ model-levels model-window model-duty: model-%: $(MODEL_FIT)/model_parameters.txt
 # State-corrected DC transfer of the model
 model-dc: $(MODEL_FIT)/model_parameters.txt
 	tclsh scripts/model_dc.tcl $(MODEL_FIT)/model_parameters.txt
+
+# Datasheet plots from a signoff build folder, into doc/
+# python3 rather than PYTHON_EXE, because CI installs matplotlib for python3.
+SIGNOFF_BUILD ?= $(BUILD)/signoff/lazuli_gate
+
+datasheet-plots:
+	python3 scripts/datasheet_plots.py $(SIGNOFF_BUILD)
 
 # Every check at every corner
 signoff: all layout
