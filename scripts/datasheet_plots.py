@@ -16,14 +16,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 PLOTS = ("spectrum", "levels", "dc", "ring")
 
-# Converter scaling: mean code 3.5 + 10 V_id, one code is 25 % of full scale
+# Scale of the converter: mean code 3.5 + 10 V_id, one code is 25 % of full scale
 DC_LEVELS = (("m50", -0.5), ("0", 0.0), ("p50", 0.5))
 FULL_SCALE_PEAK_V = 0.2
 CODES_PER_VOLT = 10.0
 MID_CODE = 3.5
 FULL_SCALE_CODES = 4.0
 
-# Model record, as the model bench takes its spectrum
+# Take the model's spectrum as its bench does
 RECORD = 32768
 SAMPLE_RATE = 100e6
 BANDWIDTH = 1e6
@@ -31,7 +31,7 @@ TONE_FULL_SCALE = 2.0
 SNDR_LIMIT_DB = 66.0
 SNDR_TOLERANCE_DB = 0.02
 
-# Printed figures carry four decimals, so a recomputed one may differ by rounding
+# Printed figures carry four or five decimals, so a recomputed one may differ by rounding
 PERCENT_TOLERANCE = 0.002
 RING_INL_LIMIT_PCT = 0.5
 
@@ -109,7 +109,7 @@ def require(figures, names, path):
     return [figures[name] for name in names]
 
 
-# Model spectrum at the worst corner
+# Read the model's spectrum at its worst corner
 
 def spectrum_data(build, values, values_path):
     rows = [(values[(row, where)][0], where) for (row, where) in values
@@ -154,7 +154,7 @@ def draw_spectrum(plt, data, path):
     save(plt, figure, path)
 
 
-# SNDR against input level, from the model sweeps document
+# Read the SNDR against input level from the model sweeps document
 
 def levels_data(path):
     lines = read_text(path).splitlines()
@@ -219,7 +219,7 @@ def draw_levels(plt, data, path):
     save(plt, figure, path)
 
 
-# DC transfer of the transistor modulator
+# Read the DC transfer of the transistor modulator
 
 def dc_data(build, values, values_path):
     inputs = np.array([fraction * FULL_SCALE_PEAK_V for _, fraction in DC_LEVELS])
@@ -265,7 +265,7 @@ def draw_dc(plt, data, path):
     save(plt, figure, path)
 
 
-# Ring phase per clock against duty
+# Read the ring's phase per clock against duty
 
 def ring_data(build, values, values_path):
     path = os.path.join(build, "spec", "ring", "tt", "post.log")
@@ -315,7 +315,7 @@ def draw_ring(plt, data, path):
     save(plt, figure, path)
 
 
-# Drawing
+# Draw with matplotlib, imported only when a plot is drawn
 
 def load_pyplot():
     try:
@@ -339,7 +339,7 @@ def save(plt, figure, path):
     print(f"datasheet_plots: wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
-# Printed figures for the tests
+# Print the figures that the tests check
 
 def report(name, data):
     if name == "spectrum":
@@ -380,7 +380,7 @@ def main(arguments):
         print(f"datasheet_plots: unknown plot {', '.join(unknown)}", file=sys.stderr)
         return 2
 
-    # Read the inputs of every chosen plot
+    # Read and draw every chosen plot
     values_path = os.path.join(options.build, "spec", "values.csv")
     readers = {
         "spectrum": lambda values: spectrum_data(options.build, values, values_path),
