@@ -120,15 +120,37 @@ Charge at every bit edge
 Compression in the loop
    With the DAC's window gates behind the second inverter, the eight modulator runs of CI put
    -50 % of full scale at 2.5156 and +50 % at 4.4707 on average, a span of 1.955 codes against
-   2, and the typical DC row missed by two counts in 64 (0.78 %). Four lab runs with the
-   break-before-make switches alone spanned 2.004 codes on average, and three lab runs with the
-   second inverter 1.974. The ``dac`` bench, with the virtual grounds held at 0.35 V, gives a
-   gain error of -0.06 % at tt, so the loop sees a window that the bench does not: qb's PMOS
-   was cut from 12 to 4.5 um to set the width, and a slow crossing lets the virtual ground's
-   movement during the window change the charge. A lab run at tt of the present design with the
-   earlier window gates (clkq direct, 12 um in qb's PMOS) gave 2.5, 3.4688 and 4.4844, a span of
-   1.984 codes, but missed the row as well (0.78 %), because the state changed by -96 mV across
-   the 0 % window. This is not mended yet.
+   2, and the typical DC row missed by two counts in 64 (0.78 %). The ``dac`` bench, with its
+   virtual grounds held at 0.35 V by ideal sources, gave a gain error of -0.06 % at tt, so the
+   loop saw something that the bench did not.
+
+   A lab copy of the top cell with 0 V sources in the DAC's leads shows it: over the -50 %
+   window the DAC drew 3 fC a clock more than the input delivered, with the window's charge per
+   code on target (100.2 fC against 99.8 fC). A DAC copy that drives the OTA and integrator
+   network from a fixed input, with alternating codes whose mean matches it, gives the same
+   excess without the comparator, ring or logic: -2.9 fC a clock at -50 %, +3.2 fC at +50 % and
+   0.2 fC at 0, at tt. The virtual grounds lag the currents by their slope over the OTA's unity
+   gain, 8 mV across them in a code-2 window at -50 % and 4 mV the other way between windows,
+   and every window edge moves the half-cells' tails between them. The excess follows the
+   input level, so it is a gain error of 1.4 % that only a loaded DAC shows. Slower or faster
+   window gates hardly change it (a 5 pF load on each virtual ground cut it to 1.9 fC), but
+   the charge per code can be set to meet it. With both window inverters strong (12 um PMOS)
+   the DAC alone gives 1.38 % less charge per code, and loaded it leaves 0.0015 code at -50 %
+   of full scale. The ``dac`` bench now carries this loaded copy, and its ``dc_error_pct`` is the
+   loaded error at -50, 0 and +50 % of full scale plus the bit edges. The ideal-ground figures
+   stay in its log (``gain_error_pct``, ``static_error_pct``).
+
+   In lab runs of the modulator at tt with reset released at 0.4 us, the state-corrected
+   means were 2.5073, 3.4905 and 4.4793 with the slow window gate (span 1.972) and 2.4939,
+   3.4903 and 4.4909 with two strong inverters (span 1.997). The raw means of the second run,
+   2.5, 3.46875 and 4.5, still miss the typical row at the 0 % level, where the integrator
+   ends 99 mV lower than it starts (1.38 codes of the two counts).
+
+Reset moved the clock by half a period
+   After rst_n began to clear the divider, clk first rose at the first clk2x edge after the
+   release, 405 ns, and every clock edge lay 5 ns off the modulator bench's windows, which then
+   sampled the bits while they moved. The bench now releases reset at 397.5 ns, so that clk
+   rises at 0.4 us and every clock edge falls on a multiple of 10 ns.
 
 Strongest clock buffer
    Driving clk and clkq with sg13g2_buf_8 instead of sg13g2_buf_4 moved the DAC's share of the
