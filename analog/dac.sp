@@ -6,7 +6,7 @@
 * carrier's minimum over the corners. qt and qb are the only clocks of the units, so every
 * unit opens and closes its window on the same two crossings.
 xqn qb clkq vss vss sg13_lv_nmos w=4u l=0.13u
-xqp qb clkq vdd vdd sg13_lv_pmos w=12u l=0.13u $ sets the width: the integrator's virtual grounds add 1.4 % at the window edges, so I_b x T/2 per code is reached loaded
+xqp qb clkq vdd vdd sg13_lv_pmos w=14u l=0.13u $ sets the width: the integrator's virtual grounds add 1.4 % at the window edges, so I_b x T/2 per code is reached loaded
 xtn qt qb vss vss sg13_lv_nmos w=4u l=0.13u
 xtp qt qb vdd vdd sg13_lv_pmos w=12u l=0.13u $ drives 28 um of window gates
 

@@ -48,7 +48,7 @@ set folder [file join $env(SIGNOFF_DIR) model_dc]
 file mkdir $folder
 if {[catch {
     set parameters [model::fit_lag [model::simulate lag $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
-    set step [dict get $parameters UNIT_STEP_V]
+    set step [dict get $parameters state_step_v]
 
     # Run the model at each level, 16 settling and 64 measured clocks
     dict set parameters TONE_DBFS -300
@@ -76,7 +76,7 @@ if {[catch {
 }
 
 # Print both transfers and their worst difference
-puts [format "unit_step_mv = %.3f" [expr {1e3 * $step}]]
+puts [format "state_step_mv = %.3f" [expr {1e3 * $step}]]
 dict for {name mean} $corrected {
     puts [format "corrected_%s = %.5f" $name $mean]
     puts [format "model_%s = %.5f" $name [dict get $model_means $name]]

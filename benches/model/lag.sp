@@ -41,6 +41,11 @@ xota vdd 0 inp inn load_p load_n vcm ibp ota
 vtri tri 0 {vdd/2 + 0.21}
 xpwm vdd 0 cmp_p cmp_n tri vcm pwm ibp pwm
 
+* copy one input resistor with its 10 ohm source, for the input's charge per volt
+vrin rin_src 0 0.1
+rrin rin_src rin_top 10
+xrin rin_top 0 0 rsil w=1u l=727.3u
+
 .csparam supply={vdd}
 
 .control
@@ -59,7 +64,7 @@ alter vb3 dc = $&supply
 alter vb4 dc = $&supply
 
 * RZ pulse, then the input pulse
-save i(vdacp) i(vdacn) i(vleakp) i(vleakn) i(vsrcp) i(vsrcn) v(cmp_p) v(cmp_n) v(clkq)
+save i(vdacp) i(vdacn) i(vleakp) i(vleakn) i(vsrcp) i(vsrcn) v(cmp_p) v(cmp_n) v(clkq) i(vrin)
 tran 0.05n 40n
 rusage all
 
@@ -88,6 +93,16 @@ let unit_step_v = (vc_b - vc_a + per_charge*q_leak_a)/3
 let input_slope = (vc_c - vc_b + per_charge*q_leak_b)/(0.02*10.05)
 echo "unit_step_v = $&unit_step_v"
 echo "input_slope = $&input_slope"
+
+* the same per unit of DAC charge alone, and the input resistance
+* In a steady loop the virtual grounds return to their start every clock, so the charge
+* that a single pulse loses through R_in while they move comes back, and the DC
+* transfer follows the DAC's charge against the input's.
+let charge_step_v = per_charge*q_dac/3
+let input_ohm = -0.1/i(vrin)[0]
+echo "charge_step_v = $&charge_step_v"
+echo "input_ohm = $&input_ohm"
+echo "dac_charge = $&q_dac"
 
 * lag of the slope's centroid behind the input charge's, and the DAC behind clkq
 let centre_in = tq_pulse/q_pulse

@@ -80,13 +80,21 @@ proc model::simulate {name directory header netlist} {
 
 # Integrator, DAC and NRZ
 proc model::fit_lag {figures} {
-    lassign [require $figures {input_slope unit_step_v nrz_unit_v lag_ns dac_delay_ns} lag] \
-        slope step nrz lag delay
-    if {$slope <= 0.0 || $step >= 0.0} {
-        error "lag run: input slope $slope and unit step $step do not close a negative loop"
+    lassign [require $figures {input_slope unit_step_v nrz_unit_v lag_ns dac_delay_ns charge_step_v input_ohm dac_charge} lag] \
+        slope step nrz lag delay charge_step ohm charge
+    if {$slope <= 0.0 || $step >= 0.0 || $charge_step >= 0.0} {
+        error "lag run: input slope $slope and unit steps $step, $charge_step do not close a negative loop"
     }
+    if {$ohm <= 0.0 || $charge >= 0.0} {
+        error "lag run: input resistance $ohm ohm and DAC charge $charge C are out of range"
+    }
+
+    # Keep the charge step for the transistor runs' state
+    # A single pulse loses part of its charge through R_in while the virtual grounds move,
+    # so the step taken from the DAC's charge alone (dac_charge / 3) is the one that
+    # turns an integrator state into codes.
     return [dict create INPUT_SLOPE $slope UNIT_STEP_V $step NRZ_UNIT_V $nrz \
-        LAG_NS $lag DAC_DELAY_NS $delay]
+        LAG_NS $lag DAC_DELAY_NS $delay state_step_v $charge_step input_ohm $ohm]
 }
 
 # Carrier and comparator delays at 10 to 90 % duty
