@@ -136,7 +136,9 @@ Compression in the loop
    window gates hardly change it (a 5 pF load on each virtual ground cut it to 1.9 fC), but
    the charge per code can be set to meet it. With both window inverters strong (12 um PMOS)
    the DAC alone gives 1.38 % less charge per code, and loaded it leaves 0.0015 code at -50 %
-   of full scale. The ``dac`` bench now carries this loaded copy, and its ``dc_error_pct`` is the
+   and -0.0019 at +50 % of full scale. With 14 um in qb's PMOS it leaves 0.0002 and -0.0004
+   code at tt (``dc_error_pct`` 0.013 %), and 0.147 %, 0.165 % and 0.041 % at slow_hot,
+   slow_cold and fast_cold (lab runs of the ``dac`` bench). The ``dac`` bench now carries this loaded copy, and its ``dc_error_pct`` is the
    loaded error at -50, 0 and +50 % of full scale plus the bit edges. The ideal-ground figures
    stay in its log (``gain_error_pct``, ``static_error_pct``).
 

@@ -195,9 +195,14 @@ to B10. Each case below has the change that answers it and the run that covers i
        multiplexed window. The new DAC takes both window edges from two inverters after clkq.
        Its steering switches break before they make, because a bit edge that overlapped them
        on one edge and parted them on the other pumped 0.014 code between the virtual grounds.
-     - ``dac`` rows ``dac_dc_error_tt_pct`` and ``dac_dc_error_pct``, which include the charge
-       of toggling bits, and ``modulator``, which prints each level's mean virtual-ground
-       voltage.
+       A compression of 1.4 % remained, which only a DAC loaded by the integrator shows: the
+       virtual grounds lag the currents by their slope over the OTA's unity gain, and every
+       window edge moves the half-cells' tails between them. The window is set so that the
+       loaded DAC gives I_b x T/2 per code.
+     - ``dac`` rows ``dac_dc_error_tt_pct`` and ``dac_dc_error_pct``, now taken from a DAC copy
+       that drives the OTA and integrator at -50, 0 and +50 % of full scale, plus the charge of
+       toggling bits, and ``modulator``, which prints each level's mean virtual-ground voltage
+       and its state-corrected mean.
    * - B6
      - The noise shares did not add up to the row's figure.
      - moderate
