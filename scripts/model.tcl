@@ -16,6 +16,7 @@ if {[catch {
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
     set lag [model::simulate lag $folder $header $netlist]
+    set loaded [model::simulate loaded $folder $header $netlist]
     set carrier [model::simulate carrier $folder $header $netlist]
     set ring [model::simulate ring $folder $header $netlist]
     set noise [model::simulate noise $folder $header $netlist]
@@ -24,6 +25,7 @@ if {[catch {
         [model::fit_lag $lag] \
         [model::fit_carrier $carrier] \
         [model::fit_ring $ring [file join $folder ring] $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP)]]
+    dict set parameters INPUT_SLOPE [model::fit_loaded $loaded [dict get $parameters UNIT_STEP_V]]
     set vn_uv [lindex [model::require $noise vn_uv noise] 0]
 
     # Shape the input noise from the .noise spectrum, seed 1
@@ -56,7 +58,7 @@ dict for {name value} $shaped {
 }
 puts "model_trim = [dict get $run trim]"
 puts [format "loop_seconds = %.1f" $loop_seconds]
-foreach step {lag carrier ring noise} {
+foreach step {lag loaded carrier ring noise} {
     puts [format "%s_seconds = %.1f" $step [dict get [set $step] run_seconds]]
 }
 puts [format "tone_dbfs = %.2f" $tone]

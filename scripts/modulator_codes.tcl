@@ -36,7 +36,8 @@ puts [format "run_minutes = %.2f" $minutes]
 
 # Fit the model's integrator and DAC at this corner
 # The model's DC transfer follows its charge balance, so only the integrator and DAC
-# are fitted here; the carrier, comparator and ring keep the model's typical values.
+# are fitted here, alone and loaded; the carrier, comparator and ring keep the model's
+# typical values.
 source [file join [file dirname [info script]] lib model.tcl]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
@@ -48,6 +49,8 @@ set folder [file join $env(SIGNOFF_DIR) model_dc]
 file mkdir $folder
 if {[catch {
     set parameters [model::fit_lag [model::simulate lag $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
+    set loaded [model::simulate loaded $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    dict set parameters INPUT_SLOPE [model::fit_loaded $loaded [dict get $parameters UNIT_STEP_V]]
     set step [dict get $parameters state_step_v]
 
     # Run the model at each level, 16 settling and 64 measured clocks

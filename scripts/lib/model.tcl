@@ -97,6 +97,21 @@ proc model::fit_lag {figures} {
         LAG_NS $lag DAC_DELAY_NS $delay state_step_v $charge_step input_ohm $ohm]
 }
 
+# Input slope that gives the loaded DAC's DC transfer
+# A single pulse loses part of its charge through R_in while the virtual grounds move,
+# and a steady loop takes it back every clock. The loaded run finds the mean of
+# 2 x code - 7 that balances -50 and +50 % of full scale, and the input slope is set so
+# that the model settles there with its own unit step.
+proc model::fit_loaded {figures step} {
+    lassign [require $figures {dc_units_m50 dc_units_p50} loaded] low high
+    if {$low >= -1.0 || $low <= -3.0 || $high <= 1.0 || $high >= 3.0} {
+        error "loaded run: balancing units $low and $high are not near -2 and +2"
+    }
+    set from_low [expr {-$step * $low / (-0.1 * 10.0)}]
+    set from_high [expr {-$step * $high / (0.1 * 10.0)}]
+    return [expr {($from_low + $from_high) / 2.0}]
+}
+
 # Carrier and comparator delays at 10 to 90 % duty
 proc model::fit_carrier {figures} {
     variable duties
