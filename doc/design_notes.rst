@@ -171,7 +171,10 @@ Calibration stop at the band's edge
    less, and an Icarus run of the logic against a ring whose rate follows units to the power
    0.852 stopped at 42.33 to 42.89 MHz for trim-0 rates of 15, 19 and 35 MHz. The stop is now
    at 50 (44.6 MHz), and the same runs end between 43.08 and 46.0 MHz for trim-0 rates of
-   15 to 46 MHz, ready within 44 clocks.
+   15 to 46 MHz, ready within 44 clocks. With the stop at 50 and the divider reset, the
+   modulator bench cut short after the calibration (lab runner with the kit's corners crossed)
+   calibrated to 44.68 MHz at ff with bcs passives, -40 C and 1.08 V, and to 43.66 MHz at ss
+   with wcs passives, 85 C and 1.32 V, ready after 33 and 43 clocks.
 
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
@@ -724,6 +727,18 @@ Charge lost through R_in during a pulse
    moved by 36.3 mV per unit. While the RZ current steps, the virtual grounds move and about
    4 % of the charge returns through R_in. The fit now takes the response at the comparator
    inputs, with only the bench's 500 kohm DC path removed, so the model carries that loss.
+
+DC transfer off at slow_hot
+   With the input slope and the unit step both from single pulses, the model put -50 and
+   +50 % of full scale at 2.49015 and 4.50985 at slow_hot, while the transistors' corrected
+   means were 2.50036 and 4.48249, so the agreement was 0.68 % against 0.5 %. The charge that a
+   pulse loses through R_in comes back in a steady loop, because the virtual grounds return
+   to their start every clock, and the loaded DAC adds its own gain error (see "Compression
+   in the loop"). A loaded fit deck (``benches/model/loaded.sp``) now runs the DAC, OTA and
+   integrator at -50 and +50 % with alternating codes, finds the mean of 2 x code - 7 that
+   balances each input, and sets the input slope so that the model settles there. The
+   agreement is then 0.26 % at tt, 0.29 % at slow_hot and 0.07 % at fast_cold (lab runs of the
+   modulator bench with its post step).
 
 Wound-up integrator in DC runs
    With the input applied from time zero, a DC run at +50 % of full scale ramped the integrator
