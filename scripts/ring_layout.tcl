@@ -116,7 +116,8 @@ proc device_cell {type width length fingers side} {
 
     set device($name) [dict create contacts $contacts y_sd [lindex $first_place 1] \
         x_gate [lindex $gate_place 0] y_gate [lindex $gate_place 1] \
-        half_diff [expr {max($finger_width, 0.3) / 2.0}] bbox $bbox type $type]
+        half_diff [expr {max($finger_width, 0.3) / 2.0}] bbox $bbox type $type \
+        width $finger_width length $length]
     load ring
     box values 0 0 0 0
     return $name
@@ -152,87 +153,15 @@ proc place_row {band side x_start devices} {
     return $x
 }
 
-# Phase buffer
-# Drawn apart so that the buffer can be redrawn on its own.
-proc phase_buffer {stage_nets} {
-    lassign $stage_nets out x ph
-    set upper [list \
-        [list pmos 0.3 0.5 1 [list vdd $out $x]] \
-        [list pmos 1 0.13 1 [list vdd $x $ph]] \
-        [list pmos 0.15 2 1 [list vdd $ph $x]]]
-    set lower [list \
-        [list nmos 0.15 0.5 1 [list vss $out $x]] \
-        [list nmos 0.5 0.13 1 [list vss $x $ph]] \
-        [list nmos 0.15 6 1 [list vss $ph $x]]]
-    return [list $upper $lower]
-}
-
-# Ring stage
-# Each device's left contact, beside its gate strap, takes the quiet side of the device, so
-# a stage's input and output straps never run side by side across the channel. A dummy
-# stage has the same devices with every PMOS terminal on vdd and every NMOS terminal on vss.
-proc ring_stage {k dummy} {
-    set in n[expr {($k + 6) % 7}]
-    set out n$k
-    set upper [list \
-        [list pmos 0.5 0.25 1 [list vdd pl mp$k]] \
-        [list pmos 0.3 0.13 1 [list mp$k enb dp$k]] \
-        [list pmos 3 0.13 1 [list dp$k $in $out]]]
-    set lower [list \
-        [list nmos 0.2 0.25 1 [list vss nl mn$k]] \
-        [list nmos 0.3 0.13 1 [list mn$k en dn$k]] \
-        [list nmos 1.5 0.13 1 [list dn$k $in $out]]]
-    lassign [phase_buffer [list $out x$k ph$k]] buffer_upper buffer_lower
-    lappend upper {*}$buffer_upper
-    lappend lower {*}$buffer_lower
-    if {$dummy} {
-        set upper [lmap spec $upper {lreplace $spec 4 4 {vdd vdd vdd}}]
-        set lower [lmap spec $lower {lreplace $spec 4 4 {vss vss vss}}]
-    }
-    return [list $upper $lower]
-}
-
 # Start the top cell
 load ring
 box values 0 0 0 0
 
-# Place the bands, left to right within each
-# Stages sit in the order 0 6 1 5 2 4 3, so every link spans at most two stage pitches.
+# Place the trim bands, left to right within each
 set spine_width 12.0
 set rail_columns 1.2
 set x_devices [expr {$spine_width + $rail_columns + 0.6}]
-set bands {trim_mirror trim_legs trim_control stages}
-
-set x_upper $x_devices
-set x_lower $x_devices
-set stage_order {dummy 0 6 1 5 2 4 3 dummy}
-set index 0
-foreach k $stage_order {
-    set stage_x [expr {max($x_upper, $x_lower)}]
-    set dummy [expr {$k eq "dummy"}]
-    lassign [ring_stage [expr {$dummy ? $index : $k}] $dummy] upper lower
-
-    # Start-state leak on n0, at the end of the dummy beside stage 0
-    if {$index == 0} {
-        lappend lower {nmos 0.15 1 1 {vss vss n0}}
-    }
-
-    # Place the PMOS and NMOS of each position in one column
-    set x_upper $stage_x
-    set x_lower $stage_x
-    for {set i 0} {$i < max([llength $upper], [llength $lower])} {incr i} {
-        set column_x [expr {max($x_upper, $x_lower)}]
-        if {$i < [llength $upper]} {
-            set x_upper [place_row stages upper $column_x [lrange $upper $i $i]]
-        }
-        if {$i < [llength $lower]} {
-            set x_lower [place_row stages lower $column_x [lrange $lower $i $i]]
-        }
-    }
-    incr index
-}
-set band_right(stages) [expr {max($x_upper, $x_lower)}]
-puts "ring_layout: stage row placed, [llength $terminals(stages)] terminals"
+set bands {trim_mirror trim_legs trim_control}
 
 # Trim control: PMOS mirrors, enable logic, trim switches
 set x_upper [place_row trim_control upper $x_devices [list \
@@ -276,6 +205,20 @@ set x_lower [place_row trim_legs lower $x_devices [list \
     {nmos 16 2 16 {pl nu t5}} \
     {nmos 16 2 16 {pl nu t4}}]]
 set band_right(trim_legs) [expr {max($x_upper, $x_lower)}]
+
+# Stage positions along the row
+# The stages sit in the order 0 6 1 5 2 4 3, so every link spans at most two stage pitches.
+# The start-state leak on n0 takes a gap of its own between the left dummy and stage 0.
+set stage_pitch 7.2
+set leak_gap 2.2
+set stage_order {dummy 0 6 1 5 2 4 3 dummy}
+set stage_x {}
+set x $x_devices
+foreach k $stage_order {
+    lappend stage_x $x
+    set x [expr {$x + $stage_pitch + ([llength $stage_x] == 1 ? $leak_gap : 0.0)}]
+}
+set band_right(stages) [expr {[lindex $stage_x end] + 12.4}]
 puts "ring_layout: trim devices placed"
 
 # Line capacitors beside the trim control, {net of the top plate, of the bottom plate}
@@ -283,7 +226,7 @@ set cap_size 10.0
 set cap_x [expr {$band_right(trim_control) + 3.0}]
 set caps [list [list pl vdd $cap_x] [list nl vss [expr {$cap_x + $cap_size + 6.0}]]]
 set block_right [expr {[lindex $caps end 2] + $cap_size + 3.0}]
-foreach band $bands {
+foreach band [concat $bands stages] {
     set block_right [expr {max($block_right, $band_right($band) + 1.0)}]
 }
 
@@ -304,6 +247,10 @@ foreach band $bands {
         }
     }
 }
+foreach net {en enb nl pl vdd vss} {
+    lappend net_bands($net) stages
+}
+
 # Order the spine so that en, enb and the bias lines each sit between quiet nets
 set spine_order {en vdd enb vss nl tb pl nu t0 t1 t2 t3 t4 t5}
 set spine_nets {}
@@ -333,18 +280,14 @@ foreach net $spine_nets {
     set x [snap [expr {0.6 + 0.8 * $i}]]
     dict set spine_x $net $x
     foreach band $net_bands($net) {
-        lappend terminals($band) [list $net $x spine]
+        if {$band ne "stages"} {
+            lappend terminals($band) [list $net $x spine]
+        }
     }
     incr i
 }
 if {[expr {0.6 + 0.8 * $i}] > $spine_width} {
     error "spine holds [llength $spine_nets] nets, widen it"
-}
-
-# Add a second vdd and vss track across the stage row, as shields between ring node tracks
-foreach net {vdd vss} {
-    lappend terminals(stages) [list $net.shield [dict get $spine_x $net] spine]
-    lappend terminals(stages) [list $net.shield [snap $band_right(stages)] end]
 }
 
 # Find the nets that join neighbouring contacts of one row and nothing else
@@ -393,7 +336,7 @@ foreach band $bands {
     }
     set local($band) $kept
 }
-puts "ring_layout: [dict size $local(stages)] nets of the stage row join on Metal1 bridges"
+puts "ring_layout: [dict size $local(trim_control)] nets of the trim control join on Metal1 bridges"
 
 # Cap plates reach the control band's tracks on Metal4
 foreach cap $caps {
@@ -411,10 +354,6 @@ proc track_span {low high} {
     return [list [snap [expr {$middle - $half}]] [snap [expr {$middle + $half}]]]
 }
 
-proc ring_node {net} {
-    return [regexp {^n[0-6]$} $net]
-}
-
 # Keep the bias lines off tracks beside the enable nets, and en off enb
 # A gate edge on en coupled 40 mV into pl through a shared run of channel. The enable
 # pair switches in opposite directions, so side by side each doubles the other's load.
@@ -428,10 +367,9 @@ proc clash {net other} {
 }
 
 # Assign tracks
-# Greedy, longest nets first. Every phase net takes the band's top track, so the phases
-# leave the block with equal lengths.
+# Greedy, longest nets first.
 proc assign_tracks {band} {
-    global terminals pad local band_right
+    global terminals pad local
     foreach terminal $terminals($band) {
         lassign $terminal net x
         if {[dict exists $local($band) $net]} {
@@ -449,52 +387,13 @@ proc assign_tracks {band} {
         lappend lengths [list $net [expr {$high($net) - $low($net)}]]
     }
     set nets [lmap pair [lsort -real -decreasing -index 1 $lengths] {lindex $pair 0}]
-    set starts {}
-    foreach net $nets {
-        if {[ring_node $net]} {
-            lappend starts [list $net $low($net)]
-        }
-    }
-    set ring_nets [lmap pair [lsort -real -index 1 $starts] {lindex $pair 0}]
 
-    # Give the ring nodes three tracks of their own between supply tracks, and put the bias
-    # lines below them. A link that runs back to the left crosses the output of the stage it
-    # enters, so three tracks are needed. Beside en or enb, a stopped node took each gate
-    # edge's kick through the buffer's threshold, and the phase outputs at tt gave 5 edges
-    # against 2.9 codes of advance.
     set tracks {}
-    set ring_rows {}
-    set fixed {}
-    if {[llength $ring_nets] > 0} {
-        set tracks [lrepeat 9 {}]
-        set ring_rows {3 5 7}
-        set fixed {pl 0 nl 1 vdd 2 vss 4 vdd.shield 6 vss.shield 8}
-    }
-    set phases {}
-    foreach net [concat [dict keys $fixed] $ring_nets $nets] {
-        if {[info exists track_of($net)]} {
-            continue
-        }
-        if {[string match ph* $net]} {
-            lappend phases $net
-            continue
-        }
+    foreach net $nets {
         lassign [track_span $low($net) $high($net)] start end
         set spans($net) [list $start $end]
-        if {[dict exists $fixed $net]} {
-            set rows [list [dict get $fixed $net]]
-        } elseif {[ring_node $net]} {
-            set rows $ring_rows
-        } else {
-            set rows {}
-            for {set t 0} {$t < [llength $tracks]} {incr t} {
-                if {$t ni $ring_rows} {
-                    lappend rows $t
-                }
-            }
-        }
         set chosen -1
-        foreach t $rows {
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
             set free 1
             foreach span [lindex $tracks $t] {
                 if {$start < [lindex $span 1] + 0.3 && $end > [lindex $span 0] - 0.3} {
@@ -516,9 +415,6 @@ proc assign_tracks {band} {
             }
         }
         if {$chosen < 0} {
-            if {[ring_node $net]} {
-                error "ring node $net does not fit on its three tracks"
-            }
 
             # Open a new track, one further up if the top one holds a clashing net
             foreach span [lindex $tracks end] {
@@ -534,44 +430,6 @@ proc assign_tracks {band} {
         set track_of($net) $chosen
     }
 
-    # Stretch every ring node's track toward the longest one's length, into the free
-    # room on its track, so each stage drives the same wire.
-    set longest 0.0
-    foreach net $ring_nets {
-        set longest [expr {max($longest, [lindex $spans($net) 1] - [lindex $spans($net) 0])}]
-    }
-    foreach net $ring_nets {
-        lassign $spans($net) start end
-        set left_room [expr {$start - 14.0}]
-        set right_room [expr {$band_right($band) - $end}]
-        foreach other $ring_nets {
-            if {$other eq $net || $track_of($other) != $track_of($net)} {
-                continue
-            }
-            lassign $spans($other) other_start other_end
-            if {$other_start >= $end} {
-                set right_room [expr {min($right_room, $other_start - $end - 0.3)}]
-            } elseif {$other_end <= $start} {
-                set left_room [expr {min($left_room, $start - $other_end - 0.3)}]
-            }
-        }
-        set stretch [expr {$longest - ($end - $start)}]
-        set right [expr {max(0.0, min($stretch, $right_room))}]
-        set left [expr {max(0.0, min($stretch - $right, $left_room))}]
-        set spans($net) [list [snap [expr {$start - $left}]] [snap [expr {$end + $right}]]]
-        lappend stretched [format "%s %.1f" $net [expr {$left + $right}]]
-    }
-    if {[info exists stretched]} {
-        puts "ring_layout: ring node tracks stretched by (um) [join [lsort $stretched] {, }]"
-    }
-
-    if {[llength $phases] > 0} {
-        lappend tracks {}
-        foreach net $phases {
-            set track_of($net) [expr {[llength $tracks] - 1}]
-            set spans($net) [track_span $low($net) $high($net)]
-        }
-    }
     set result [dict create count [llength $tracks]]
     foreach net [array names track_of] {
         dict set result track $net $track_of($net)
@@ -626,7 +484,10 @@ foreach band $bands {
 }
 
 proc track_y {band net} {
-    global routing first_track track_pitch
+    global routing first_track track_pitch stage_lines
+    if {$band eq "stages"} {
+        return [dict get $stage_lines $net]
+    }
     return [expr {$first_track($band) + [dict get $routing($band) track $net] * $track_pitch}]
 }
 
@@ -769,32 +630,377 @@ foreach band $bands {
     puts "ring_layout: band $band drawn"
 }
 
+# Stage row
+# Each stage is a column of its own. The inverter chain and the buffer's first inverter sit
+# in one NMOS and one PMOS row either side of a channel that carries only the ring links,
+# and each keeper sits in an outer row beyond its rail. Every gate that the ring drives
+# faces the channel, and the bias and enable gates face the rails, where their lines run.
+set stage_columns {
+    nmos {{0.2 0.25 rail} {0.3 0.13 rail} {1.5 0.13 channel} {0.15 0.5 channel} {0.5 0.13 channel}}
+    pmos {{0.5 0.25 rail} {0.3 0.13 rail} {3 0.13 channel} {0.3 0.5 channel} {1 0.13 channel}}
+}
+
+# Space the columns by their widest active, 0.36 um apart
+proc active_half {type width length side} {
+    global device
+    set name [device_cell $type $width $length 1 $side]
+    set half [lindex [dict get $device($name) bbox] 2]
+    return [expr {$type eq "pmos" ? $half - 0.31 : $half}]
+}
+
+set column_x {}
+set x 1.0
+set previous 0.0
+for {set i 0} {$i < 5} {incr i} {
+    set widest 0.0
+    foreach type {nmos pmos} {
+        lassign [lindex [dict get $stage_columns $type] $i] width length
+        set widest [expr {max($widest, [active_half $type $width $length upper])}]
+    }
+    if {$i > 0} {
+        set x [expr {$x + $previous + 0.36 + $widest}]
+    }
+
+    # Leave room for the output strap between the inverter and the buffer's input
+    if {$i == 3} {
+        set x [expr {max($x, [lindex $column_x 2] + 1.415)}]
+    }
+    lappend column_x [snap $x]
+    set previous $widest
+}
+puts "ring_layout: stage columns at [join $column_x {, }] um"
+
+# Vertical plan of the stage row (um)
+# The NMOS gate pads facing the channel sit on y_pn, the PMOS ones on y_pp, and the three
+# link tracks run between them.
+set y_pn [expr {$band_top(trim_control) + $band_gap + 4.2}]
+set y_pp [expr {$y_pn + 3.2}]
+set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.6}] [expr {$y_pn + 2.3}]]
+set rail_n [expr {$y_pn - 2.2}]
+set rail_p [expr {$y_pp + 3.75}]
+set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 0.7}] \
+    pl [expr {$rail_p - 0.7}] vdd $rail_p enb [expr {$rail_p + 0.7}]]
+set keeper_n [expr {$rail_n - 0.85}]
+set keeper_p [expr {$rail_p + 0.85}]
+
+# Place a device cell with its origin at x, y
+proc put_device {name x y} {
+    global device
+    lassign [dict get $device($name) bbox] llx lly
+    box values [snap [expr {$x + $llx}]] [snap [expr {$y + $lly}]] \
+        [snap [expr {$x + $llx}]] [snap [expr {$y + $lly}]]
+    getcell $name
+}
+
+# Place a stage device and return where its contacts, strips and gate pad landed
+# The device is placed by its gate pad (anchor pad) or by the end of its strips facing y
+# (anchor strip), the strips running from there in the direction away (-1 down, 1 up).
+proc stage_device {type width length side x y anchor away} {
+    global device
+    set name [device_cell $type $width $length 1 $side]
+    set info $device($name)
+    set half [expr {max($width / 2.0 - 0.07, 0.08)}]
+    set y_sd [dict get $info y_sd]
+    if {$anchor eq "pad"} {
+        set origin_y [snap [expr {$y - [dict get $info y_gate]}]]
+    } else {
+        set origin_y [snap [expr {$y - $y_sd + $away * $half}]]
+    }
+    put_device $name $x $origin_y
+    set contacts [lmap contact [dict get $info contacts] {expr {$x + $contact}}]
+    set middle [expr {$origin_y + $y_sd}]
+    return [dict create left [lindex $contacts 0] right [lindex $contacts end] \
+        strip_low [expr {$middle - $half}] strip_high [expr {$middle + $half}] \
+        strip_middle $middle pad_y [expr {$origin_y + [dict get $info y_gate]}] \
+        pad_half [expr {max(0.13, $length / 2.0 - 0.02)}]]
+}
+
+# Join a contact strip to a level with Metal1, 0.26 um wide
+proc strip_to {x strip_low strip_high y} {
+    rect m1 [expr {$x - 0.13}] [expr {min($strip_low, $y - 0.13)}] \
+        [expr {$x + 0.13}] [expr {max($strip_high, $y + 0.13)}]
+}
+
+proc m2_line {x1 y1 x2 y2} {
+    global wire
+    rect m2 [expr {min($x1, $x2) - $wire}] [expr {min($y1, $y2) - $wire}] \
+        [expr {max($x1, $x2) + $wire}] [expr {max($y1, $y2) + $wire}]
+}
+
+# Draw one stage, or a dummy whose every terminal sits on its own rail
+proc draw_stage {x0 dummy} {
+    global stage_columns column_x y_pn y_pp rail_n rail_p stage_lines keeper_n keeper_p device pad
+    lassign [lmap offset $column_x {expr {$x0 + $offset}}] c1 c2 c3 c4 c5
+    set columns [list $c1 $c2 $c3 $c4 $c5]
+
+    # Place both rows
+    foreach {type line away} [list nmos $y_pn -1 pmos $y_pp 1] {
+        set i 1
+        foreach spec [dict get $stage_columns $type] x $columns {
+            lassign $spec width length gating
+            if {$gating eq "channel"} {
+                set side [expr {$away < 0 ? "upper" : "lower"}]
+                set devices($type$i) [stage_device $type $width $length $side $x $line pad $away]
+            } else {
+                set side [expr {$away < 0 ? "lower" : "upper"}]
+                set devices($type$i) [stage_device $type $width $length $side $x \
+                    [expr {$line + $away * 0.29}] strip $away]
+            }
+            incr i
+        }
+    }
+
+    # Place the keepers, each with its x contact under the x strap
+    set x_strap [expr {$c4 + 0.47}]
+    foreach {type width length side near away} [list nmos 0.15 6 lower $keeper_n -1 \
+            pmos 0.15 2 upper $keeper_p 1] {
+        set first [lindex [dict get $device([device_cell $type $width $length 1 $side]) contacts] 0]
+        set keeper($type) [stage_device $type $width $length $side \
+            [expr {$x_strap - $first}] $near strip $away]
+    }
+
+    if {$dummy} {
+        foreach {type line rail} [list nmos $y_pn $rail_n pmos $y_pp $rail_p] {
+            set edge [expr {$type eq "nmos" ? $line + 0.08 : $line - 0.08}]
+            rect m1 [expr {$c1 - 0.55}] [expr {min($edge, $rail)}] [expr {$c5 + 0.5}] [expr {max($edge, $rail)}]
+            set k $keeper($type)
+            set edge [expr {[dict get $k pad_y] + ($type eq "nmos" ? -0.08 : 0.08)}]
+            rect m1 [expr {[dict get $k left] - 0.13}] [expr {min($edge, $rail)}] \
+                [expr {[dict get $k right] + 0.13}] [expr {max($edge, $rail)}]
+        }
+        return
+    }
+
+    foreach {type line away rail bias switch} [list nmos $y_pn -1 $rail_n nl en \
+            pmos $y_pp 1 $rail_p pl enb] {
+        lassign [lmap i {1 2 3 4 5} {set devices($type$i)}] d1 d2 d3 d4 d5
+        set near_low [expr {min($line + $away * 0.29, $line + $away * 0.45)}]
+        set near_high [expr {max($line + $away * 0.29, $line + $away * 0.45)}]
+
+        # Tie the starving device's source to the rail beside its gate pad
+        set x [dict get $d1 left]
+        rect m1 [expr {$c1 - 0.9}] [dict get $d1 strip_low] [expr {$x + 0.13}] [dict get $d1 strip_high]
+        rect m1 [expr {$c1 - 0.9}] [expr {min($near_low, $rail - 0.13)}] \
+            [expr {$c1 - 0.64}] [expr {max($near_high, $rail + 0.13)}]
+
+        # Tie the buffer's sources and the keeper's to the rail
+        foreach d [list $d4 $d5] {
+            strip_to [dict get $d left] [dict get $d strip_low] [dict get $d strip_high] $rail
+        }
+        set k $keeper($type)
+        strip_to [dict get $k right] [dict get $k strip_low] [dict get $k strip_high] $rail
+
+        # Take the bias and enable gates out to their lines
+        foreach d [list $d1 $d2] net [list $bias $switch] x [list $c1 $c2] {
+            set pad_y [dict get $d pad_y]
+            set via_y [expr {$pad_y + $away * 0.35}]
+            rect m1 [expr {$x - 0.15}] [expr {min($pad_y, $via_y)}] [expr {$x + 0.15}] [expr {max($pad_y, $via_y)}]
+            via via1 $x $via_y
+            m2_line $x $via_y $x [dict get $stage_lines $net]
+            track_via via2 $x [dict get $stage_lines $net]
+        }
+
+        # Bridge the gated nodes on Metal1 at the channel end of their strips
+        foreach {a b} [list $d1 $d2 $d2 $d3] {
+            rect m1 [expr {[dict get $a right] - 0.13}] $near_low [expr {[dict get $b left] + 0.13}] $near_high
+        }
+
+        # Bring the ring input and the buffer's gates up to vias facing the channel
+        # The Metal1 runs as wide as the wider of gate pad and via pad, which leaves no notch.
+        foreach d [list $d3 $d4 $d5] x [list $c3 $c4 $c5] {
+            set pad_y [dict get $d pad_y]
+            set via_y [expr {$pad_y - $away * 0.35}]
+            set half [expr {max($pad, [dict get $d pad_half])}]
+            rect m1 [expr {$x - $half}] [expr {min($pad_y, $via_y)}] [expr {$x + $half}] [expr {max($pad_y, $via_y)}]
+            via via1 $x $via_y
+        }
+
+        # Output: from the inverter's drain over to the output strap, and on to the buffer
+        set out_y [expr {$line + $away * 0.45}]
+        via via1 [dict get $d3 right] $out_y
+        m2_line [dict get $d3 right] $out_y [expr {$c3 + 0.75}] $out_y
+        set gate_y [expr {[dict get $d4 pad_y] - $away * 0.35}]
+        m2_line [expr {$c3 + 0.75}] $gate_y $c4 $gate_y
+
+        # Buffer's inner node: drain strip out to a via, across to the output stage's gate
+        set x_y [expr {$line + $away * 0.6}]
+        strip_to [dict get $d4 right] [dict get $d4 strip_low] [dict get $d4 strip_high] \
+            [expr {$line + $away * 0.62}]
+        via via1 $x_strap $x_y
+        set gate_y [expr {[dict get $d5 pad_y] - $away * 0.35}]
+        m2_line $x_strap $gate_y $c5 $gate_y
+        set near [expr {$away < 0 ? [dict get $k strip_high] : [dict get $k strip_low]}]
+        strip_to [dict get $k left] [dict get $k strip_low] [dict get $k strip_high] \
+            [expr {$near - $away * 0.36}]
+        via via1 $x_strap [expr {$near - $away * 0.34}]
+
+        # Phase: drain strip over to the phase strap, which reaches the keeper's gate
+        set ph_y [dict get $d5 strip_middle]
+        via via1 [dict get $d5 right] $ph_y
+        m2_line [dict get $d5 right] $ph_y [expr {$c5 + 0.75}] $ph_y
+        via via1 [expr {$c5 + 0.75}] [dict get $k pad_y]
+
+        # Tie the Metal3 supply line to the rail
+        via via1 [expr {$c3 - 0.3}] $rail
+        m2_line [expr {$c3 - 0.3}] $rail [expr {$c3 + 0.3}] $rail
+        via via2 [expr {$c3 + 0.3}] $rail
+    }
+
+    # Straps across the channel: input, output, inner node, phase
+    m2_line $c3 [expr {$y_pn + 0.35}] $c3 [expr {$y_pp - 0.35}]
+    m2_line [expr {$c3 + 0.75}] [expr {$y_pn - 0.45}] [expr {$c3 + 0.75}] [expr {$y_pp + 0.45}]
+    m2_line $x_strap [expr {[dict get $keeper(nmos) strip_high] + 0.34}] \
+        $x_strap [expr {[dict get $keeper(pmos) strip_low] - 0.34}]
+    set exit_y [expr {[dict get $keeper(pmos) pad_y] + 0.45}]
+    m2_line [expr {$c5 + 0.75}] [dict get $keeper(nmos) pad_y] [expr {$c5 + 0.75}] $exit_y
+    rect m2 [expr {$c5 + 0.75 - $pad}] [dict get $keeper(pmos) pad_y] [expr {$c5 + 0.75 + $pad}] $exit_y
+    return [list [expr {$c5 + 0.75}] $exit_y]
+}
+
+# Draw the stages and dummies
+foreach k $stage_order x0 $stage_x {
+    set exit [draw_stage $x0 [expr {$k eq "dummy"}]]
+    if {$k ne "dummy"} {
+        set stage_at($k) $x0
+        set exit_at($k) $exit
+    }
+}
+set row_left [expr {[lindex $stage_x 0] + [lindex $column_x 0] - 1.0}]
+set row_right $band_right(stages)
+puts "ring_layout: stage row placed, pitch $stage_pitch um"
+
+# Start-state leak on n0, in the gap beside stage 0
+# Off-state leakage pulls n0 low while the ring is stopped. Its drain joins the output via of
+# stage 0 on Metal2 above the starving devices' gate vias.
+set c3 [expr {$stage_at(0) + [lindex $column_x 2]}]
+set leak [stage_device nmos 0.15 1 lower [expr {$stage_at(0) - 1.25}] [expr {$y_pn - 0.29}] strip -1]
+set x [dict get $leak left]
+set pad_y [dict get $leak pad_y]
+rect m1 [expr {$x - 0.13}] [expr {$pad_y - 0.08}] [expr {$stage_at(0) - 1.25 + [dict get $leak pad_half]}] [expr {$pad_y + 0.08}]
+rect m1 [expr {$x - 0.13}] [expr {$pad_y - 0.08}] [expr {$x + 0.13}] [dict get $leak strip_high]
+rect m1 [expr {$stage_at(0) - 1.25 - [dict get $leak pad_half]}] [expr {$rail_n - 0.13}] \
+    [expr {$stage_at(0) - 1.25 + [dict get $leak pad_half]}] $pad_y
+set x [dict get $leak right]
+strip_to $x [dict get $leak strip_low] [dict get $leak strip_high] [expr {$y_pn - 0.13}]
+via via1 $x [expr {$y_pn - 0.15}]
+rect m2 [expr {$x - $pad}] [expr {$y_pn - 0.25}] [expr {$c3 + 0.435}] [expr {$y_pn - 0.05}]
+rect m2 [expr {$c3 + 0.135}] [expr {$y_pn - 0.6}] [expr {$c3 + 0.435}] [expr {$y_pn - 0.05}]
+
+# Link each stage's output to the next stage's input in the channel
+# Greedy by start, on the first track with room. A link that runs back to the left crosses
+# the output strap of the stage it enters, so three tracks are needed.
+set tracks {{} {} {}}
+set links {}
+for {set k 0} {$k < 7} {incr k} {
+    set out_x [expr {$stage_at($k) + [lindex $column_x 2] + 0.75}]
+    set in_x [expr {$stage_at([expr {($k + 1) % 7}]) + [lindex $column_x 2]}]
+    lappend links [list n$k [expr {min($out_x, $in_x) - $pad}] [expr {max($out_x, $in_x) + $pad}] $out_x $in_x]
+}
+foreach link [lsort -real -index 1 $links] {
+    lassign $link net start end
+    set chosen -1
+    for {set t 0} {$t < 3} {incr t} {
+        set free 1
+        foreach other [lindex $tracks $t] {
+            if {$start < [lindex $other 2] + 0.3 && $end > [lindex $other 1] - 0.3} {
+                set free 0
+            }
+        }
+        if {$free} {
+            set chosen $t
+            break
+        }
+    }
+    if {$chosen < 0} {
+        error "ring node $net does not fit on the three link tracks"
+    }
+    lset tracks $chosen [concat [lindex $tracks $chosen] [list $link]]
+    set track_of($net) $chosen
+    set span($net) [list $start $end]
+}
+
+# Stretch the shorter links toward the longest one, into free room on their track
+# The two links at the ends of the row span one pitch instead of two. n0 is left as it is,
+# since it already carries the leak's strap.
+set longest 0.0
+foreach link $links {
+    set longest [expr {max($longest, [lindex $link 2] - [lindex $link 1])}]
+}
+set stretched {}
+foreach link $links {
+    set net [lindex $link 0]
+    if {$net eq "n0"} {
+        continue
+    }
+    lassign $span($net) start end
+    set left_room [expr {$start - $row_left}]
+    set right_room [expr {$row_right - $end}]
+    foreach other [lindex $tracks $track_of($net)] {
+        if {[lindex $other 0] eq $net} {
+            continue
+        }
+        lassign $span([lindex $other 0]) other_start other_end
+        if {$other_start >= $end} {
+            set right_room [expr {min($right_room, $other_start - $end - 0.3)}]
+        } elseif {$other_end <= $start} {
+            set left_room [expr {min($left_room, $start - $other_end - 0.3)}]
+        }
+    }
+    set stretch [expr {$longest - ($end - $start)}]
+    set right [expr {max(0.0, min($stretch, $right_room))}]
+    set left [expr {max(0.0, min($stretch - $right, $left_room))}]
+    set span($net) [list [snap [expr {$start - $left}]] [snap [expr {$end + $right}]]]
+    lappend stretched [format "%s %.1f" $net [expr {$left + $right}]]
+}
+puts "ring_layout: link tracks stretched by (um) [join [lsort $stretched] {, }]"
+
+foreach link $links {
+    lassign $link net start end out_x in_x
+    set y [lindex $link_y $track_of($net)]
+    lassign $span($net) start end
+    rect m3 $start [expr {$y - $wire}] $end [expr {$y + $wire}]
+    track_via via2 $out_x $y
+    track_via via2 $in_x $y
+}
+
+# Rails, wells and lines of the stage row
+rect psc $row_left [expr {$rail_n - 0.08}] $row_right [expr {$rail_n + 0.08}]
+rect psd [expr {$row_left - 0.07}] [expr {$rail_n - 0.15}] [expr {$row_right + 0.07}] [expr {$rail_n + 0.15}]
+rect m1 [expr {$row_left - 0.05}] [expr {$rail_n - 0.13}] [expr {$row_right + 0.05}] [expr {$rail_n + 0.13}]
+rect nsc $row_left [expr {$rail_p - 0.08}] $row_right [expr {$rail_p + 0.08}]
+rect nsd [expr {$row_left - 0.07}] [expr {$rail_p - 0.15}] [expr {$row_right + 0.07}] [expr {$rail_p + 0.15}]
+rect m1 [expr {$row_left - 0.05}] [expr {$rail_p - 0.13}] [expr {$row_right + 0.05}] [expr {$rail_p + 0.13}]
+set top_edge [expr {[lindex $exit_at(0) 1] + 1.5}]
+rect nwell [expr {$row_left - 0.6}] [expr {$y_pp - 0.7}] [expr {$row_right + 0.6}] [expr {$top_edge - 0.4}]
+dict for {net y} $stage_lines {
+    set x [dict get $spine_x $net]
+    rect m3 [expr {$x - $pad}] [expr {$y - $wire}] $row_right [expr {$y + $wire}]
+    track_via via3 $x $y
+}
+
+# Phase outputs leave the top edge on Metal4
+# Each phase climbs from its strap's end to the edge, the same length in every stage.
+for {set k 0} {$k < 7} {incr k} {
+    lassign $exit_at($k) x y
+    via via2 $x $y
+    rect m3 [expr {$x - $pad}] $y [expr {$x + $pad}] [expr {$y + 0.45}]
+    via via3 $x [expr {$y + 0.45}]
+    rect m4 [expr {$x - $wire}] [expr {$y + 0.45}] [expr {$x + $wire}] $top_edge
+    set phase_x(ph$k) $x
+}
+puts "ring_layout: phases at x [join [lmap k {0 1 2 3 4 5 6} {set phase_x(ph$k)}] {, }] um"
+
 # Spine on Metal4
 dict for {net x} $spine_x {
     set ys {}
     foreach band $net_bands($net) {
         lappend ys [track_y $band $net]
-        if {[dict exists $routing($band) track $net.shield]} {
-            lappend ys [track_y $band $net.shield]
-        }
     }
     set ys [lsort -real $ys]
     if {[llength $ys] > 1} {
         rect m4 [expr {$x - $wire}] [lindex $ys 0] [expr {$x + $wire}] [lindex $ys end]
     }
 }
-
-# Phase outputs leave the top edge on Metal4
-# Each phase runs straight up from its NMOS output contact, the same length in every stage.
-set top_edge $band_top(stages)
-foreach terminal $terminals(stages) {
-    lassign $terminal net x side
-    if {[string match ph* $net] && $side eq "lower"} {
-        rect m4 [expr {$x - $wire}] [track_y stages $net] [expr {$x + $wire}] $top_edge
-        set phase_x($net) $x
-    }
-}
-puts "ring_layout: phases at x [join [lmap k {0 1 2 3 4 5 6} {set phase_x(ph$k)}] {, }] um"
 
 # Line capacitors
 # The bottom plate on Metal5 takes a Metal4 via at its left margin. The top plate leaves
@@ -850,9 +1056,12 @@ foreach net $port_order {
         rect m3 $block_right [expr {$y - $pad}] [expr {$block_right + 1.0}] [expr {$y + $pad}]
         label_port $net m3 [expr {$block_right + 0.5}] $y
     } else {
-        set band [expr {$net in {vdd vss} ? "stages" : "trim_control"}]
-        lassign [dict get $routing($band) span $net] start end
-        label_port $net m3 [expr {$start + $pad}] [track_y $band $net]
+        if {$net in {vdd vss}} {
+            label_port $net m3 [expr {[dict get $spine_x $net] + 0.4}] [track_y stages $net]
+        } else {
+            lassign [dict get $routing(trim_control) span $net] start end
+            label_port $net m3 [expr {$start + $pad}] [track_y trim_control $net]
+        }
     }
 }
 
