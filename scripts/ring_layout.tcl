@@ -672,10 +672,11 @@ puts "ring_layout: stage columns at [join $column_x {, }] um"
 
 # Vertical plan of the stage row (um)
 # The NMOS gate pads facing the channel sit on y_pn, the PMOS ones on y_pp, and the three
-# link tracks run between them.
+# link tracks run between them, 1 um apart to keep the links' coupling low.
 set y_pn [expr {$band_top(trim_control) + $band_gap + 4.2}]
-set y_pp [expr {$y_pn + 3.2}]
-set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.6}] [expr {$y_pn + 2.3}]]
+set y_pp [expr {$y_pn + 3.8}]
+set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.9}] [expr {$y_pn + 2.9}]]
+set in_offset -0.63
 set rail_n [expr {$y_pn - 2.2}]
 set rail_p [expr {$y_pp + 3.75}]
 set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 0.7}] \
@@ -729,7 +730,8 @@ proc m2_line {x1 y1 x2 y2} {
 
 # Draw one stage, or a dummy whose every terminal sits on its own rail
 proc draw_stage {x0 dummy} {
-    global stage_columns column_x y_pn y_pp rail_n rail_p stage_lines keeper_n keeper_p device pad
+    global stage_columns column_x y_pn y_pp rail_n rail_p stage_lines keeper_n keeper_p device pad \
+        in_offset
     lassign [lmap offset $column_x {expr {$x0 + $offset}}] c1 c2 c3 c4 c5
     set columns [list $c1 $c2 $c3 $c4 $c5]
 
@@ -847,7 +849,13 @@ proc draw_stage {x0 dummy} {
     }
 
     # Straps across the channel: input, output, inner node, phase
-    m2_line $c3 [expr {$y_pn + 0.35}] $c3 [expr {$y_pp - 0.35}]
+    # The input strap runs beside the switch column, away from the output strap, because
+    # the two swing in opposite directions and their coupling counts twice.
+    set x_in [expr {$c3 + $in_offset}]
+    foreach y [list [expr {$y_pn + 0.35}] [expr {$y_pp - 0.35}]] {
+        m2_line $c3 $y $x_in $y
+    }
+    m2_line $x_in [expr {$y_pn + 0.35}] $x_in [expr {$y_pp - 0.35}]
     m2_line [expr {$c3 + 0.75}] [expr {$y_pn - 0.45}] [expr {$c3 + 0.75}] [expr {$y_pp + 0.45}]
     m2_line $x_strap [expr {[dict get $keeper(nmos) strip_high] + 0.34}] \
         $x_strap [expr {[dict get $keeper(pmos) strip_low] - 0.34}]
@@ -893,7 +901,7 @@ set tracks {{} {} {}}
 set links {}
 for {set k 0} {$k < 7} {incr k} {
     set out_x [expr {$stage_at($k) + [lindex $column_x 2] + 0.75}]
-    set in_x [expr {$stage_at([expr {($k + 1) % 7}]) + [lindex $column_x 2]}]
+    set in_x [expr {$stage_at([expr {($k + 1) % 7}]) + [lindex $column_x 2] + $in_offset}]
     lappend links [list n$k [expr {min($out_x, $in_x) - $pad}] [expr {max($out_x, $in_x) + $pad}] $out_x $in_x]
 }
 foreach link [lsort -real -index 1 $links] {
