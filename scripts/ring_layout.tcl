@@ -679,8 +679,8 @@ set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.9}] [expr {$y_pn + 2.9}]]
 set in_offset -0.63
 set rail_n [expr {$y_pn - 2.2}]
 set rail_p [expr {$y_pp + 3.75}]
-set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 0.7}] \
-    pl [expr {$rail_p - 0.7}] vdd $rail_p enb [expr {$rail_p + 0.7}]]
+set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 1.5}] \
+    pl [expr {$rail_p - 0.7}] vdd $rail_p enb [expr {$rail_p + 1.5}]]
 set keeper_n [expr {$rail_n - 0.85}]
 set keeper_p [expr {$rail_p + 0.85}]
 
@@ -859,7 +859,7 @@ proc draw_stage {x0 dummy} {
     m2_line [expr {$c3 + 0.75}] [expr {$y_pn - 0.45}] [expr {$c3 + 0.75}] [expr {$y_pp + 0.45}]
     m2_line $x_strap [expr {[dict get $keeper(nmos) strip_high] + 0.34}] \
         $x_strap [expr {[dict get $keeper(pmos) strip_low] - 0.34}]
-    set exit_y [expr {[dict get $keeper(pmos) pad_y] + 0.45}]
+    set exit_y [expr {[dict get $keeper(pmos) pad_y] + 1.1}]
     m2_line [expr {$c5 + 0.75}] [dict get $keeper(nmos) pad_y] [expr {$c5 + 0.75}] $exit_y
     rect m2 [expr {$c5 + 0.75 - $pad}] [dict get $keeper(pmos) pad_y] [expr {$c5 + 0.75 + $pad}] $exit_y
     return [list [expr {$c5 + 0.75}] $exit_y]
@@ -980,9 +980,13 @@ rect nsd [expr {$row_left - 0.07}] [expr {$rail_p - 0.15}] [expr {$row_right + 0
 rect m1 [expr {$row_left - 0.05}] [expr {$rail_p - 0.13}] [expr {$row_right + 0.05}] [expr {$rail_p + 0.13}]
 set top_edge [expr {[lindex $exit_at(0) 1] + 1.5}]
 rect nwell [expr {$row_left - 0.6}] [expr {$y_pp - 0.7}] [expr {$row_right + 0.6}] [expr {$top_edge - 0.4}]
+# Run each line from the spine to the last stage
+# The enable lines run 1.5 um clear of the supply lines, since their load sets the edges
+# that start and stop the ring.
+set line_end [expr {[lindex $stage_x end-1] + [lindex $column_x 2] + 0.6}]
 dict for {net y} $stage_lines {
     set x [dict get $spine_x $net]
-    rect m3 [expr {$x - $pad}] [expr {$y - $wire}] $row_right [expr {$y + $wire}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $wire}] $line_end [expr {$y + $wire}]
     track_via via3 $x $y
 }
 
