@@ -29,12 +29,12 @@ xcp pl vdd cap_cmim w=10u l=10u $ 150 fF: holds the lines against the starving d
 xcn nl vss cap_cmim w=10u l=10u
 
 * enable, gate or run
-xmpo1 eo gate vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum L: logic
-xmpo2 enb run eo vdd sg13_lv_pmos w=1u l=0.13u
-xmno1 enb gate vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmno2 enb run vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpe en enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the seven NMOS switches
-xmne en enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpo1 eo gate vdd vdd sg13_lv_pmos w=3u l=0.13u $ minimum L: logic, three times the unit to drive the drawn enb line (about 25 fF)
+xmpo2 enb run eo vdd sg13_lv_pmos w=3u l=0.13u
+xmno1 enb gate vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmno2 enb run vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmpe en enb vdd vdd sg13_lv_pmos w=3u l=0.13u $ drives the seven NMOS switches and the drawn en line (about 20 fF)
+xmne en enb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * start state
 * Off-state leakage pulls n0 low while the ring is stopped. Without it every stage

@@ -168,14 +168,14 @@ set x_upper [place_row trim_control upper $x_devices [list \
     {pmos 2 2 1 {nu ibp vdd}} \
     {pmos 0.5 0.25 1 {pl pl vdd}} \
     {pmos 0.5 0.25 1 {nl pl vdd}} \
-    {pmos 1 0.13 1 {eo gate vdd}} \
-    {pmos 1 0.13 1 {enb run eo}} \
-    {pmos 1 0.13 1 {en enb vdd}}]]
+    {pmos 3 0.13 1 {eo gate vdd}} \
+    {pmos 3 0.13 1 {enb run eo}} \
+    {pmos 3 0.13 1 {en enb vdd}}]]
 set x_lower [place_row trim_control lower $x_devices [list \
     {nmos 0.2 0.25 1 {nl nl vss}} \
-    {nmos 0.5 0.13 1 {enb gate vss}} \
-    {nmos 0.5 0.13 1 {enb run vss}} \
-    {nmos 0.5 0.13 1 {en enb vss}} \
+    {nmos 1.5 0.13 1 {enb gate vss}} \
+    {nmos 1.5 0.13 1 {enb run vss}} \
+    {nmos 1.5 0.13 1 {en enb vss}} \
     {nmos 1 0.13 1 {tb vdd vss}} \
     {nmos 1 0.13 1 {t0 trim0 vss}} \
     {nmos 1 0.13 1 {t1 trim1 vss}} \
@@ -673,14 +673,14 @@ puts "ring_layout: stage columns at [join $column_x {, }] um"
 # Vertical plan of the stage row (um)
 # The NMOS gate pads facing the channel sit on y_pn, the PMOS ones on y_pp, and the three
 # link tracks run between them, 1 um apart to keep the links' coupling low.
-set y_pn [expr {$band_top(trim_control) + $band_gap + 4.2}]
+set y_pn [expr {$band_top(trim_control) + $band_gap + 4.9}]
 set y_pp [expr {$y_pn + 3.8}]
 set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.9}] [expr {$y_pn + 2.9}]]
 set in_offset -0.63
 set rail_n [expr {$y_pn - 2.2}]
 set rail_p [expr {$y_pp + 3.75}]
-set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 1.5}] \
-    pl [expr {$rail_p - 0.7}] vdd $rail_p enb [expr {$rail_p + 1.5}]]
+set stage_lines [dict create nl $rail_n vss [expr {$rail_n - 0.6}] en [expr {$rail_n - 2.0}] \
+    pl $rail_p vdd [expr {$rail_p + 0.6}] enb [expr {$rail_p + 2.0}]]
 set keeper_n [expr {$rail_n - 0.85}]
 set keeper_p [expr {$rail_p + 0.85}]
 
@@ -843,9 +843,10 @@ proc draw_stage {x0 dummy} {
         via via1 [expr {$c5 + 0.75}] [dict get $k pad_y]
 
         # Tie the Metal3 supply line to the rail
-        via via1 [expr {$c3 - 0.3}] $rail
-        m2_line [expr {$c3 - 0.3}] $rail [expr {$c3 + 0.3}] $rail
-        via via2 [expr {$c3 + 0.3}] $rail
+        set supply [expr {$type eq "nmos" ? "vss" : "vdd"}]
+        via via1 $c3 $rail
+        m2_line $c3 $rail $c3 [dict get $stage_lines $supply]
+        via via2 $c3 [dict get $stage_lines $supply]
     }
 
     # Straps across the channel: input, output, inner node, phase
@@ -859,7 +860,7 @@ proc draw_stage {x0 dummy} {
     m2_line [expr {$c3 + 0.75}] [expr {$y_pn - 0.45}] [expr {$c3 + 0.75}] [expr {$y_pp + 0.45}]
     m2_line $x_strap [expr {[dict get $keeper(nmos) strip_high] + 0.34}] \
         $x_strap [expr {[dict get $keeper(pmos) strip_low] - 0.34}]
-    set exit_y [expr {[dict get $keeper(pmos) pad_y] + 1.1}]
+    set exit_y [expr {[dict get $keeper(pmos) pad_y] + 1.5}]
     m2_line [expr {$c5 + 0.75}] [dict get $keeper(nmos) pad_y] [expr {$c5 + 0.75}] $exit_y
     rect m2 [expr {$c5 + 0.75 - $pad}] [dict get $keeper(pmos) pad_y] [expr {$c5 + 0.75 + $pad}] $exit_y
     return [list [expr {$c5 + 0.75}] $exit_y]
@@ -981,8 +982,9 @@ rect m1 [expr {$row_left - 0.05}] [expr {$rail_p - 0.13}] [expr {$row_right + 0.
 set top_edge [expr {[lindex $exit_at(0) 1] + 1.5}]
 rect nwell [expr {$row_left - 0.6}] [expr {$y_pp - 0.7}] [expr {$row_right + 0.6}] [expr {$top_edge - 0.4}]
 # Run each line from the spine to the last stage
-# The enable lines run 1.5 um clear of the supply lines, since their load sets the edges
-# that start and stop the ring.
+# Each bias line runs over its rail, which shields it from the ring nodes above. The enable
+# lines keep 1.4 um clear of the supply lines, since their load sets the edges that start
+# and stop the ring.
 set line_end [expr {[lindex $stage_x end-1] + [lindex $column_x 2] + 0.6}]
 dict for {net y} $stage_lines {
     set x [dict get $spine_x $net]
