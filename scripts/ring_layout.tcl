@@ -672,15 +672,17 @@ puts "ring_layout: stage columns at [join $column_x {, }] um"
 
 # Vertical plan of the stage row (um)
 # The NMOS gate pads facing the channel sit on y_pn, the PMOS ones on y_pp, and the three
-# link tracks run between them, 1 um apart to keep the links' coupling low.
+# link tracks run between them, each between a vss and a vdd shield.
 set y_pn [expr {$band_top(trim_control) + $band_gap + 4.9}]
-set y_pp [expr {$y_pn + 3.8}]
-set link_y [list [expr {$y_pn + 0.9}] [expr {$y_pn + 1.9}] [expr {$y_pn + 2.9}]]
+set y_pp [expr {$y_pn + 6.0}]
+set link_y [list [expr {$y_pn + 1.6}] [expr {$y_pn + 3.0}] [expr {$y_pn + 4.4}]]
+set shield_y [list vss [expr {$y_pn + 0.9}] vdd [expr {$y_pn + 2.3}] vss [expr {$y_pn + 3.7}] \
+    vdd [expr {$y_pn + 5.1}]]
 set in_offset -0.63
 set rail_n [expr {$y_pn - 2.2}]
 set rail_p [expr {$y_pp + 3.75}]
-set stage_lines [dict create nl $rail_n vss [expr {$rail_n - 0.6}] en [expr {$rail_n - 2.0}] \
-    pl $rail_p vdd [expr {$rail_p + 0.6}] enb [expr {$rail_p + 2.0}]]
+set stage_lines [dict create nl [expr {$rail_n + 0.7}] vss $rail_n en [expr {$rail_n - 2.0}] \
+    pl [expr {$rail_p - 0.7}] vdd $rail_p enb [expr {$rail_p + 2.0}]]
 set keeper_n [expr {$rail_n - 0.85}]
 set keeper_p [expr {$rail_p + 0.85}]
 
@@ -792,15 +794,39 @@ proc draw_stage {x0 dummy} {
         set k $keeper($type)
         strip_to [dict get $k right] [dict get $k strip_low] [dict get $k strip_high] $rail
 
-        # Take the bias and enable gates out to their lines
-        foreach d [list $d1 $d2] net [list $bias $switch] x [list $c1 $c2] {
-            set pad_y [dict get $d pad_y]
-            set via_y [expr {$pad_y + $away * 0.35}]
-            rect m1 [expr {$x - 0.15}] [expr {min($pad_y, $via_y)}] [expr {$x + 0.15}] [expr {max($pad_y, $via_y)}]
-            via via1 $x $via_y
-            m2_line $x $via_y $x [dict get $stage_lines $net]
-            track_via via2 $x [dict get $stage_lines $net]
-        }
+        # Take the bias gate down to its Metal4 line over the rail
+        set pad_y [dict get $d1 pad_y]
+        set via_y [expr {$pad_y + $away * 0.35}]
+        set stack_y [expr {$rail - $away * 0.45}]
+        rect m1 [expr {$c1 - 0.15}] [expr {min($pad_y, $via_y)}] [expr {$c1 + 0.15}] [expr {max($pad_y, $via_y)}]
+        via via1 $c1 $via_y
+        m2_line $c1 $via_y $c1 $stack_y
+        via via2 $c1 $stack_y
+        rect m3 [expr {$c1 - $pad}] [expr {min($stack_y, $rail) - $pad}] [expr {$c1 + $pad}] [expr {max($stack_y, $rail) + $pad}]
+        via via3 $c1 $rail
+
+        # Shield the bias gate from the enable gate beside it
+        # Their pads and drops coupled 0.1 fF a stage, and every start and stop kicked the
+        # bias line through it.
+        set x [expr {($c1 + $c2) / 2.0}]
+        set far [expr {$away < 0 ? [dict get $d1 strip_low] : [dict get $d1 strip_high]}]
+        set top [expr {$far + $away * 0.2}]
+        rect m1 [expr {$x - 0.13}] [expr {min($top, $rail)}] [expr {$x + 0.13}] [expr {max($top, $rail)}]
+        set top [expr {$line + $away * 0.9}]
+        via via1 $x [expr {$rail - $away * 0.2}]
+        m2_line $x $top $x [expr {$rail - $away * 0.2}]
+
+        # Take the enable gate out to its line
+        # The drop steps 0.45 um off the gate, away from the bias drop, and passes under the
+        # supply line, which shields the bias line above it.
+        set pad_y [dict get $d2 pad_y]
+        set via_y [expr {$pad_y + $away * 0.35}]
+        set x [expr {$c2 + 0.45}]
+        rect m1 [expr {$c2 - 0.15}] [expr {min($pad_y, $via_y)}] [expr {$c2 + 0.15}] [expr {max($pad_y, $via_y)}]
+        rect m1 $c2 [expr {$via_y - 0.15}] $x [expr {$via_y + 0.15}]
+        via via1 $x $via_y
+        m2_line $x $via_y $x [dict get $stage_lines $switch]
+        track_via via2 $x [dict get $stage_lines $switch]
 
         # Bridge the gated nodes on Metal1 at the channel end of their strips
         foreach {a b} [list $d1 $d2 $d2 $d3] {
@@ -843,10 +869,9 @@ proc draw_stage {x0 dummy} {
         via via1 [expr {$c5 + 0.75}] [dict get $k pad_y]
 
         # Tie the Metal3 supply line to the rail
-        set supply [expr {$type eq "nmos" ? "vss" : "vdd"}]
-        via via1 $c3 $rail
-        m2_line $c3 $rail $c3 [dict get $stage_lines $supply]
-        via via2 $c3 [dict get $stage_lines $supply]
+        via via1 [expr {$c3 - 0.3}] $rail
+        m2_line [expr {$c3 - 0.3}] $rail [expr {$c3 + 0.3}] $rail
+        via via2 [expr {$c3 + 0.3}] $rail
     }
 
     # Straps across the channel: input, output, inner node, phase
@@ -963,6 +988,8 @@ foreach link $links {
 }
 puts "ring_layout: link tracks stretched by (um) [join [lsort $stretched] {, }]"
 
+set shield_start $row_right
+set shield_end $row_left
 foreach link $links {
     lassign $link net start end out_x in_x
     set y [lindex $link_y $track_of($net)]
@@ -970,6 +997,25 @@ foreach link $links {
     rect m3 $start [expr {$y - $wire}] $end [expr {$y + $wire}]
     track_via via2 $out_x $y
     track_via via2 $in_x $y
+    set shield_start [expr {min($shield_start, $start)}]
+    set shield_end [expr {max($shield_end, $end)}]
+}
+
+# Shield the links from each other
+# Coupling between ring nodes loads each stage differently, since neighbouring stages swing
+# against each other and the others do not. Every link sees a shield on both sides, so all
+# seven carry the same load. Each shield is tied to a dummy's plate at both ends of the row.
+set shield_start [expr {min($shield_start, [lindex $stage_x 0] + [lindex $column_x 2] - 0.5)}]
+set shield_end [expr {max($shield_end, [lindex $stage_x end] + [lindex $column_x 2] + 0.5)}]
+foreach {net y} $shield_y {
+    rect m3 $shield_start [expr {$y - $wire}] $shield_end [expr {$y + $wire}]
+    set plate_y [expr {$net eq "vss" ? $y_pn - 0.3 : $y_pp + 0.3}]
+    foreach x0 [list [lindex $stage_x 0] [lindex $stage_x end]] {
+        set x [expr {$x0 + [lindex $column_x 2] + ($net eq "vss" ? -0.4 : 0.4)}]
+        track_via via2 $x $y
+        m2_line $x $y $x $plate_y
+        via via1 $x $plate_y
+    }
 }
 
 # Rails, wells and lines of the stage row
@@ -982,14 +1028,44 @@ rect m1 [expr {$row_left - 0.05}] [expr {$rail_p - 0.13}] [expr {$row_right + 0.
 set top_edge [expr {[lindex $exit_at(0) 1] + 1.5}]
 rect nwell [expr {$row_left - 0.6}] [expr {$y_pp - 0.7}] [expr {$row_right + 0.6}] [expr {$top_edge - 0.4}]
 # Run each line from the spine to the last stage
-# Each bias line runs over its rail, which shields it from the ring nodes above. The enable
-# lines keep 1.4 um clear of the supply lines, since their load sets the edges that start
-# and stop the ring.
+# The supply lines run on Metal3 over their rails, with a gap at each bias via stack, and
+# each bias line runs on Metal4 right above its supply line. Every drop that crosses a rail
+# then passes under the supply line: a crossing enable drop coupled 0.09 fF straight into
+# the bias line, and the kicks at each start and stop bent the phase against duty.
 set line_end [expr {[lindex $stage_x end-1] + [lindex $column_x 2] + 0.6}]
+set jumper_x [expr {$row_left - 0.5}]
+set bias_rail {nl vss pl vdd}
 dict for {net y} $stage_lines {
     set x [dict get $spine_x $net]
-    rect m3 [expr {$x - $pad}] [expr {$y - $wire}] $line_end [expr {$y + $wire}]
     track_via via3 $x $y
+    if {$net in {nl pl}} {
+        set rail_y [dict get $stage_lines [dict get $bias_rail $net]]
+        rect m3 [expr {$x - $pad}] [expr {$y - $wire}] [expr {$jumper_x + $pad}] [expr {$y + $wire}]
+        via via3 $jumper_x $y
+        rect m4 [expr {$jumper_x - $wire}] [expr {min($y, $rail_y) - $wire}] \
+            [expr {$jumper_x + $wire}] [expr {max($y, $rail_y) + $wire}]
+        rect m4 [expr {$jumper_x - $wire}] [expr {$rail_y - $wire}] $line_end [expr {$rail_y + $wire}]
+    } elseif {$net in {vss vdd}} {
+        set start [expr {$x - $pad}]
+        foreach k {0 6 1 5 2 4 3} {
+            set gap [expr {$stage_at($k) + [lindex $column_x 0]}]
+            lappend gaps $gap
+        }
+        foreach gap [lsort -real $gaps] {
+            rect m3 $start [expr {$y - $wire}] [expr {$gap - 0.36}] [expr {$y + $wire}]
+            set start [expr {$gap + 0.36}]
+        }
+        unset gaps
+        rect m3 $start [expr {$y - $wire}] $line_end [expr {$y + $wire}]
+
+        # Tie the stretch from the spine to the rail in the left dummy
+        set x [expr {[lindex $stage_x 0] + [lindex $column_x 2]}]
+        via via1 [expr {$x - 0.3}] $y
+        m2_line [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y
+        via via2 [expr {$x + 0.3}] $y
+    } else {
+        rect m3 [expr {$x - $pad}] [expr {$y - $wire}] $line_end [expr {$y + $wire}]
+    }
 }
 
 # Phase outputs leave the top edge on Metal4
