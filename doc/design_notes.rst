@@ -320,9 +320,11 @@ Drawn ring too slow for the band
    42.9 MHz. A 26-finger trim diode instead of 38 fingers raised the trim current 1.46 times,
    but a lab run of the calibration with that drawn ring still ended at 37.1 MHz at slow_hot
    (trim 62) and 42.3 MHz at tt, so the stage's own wiring, not its current, sets the rate
-   there. The trim diode keeps its 38 fingers. The models configuration simulates the
-   schematic until a compact stage, whose ring nodes stay within the stage on Metal1 and
-   Metal2, is drawn.
+   there. The trim diode keeps its 38 fingers. Each stage is now drawn as a narrow column
+   whose ring node stays within the stage on Metal1 and Metal2, the links span two pitches of
+   7.2 um, and the nodes first carried 4.4 to 5.3 fF. Trim 63 then reached 50.8 MHz at
+   slow_hot (``ring`` bench, extracted), and the models configuration simulates the drawn
+   ring.
 
 Trim runs read a gated ring
    The ``ring`` bench's trim runs kept the gate bursts, which start 90 ns into each run. The
@@ -334,6 +336,31 @@ Metal1 notch at the gate wire
    The gate wire first left each device at its contact's height, 0.145 um from the source and
    drain metal of the 0.15 um leak device, and a step of 0.3 um left a 0.14 um notch beside
    the contact. It now steps 0.4 um away before it turns.
+
+Enable lines behind minimum drivers
+   With the compact stage the ``ring`` bench gave an INL of 0.73 % on tt silicon at 27 C and
+   1.08 V (lab run of signoff's deck, extracted) against 0.18 % on the schematic in the same
+   run. en and enb carried 19 and 25 fF of wiring, about five times their switch gates, behind
+   drivers of 1 um and 0.5 um. The same run with every capacitance on en and enb removed from
+   the netlist gave 0.34 %. The enable drivers are now three times as wide.
+
+Enable edges kick the bias lines
+   With the wider drivers the same lab runs at 1.08 V gave 0.40 % on tt silicon but 0.58 % on
+   ff silicon at -40 C, and the phase bent against duty with a quadratic term of -0.24 code
+   over the duty range (none on the schematic). Each enable drop crossed its side's bias line
+   on the way to its own line, 0.09 fF a crossing, and each stage's bias gate sat beside its
+   enable gate: 0.85 fF from en into nl and 1.38 fF from enb into pl. Every start edge pushed
+   both lines toward more current and every stop edge pushed them back, and since the lines
+   settle slowly, the current while the ring ran grew with the gap before it. Each bias line
+   now runs on Metal4 above its supply line, which shields the crossings, and a supply shield
+   stands between the two gate columns of every stage. 0.36 and 0.56 fF remain, mostly in the
+   trim control band, and on ff silicon at -40 C and 1.08 V the quadratic term is -0.05 code
+   and the INL 0.43 %.
+
+Two shields load the middle link
+   With a vss and a vdd shield between the three links, the middle link carried 6.5 fF and
+   the outer two 5.5 fF, since only the middle one had a shield on both sides. Every link now
+   runs between two shields, and the seven nodes carry 6.78 to 6.94 fF.
 
 OTA
 ---

@@ -5,7 +5,7 @@ The schematic carries estimated wire loads, so each block is placed on this sket
 is drawn. The core is about 320 um by 200 um. The integrator sits in the middle, with the
 DAC directly below its virtual grounds and the comparator, carrier and ring to its right. The
 logic sits under the ring and the DAC, so the clocks and bits reach both with short routes.
-The drawn ring measures 134 um by 71 um, larger than its place here, and the ring layout
+The drawn ring measures 98.4 um by 72.8 um, larger than its place here, and the ring layout
 document describes it.
 
 ::

@@ -20,32 +20,92 @@ Build the layout and check it::
 checks DRC and LVS, extracts the block (capacitance only) and runs the ``ring_start`` bench on
 the extracted netlist. LVS compares the layout with ``build/layout/ring_lvs.sp``, which
 ``make layout`` writes from ``analog/ring.sp`` without its wire estimates. The models
-configuration still simulates the schematic with its estimates, because the drawn ring is
-too slow for the calibration at the slow corners (see Results). Run
+configuration simulates the same extracted ring, matched against the same netlist, so every
+ring figure of ``signoff/lazuli_gate.toml`` is an extracted one. Run
 ``signoff extract signoff/ring.toml ring`` to see the extracted netlist in
 ``build/extracted/ring.spice`` within seconds.
 
 Floorplan
 ---------
 
-The block is made of four bands stacked from the bottom: the trim mirror (the 38-finger diode
-and the 20-unit base, each split over two rows), the binary trim legs, the trim control (PMOS
-mirrors, enable logic, trim switches and both 150 fF line capacitors) and the stage row on top.
-The stage row holds the seven stages in one orientation, with a dummy stage at each end whose
-PMOS terminals all sit on vdd and NMOS terminals on vss.
+The block measures 98.4 um by 72.8 um. Four bands are stacked from the bottom: the trim mirror
+(the 38-finger diode and the 20-unit base, each split over two rows), the binary trim legs,
+the trim control (PMOS mirrors, enable logic, trim switches and both 150 fF line capacitors)
+and the stage row on top. The trim bands are placed in rows with a routing channel between
+them, and every net that crosses bands runs on Metal4 in the spine at the block's left edge.
 
-The stages are placed in the order 0, 6, 1, 5, 2, 4, 3 from the left, so that no link between
-stages spans more than two stage pitches and the closing link from stage 6 to stage 0 is as
-short as the others. The start-state leak on n0 sits at the end of the left dummy, next to
-stage 0. Every starving device takes the same place in its stage, so the fourteen form one
-matched group with the dummies at both ends.
+The stage row holds the seven stages in one orientation, 7.2 um apart, with a dummy stage at
+each end. The stages are placed in the order 0, 6, 1, 5, 2, 4, 3 from the left, so that no
+link spans more than two stage pitches and the closing link from stage 6 to stage 0 is as
+short as the others. The start-state leak on n0 sits in a gap of its own between the left
+dummy and stage 0. Every starving device takes the same place in its stage, so the fourteen
+form one matched group with the dummies at both ends. A dummy has the same devices as a stage,
+each covered by one Metal1 plate on its own rail.
 
-Each phase leaves the top edge on Metal4, straight up from its stage's NMOS output contact, so
-the seven phase routes inside the block are equal. Along the top edge the phases therefore
-follow the stage order.
+Stage
+-----
 
-Each band has a substrate rail at its foot, an upper row of devices, a routing channel, a lower
-row and a second rail at its head (an n-tap in the n-well where the upper row is PMOS).
+Each stage is a narrow column of five device columns. Its NMOS and PMOS rows face each other
+across a channel that carries only the ring links, and each keeper sits in an outer row beyond
+its rail. From the bottom, the column holds the en line, the NMOS keeper, the vss rail with
+the nl line above it, the NMOS row, the channel, the PMOS row, the vdd rail with the pl line
+above it, the PMOS keeper and the enb line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - NMOS row
+     - PMOS row
+     - Gate faces
+   * - 1
+     - starving device (nl)
+     - starving device (pl)
+     - rail
+   * - 2
+     - gating switch (en)
+     - gating switch (enb)
+     - rail
+   * - 3
+     - inverter
+     - inverter
+     - channel
+   * - 4
+     - buffer input
+     - buffer input
+     - channel
+   * - 5
+     - buffer output
+     - buffer output
+     - channel
+
+Every gate that the ring drives faces the channel, and the bias and enable gates face the
+rails, where their lines run. The gated nodes between the starving devices, the switches and
+the inverter join on Metal1 bridges at the channel end of their contacts. The ring node stays
+within its stage on Metal1 and Metal2: the inverter's drains and the buffer's input gates meet
+on one Metal2 strap, and a second strap beside the switch column carries the stage's input.
+Both cross the channel, where each meets its link.
+
+The channel has seven Metal3 tracks, 0.7 um apart. The three links take the second, fourth and
+sixth, and vss and vdd shields take the others in turn, so each link runs between two shields
+and all seven ring nodes carry the same load. The links are assigned greedily from the left,
+and the shorter ones are stretched into free room on their track toward the longest one's
+length (the two links at the ends of the row span one pitch instead of two).
+
+The phase buffer's inner node crosses the channel on its own strap and reaches both keepers.
+Each phase leaves on a Metal2 strap from the NMOS keeper's gate, past the PMOS keeper's gate,
+and climbs on Metal4 to the top edge from the same place in every stage, so the seven phase
+exits are equal. Along the top edge the phases therefore follow the stage order.
+
+Lines of the stage row
+----------------------
+
+Each supply line runs on Metal3 over its Metal1 rail, tied to it in every stage, with a gap at
+each bias via stack. Each bias line runs on Metal4 right above its supply line, so every
+enable drop that crosses the rail passes under the supply line and not under the bias line.
+A supply shield on Metal1 and Metal2 separates each stage's bias gate from its enable gate. The
+enable lines keep 1.4 um clear of the supply lines and end, like every line of the row, at the
+last stage.
 
 .. list-table::
    :header-rows: 1
@@ -53,29 +113,16 @@ row and a second rail at its head (an n-tap in the n-well where the upper row is
    * - Layer
      - Use
    * - Metal1
-     - device contacts, gate wires, rails, bridges between series devices of one row
+     - device contacts, bridges, rails, dummy plates
    * - Metal2
-     - straps from the upper row down to the channel
+     - straps across the channel, gate drops to the lines, shields between gate columns
    * - Metal3
-     - channel tracks, one net each, and the port pins of the inputs
+     - links and their shields, supply and enable lines of the stage row, trim band tracks,
+       port pins of the inputs
    * - Metal4
-     - straps from the lower row up to the channel, nets that cross bands (the spine at the
-       left edge), phase outputs
+     - bias lines of the stage row, the spine, phase outputs
    * - Metal5, TopMetal1
      - bottom and top plates of the line capacitors
-
-The channel tracks are assigned greedily, longest net first, with three exceptions in the
-stage row. The seven ring nodes run on three tracks of their own, each between two supply
-tracks (a second vdd and vss track serve as shields), and every node's track is stretched
-toward the longest one's length, so that all stages drive the same wire. The bias lines pl
-and nl take the two lowest tracks, no bias line runs beside en, enb, gate, run or eo in any
-band, and en never runs beside enb. Every phase takes the stage row's top track.
-
-Each device's contact beside its gate strap takes the quiet side (supply or gated node), so a
-stage's input and output straps never run next to each other. Nets that only join
-neighbouring contacts of one row, such as the gated nodes between the starving devices, the
-switches and the inverter, are joined on a Metal1 bridge just off the pad line and never
-enter the channel. The PMOS and NMOS of each position in a stage share one column.
 
 Ports
 -----
@@ -86,7 +133,7 @@ Ports
    * - Port
      - Pin
    * - vdd, vss
-     - Metal3, left end of the stage row's supply tracks
+     - Metal3, left end of the stage row's supply lines
    * - gate, run, trim0 to trim5, ibp
      - Metal3, left end of their tracks in the trim control band
    * - ibn
@@ -94,81 +141,81 @@ Ports
    * - ph0 to ph6
      - Metal4, top edge, in the order ph0, ph6, ph1, ph5, ph2, ph4, ph3 from the left
 
-Phase buffer
-------------
-
-The phase buffer is drawn by its own procedure, ``phase_buffer``, which returns the buffer's
-upper (PMOS) and lower (NMOS) device lists for one stage. To draw a different buffer, change
-that procedure alone. A device is given as its type, total width, length, finger count and the
-nets of its left contact, gate and right contact, and the channel takes any new internal net
-without further changes. The phase leaves the block on Metal4 from every NMOS contact of the
-ph net, so keep the buffer's output on one NMOS contact.
-
 Results
 -------
 
-With the keeper in every phase buffer the block measures 15,298 um2 (signoff), against 80 um
-by 50 um in the floorplan sketch, and ``signoff run signoff/ring.toml`` passes DRC, LVS, the
-extraction and its one row. The figures below were taken before the keeper, on a block of
-9,791 um2 with plain phase buffers, where DRC (the kit's KLayout deck) found no error and LVS
-matched 98 devices and 19 pins after the dummies were dropped. Magic's extraction puts 11.4 to 13.3 fF of wiring on
-each ring node (1 fF in the schematic's estimates), 3.9 to 4.1 fF on each buffer's inner node,
-2.7 to 2.9 fF on each phase output and about 1 fF on each gated node.
-
-``signoff run signoff/ring.toml`` passes: its one row, the free-running rate at trim 0 where
-the calibration starts (at most 50 MHz), reads 15.9 MHz at tt, 12.4 at slow_hot, 14.4 at
-slow_cold and 21.7 at fast_cold.
-
-The ``ring`` bench gives these figures with the drawn ring (capacitance only) and with the
-schematic, both with the bench's 200 ns free run. The tt column of the drawn ring comes from
-``signoff sim signoff/lazuli_gate.toml ring --corner tt``. The other corners and the
-schematic come from single runs of the same deck with signoff's corner header.
+The block measures 7,164 um2 (signoff), and ``signoff run signoff/ring.toml`` passes DRC
+(the kit's KLayout deck), LVS, the extraction, its planted fault and its one row: the
+free-running rate at trim 0 where the calibration starts (at most 50 MHz) reads 19.6 MHz at
+tt, 15.5 at slow_hot, 18.1 at slow_cold and 26.2 at fast_cold. Magic's extraction puts this
+wiring on the stage row's nets:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Drawn, tt
-     - Schematic, tt
-     - Drawn, slow_hot
-     - Drawn, slow_cold
-     - Drawn, fast_cold
-   * - inl_pct (limit 0.5)
-     - 0.171
-     - 0.252
-     - 0.609
-     - 0.651
-     - 0.155
-   * - freq_mhz at trim 20
-     - 30.05
-     - 47.33
-     - 22.31
-     - 25.08
-     - 41.91
-   * - freq_mhz at trim 0
-     - 15.93
-     - 24.98
-     - 12.40
-     - 14.38
-     - 21.67
-   * - freq_mhz at trim 63
-     - 52.37
-     - 82.93
-     - 36.55
-     - 39.98
-     - 75.71
+   * - Nets
+     - Wiring (fF, extracted)
+   * - ring nodes n0 to n6
+     - 6.78 to 6.94
+   * - buffer inner nodes
+     - 2.58 to 2.68
+   * - phase outputs, inside the block
+     - 4.13 to 4.55
+   * - gated nodes beside the inverters (dn, dp)
+     - 0.45, 0.72
+   * - gated nodes beside the starving devices (mn, mp)
+     - 0.16 to 0.17
+   * - en, enb
+     - 20.7, 27.0
 
-The drawn ring runs about 35 % slower than the schematic, because its nodes carry ten times
-the estimated wiring. Trim 63 reaches only 36.5 MHz at slow_hot and 40.0 MHz at slow_cold
-(41.4 MHz on ss with wcs passives at 85 C and 1.32 V), below the 42.9 MHz floor of the
-calibrated band, so the calibration cannot reach its band there. At trim 0 on ff with bcs
-passives at -40 C and 1.08 V the ring runs 22.9 MHz (at most 50). The
-INL meets its limit at tt and fast_cold and misses it at both slow corners. A compact stage,
-whose inverter and buffer share diffusion and whose ring nodes stay on Metal1 and Metal2
-within the stage, is needed before the modulator is run with the drawn ring. A larger trim
-unit alone does not do it: with the keeper buffers and a 26-finger trim diode (1.46 times the
-trim current), a lab run of the calibration alone ended at 37.1 MHz (trim 62) at slow_hot,
-38.7 MHz (trim 55) at slow_cold and 42.3 MHz (trim 34) at tt.
+The shields add about 2 fF to each ring node. Without them the nodes carried 4.4 to 5.3 fF,
+but the coupling between neighbouring links loaded the stages unequally.
+
+``signoff sim signoff/lazuli_gate.toml ring --samples 0`` runs the ``ring`` bench on the
+extracted ring at each row's corners, with the bench's 200 ns free run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - inl_pct
+     - 0.206
+     - 0.439
+     - 0.246
+     - 0.268
+     - 0.5
+   * - freq_mhz at trim 20
+     - 37.30
+     - 28.04
+     - 31.64
+     - 51.35
+     -
+   * - freq_mhz at trim 0
+     - 19.63
+     - 15.53
+     - 18.09
+     - 26.25
+     -
+   * - freq_mhz at trim 63
+     - 65.20
+     - 46.01
+     - 50.43
+     - 93.12
+     -
+
+The same run gives 28.16 MHz at trim 0 on fast silicon at -40 C and 1.08 V (at most 50) and
+51.80 MHz at trim 63 on slow silicon at 85 C and 1.32 V (at least 42.9). Trim 63 at slow_hot
+now clears the calibrated band's 42.9 MHz floor, where the earlier stage row reached only
+36.5 MHz. The INL that remains is mostly the error of each stop, which depends on where in a
+transition the ring stops and moves by about 0.1 % of full scale with small changes of the
+rate. The schematic gives 0.36 % at slow_hot in the same bench.
+
+MODULATOR_PLACEHOLDER
 
 Planted fault
 -------------

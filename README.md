@@ -88,10 +88,10 @@ The DC transfer now carries no offset from the DAC's bit edges, which used to pu
 0.03 to 0.06 code low. Every corner and mismatch sample meets its 1.5 %, but the typical row
 misses by two counts in 64: the eight runs together show a compression near -2 % of the span
 that most likely came with the DAC's slower window gates, and the 64-cycle window term sits on
-top of it. The drawn ring is not yet simulated in the models configuration, because its nodes
-carry 11 to 13 fF of wiring and the calibration cannot reach its band at the slow corners with
-it. The model (SNDR and its agreement with the transistors) and the logic bench are not built
-yet. `signoff/pending` lists every open item with its figure.
+top of it. Since that run the stage row of the ring has been redrawn with compact stages, and
+the models configuration now simulates the drawn ring, extracted. The ring rows above are from
+the schematic, and the ring layout document gives the extracted ring's figures. The model
+(SNDR and its agreement with the transistors) and the logic bench are not built yet. `signoff/pending` lists every open item with its figure.
 
 ## Set-up
 
