@@ -362,6 +362,13 @@ Two shields load the middle link
    the outer two 5.5 fF, since only the middle one had a shield on both sides. Every link now
    runs between two shields, and the seven nodes carry 6.78 to 6.94 fF.
 
+Calibration short of the band with the drawn ring
+   A modulator run at slow_hot with the drawn ring calibrated to 42.45 MHz at trim 53, under
+   the band's 42.9 MHz, with error_pct at 0.78 %. The drawn ring's rate follows the trim units
+   to about the power 0.77 at slow_hot (15.5 MHz at trim 0, 46.0 MHz at trim 63), while the
+   calibration's start table and its two steps assume the power 0.852 of the schematic, so the
+   last step most likely falls short. It is not mended yet and stands as an unmet row.
+
 OTA
 ---
 

@@ -31,8 +31,9 @@ Floorplan
 The block measures 98.4 um by 72.8 um. Four bands are stacked from the bottom: the trim mirror
 (the 38-finger diode and the 20-unit base, each split over two rows), the binary trim legs,
 the trim control (PMOS mirrors, enable logic, trim switches and both 150 fF line capacitors)
-and the stage row on top. The trim bands are placed in rows with a routing channel between
-them, and every net that crosses bands runs on Metal4 in the spine at the block's left edge.
+and the stage row on top. Each trim band has an upper and a lower row of devices with a
+routing channel between them, and every net that crosses bands runs on Metal4 in the spine at
+the block's left edge.
 
 The stage row holds the seven stages in one orientation, 7.2 um apart, with a dummy stage at
 each end. The stages are placed in the order 0, 6, 1, 5, 2, 4, 3 from the left, so that no
@@ -40,13 +41,13 @@ link spans more than two stage pitches and the closing link from stage 6 to stag
 short as the others. The start-state leak on n0 sits in a gap of its own between the left
 dummy and stage 0. Every starving device takes the same place in its stage, so the fourteen
 form one matched group with the dummies at both ends. A dummy has the same devices as a stage,
-each covered by one Metal1 plate on its own rail.
+and Metal1 plates join all their terminals to the rail of their side.
 
 Stage
 -----
 
-Each stage is a narrow column of five device columns. Its NMOS and PMOS rows face each other
-across a channel that carries only the ring links, and each keeper sits in an outer row beyond
+Each stage is a narrow column with five device positions in each of its NMOS and PMOS rows.
+The two rows face each other across a channel that carries only the ring links, and each keeper sits in an outer row beyond
 its rail. From the bottom, the column holds the en line, the NMOS keeper, the vss rail with
 the nl line above it, the NMOS row, the channel, the PMOS row, the vdd rail with the pl line
 above it, the PMOS keeper and the enb line.
@@ -90,7 +91,8 @@ The channel has seven Metal3 tracks, 0.7 um apart. The three links take the seco
 sixth, and vss and vdd shields take the others in turn, so each link runs between two shields
 and all seven ring nodes carry the same load. The links are assigned greedily from the left,
 and the shorter ones are stretched into free room on their track toward the longest one's
-length (the two links at the ends of the row span one pitch instead of two).
+length (the two links at the ends of the row span one pitch instead of two). n0 is not
+stretched, since it also carries the leak's strap.
 
 The phase buffer's inner node crosses the channel on its own strap and reaches both keepers.
 Each phase leaves on a Metal2 strap from the NMOS keeper's gate, past the PMOS keeper's gate,
@@ -104,7 +106,7 @@ Each supply line runs on Metal3 over its Metal1 rail, tied to it in every stage,
 each bias via stack. Each bias line runs on Metal4 right above its supply line, so every
 enable drop that crosses the rail passes under the supply line and not under the bias line.
 A supply shield on Metal1 and Metal2 separates each stage's bias gate from its enable gate. The
-enable lines keep 1.4 um clear of the supply lines and end, like every line of the row, at the
+enable lines keep 1.8 um clear of the supply lines and end, like every line of the row, at the
 last stage.
 
 .. list-table::
@@ -215,7 +217,18 @@ now clears the calibrated band's 42.9 MHz floor, where the earlier stage row rea
 transition the ring stops and moves by about 0.1 % of full scale with small changes of the
 rate. The schematic gives 0.36 % at slow_hot in the same bench.
 
-MODULATOR_PLACEHOLDER
+One run of the modulator at slow_hot with the drawn ring (``signoff sim
+signoff/lazuli_gate.toml modulator --corner slow_hot --samples 0``, 27 minutes) gives an
+error_pct of 0.78 % (within 1.5 %), but the calibration ends at trim 53 with the ring at
+42.45 MHz, under the band's 42.9 MHz. The calibration's steps assume a rate that follows the
+trim units to the power 0.852, as on the schematic, while the drawn ring at slow_hot follows
+about the power 0.77 (15.5 MHz at trim 0, 46.0 MHz at trim 63), so its two steps most likely
+fall short. The other corners were not run with the drawn ring.
+
+The drawn ring was also run outside CI at the crossed corners, with the bursts of the
+``ring`` bench and signoff's header (capacitance only). Its INL is 0.24 % on ss silicon with
+bcs passives at -40 C and 1.08 V, 0.33 % there at 1.32 V, 0.18 % on ff silicon with wcs
+passives at 85 C and 1.08 V, and 0.29 % there at 1.32 V.
 
 Planted fault
 -------------
