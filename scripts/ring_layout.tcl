@@ -233,7 +233,7 @@ foreach band [concat $bands stages] {
 # Rail taps and cross-band nets
 # Each band's rails reach its own vdd or vss track through the rail columns. A net with
 # terminals in several bands runs on Metal4 in the spine at the block's left edge.
-set upper_rail_net {stages vdd trim_control vdd trim_mirror vss trim_legs vss}
+set upper_rail_net {trim_control vdd trim_mirror vss trim_legs vss}
 foreach band $bands {
     lappend terminals($band) [list vss [snap [expr {$spine_width + 0.3}]] lower]
     lappend terminals($band) [list [dict get $upper_rail_net $band] \
@@ -843,14 +843,14 @@ proc draw_stage {x0 dummy} {
             via via1 $x $via_y
         }
 
-        # Output: from the inverter's drain over to the output strap, and on to the buffer
+        # Carry the output to its strap and the buffer's gates
         set out_y [expr {$line + $away * 0.45}]
         via via1 [dict get $d3 right] $out_y
         m2_line [dict get $d3 right] $out_y [expr {$c3 + 0.75}] $out_y
         set gate_y [expr {[dict get $d4 pad_y] - $away * 0.35}]
         m2_line [expr {$c3 + 0.75}] $gate_y $c4 $gate_y
 
-        # Buffer's inner node: drain strip out to a via, across to the output stage's gate
+        # Carry the buffer's inner node to its strap and the output gates
         set x_y [expr {$line + $away * 0.6}]
         strip_to [dict get $d4 right] [dict get $d4 strip_low] [dict get $d4 strip_high] \
             [expr {$line + $away * 0.62}]
@@ -862,7 +862,7 @@ proc draw_stage {x0 dummy} {
             [expr {$near - $away * 0.36}]
         via via1 $x_strap [expr {$near - $away * 0.34}]
 
-        # Phase: drain strip over to the phase strap, which reaches the keeper's gate
+        # Carry the phase to its strap, which reaches the keepers' gates
         set ph_y [dict get $d5 strip_middle]
         via via1 [dict get $d5 right] $ph_y
         m2_line [dict get $d5 right] $ph_y [expr {$c5 + 0.75}] $ph_y
@@ -874,7 +874,7 @@ proc draw_stage {x0 dummy} {
         via via2 [expr {$c3 + 0.3}] $rail
     }
 
-    # Straps across the channel: input, output, inner node, phase
+    # Cross the channel with the input, output, inner node and phase
     # The input strap runs beside the switch column, away from the output strap, because
     # the two swing in opposite directions and their coupling counts twice.
     set x_in [expr {$c3 + $in_offset}]
@@ -1030,7 +1030,7 @@ rect nwell [expr {$row_left - 0.6}] [expr {$y_pp - 0.7}] [expr {$row_right + 0.6
 # Run each line from the spine to the last stage
 # The supply lines run on Metal3 over their rails, with a gap at each bias via stack, and
 # each bias line runs on Metal4 right above its supply line. Every drop that crosses a rail
-# then passes under the supply line: a crossing enable drop coupled 0.09 fF straight into
+# then passes under the supply line. A crossing enable drop coupled 0.09 fF straight into
 # the bias line, and the kicks at each start and stop bent the phase against duty.
 set line_end [expr {[lindex $stage_x end-1] + [lindex $column_x 2] + 0.6}]
 set jumper_x [expr {$row_left - 0.5}]
@@ -1078,7 +1078,7 @@ for {set k 0} {$k < 7} {incr k} {
     rect m4 [expr {$x - $wire}] [expr {$y + 0.45}] [expr {$x + $wire}] $top_edge
     set phase_x(ph$k) $x
 }
-puts "ring_layout: phases at x [join [lmap k {0 1 2 3 4 5 6} {set phase_x(ph$k)}] {, }] um"
+puts "ring_layout: phases at x [join [lmap k {0 1 2 3 4 5 6} {format %.2f $phase_x(ph$k)}] {, }] um"
 
 # Spine on Metal4
 dict for {net x} $spine_x {
