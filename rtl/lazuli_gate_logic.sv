@@ -121,16 +121,18 @@ module lazuli_gate_logic (
     // Start code from the trim-0 count
     // Each entry is one code below the code at which a ring in the middle of
     // that count reaches 49 (one to two below 50), with the rate taken as units to the power 0.852
-    // (measured from 14 to 26 units at tt and on fast silicon). A ring faster
+    // (measured from 14 to 26 units at tt and on fast silicon). The drawn ring at slow_hot runs
+    // 15.5 MHz at trim 0 (a count of 17), so the table starts at a count of 16. A ring faster
     // than the table starts from code 0 and steps up.
     function automatic logic [5:0] start_code(input logic [5:0] count);
-        logic [3:0] index;
-        logic [5:0] table_code [16];
-        table_code = '{6'd24, 6'd22, 6'd20, 6'd18, 6'd16, 6'd15, 6'd13, 6'd12,
+        logic [4:0] index;
+        logic [5:0] table_code [24];
+        table_code = '{6'd50, 6'd45, 6'd41, 6'd37, 6'd34, 6'd31, 6'd28, 6'd26,
+                       6'd24, 6'd22, 6'd20, 6'd18, 6'd16, 6'd15, 6'd13, 6'd12,
                        6'd11, 6'd10, 6'd9,  6'd8,  6'd7,  6'd6,  6'd5,  6'd0};
-        if (count < 6'd24)      index = 4'd0;
-        else if (count > 6'd38) index = 4'd15;
-        else                    index = 4'(count - 6'd24);
+        if (count < 6'd16)      index = 5'd0;
+        else if (count > 6'd38) index = 5'd23;
+        else                    index = 5'(count - 6'd16);
         return table_code[index];
     endfunction
 

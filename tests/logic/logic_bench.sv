@@ -213,7 +213,8 @@ module lazuli_gate_logic_bench;
 
     localparam integer SWEEP_RATES  = 27;
     localparam integer SWEEP_CASES  = 3 * SWEEP_RATES;
-    localparam integer CASES        = SWEEP_CASES + 6;
+    localparam integer SLOW_CASES   = 12;
+    localparam integer CASES        = SWEEP_CASES + 6 + SLOW_CASES;
     localparam real    RELEASE_NS   = 101.2505;
     localparam real    RUN_NS       = 900.0;
 
@@ -272,6 +273,22 @@ module lazuli_gate_logic_bench;
             .rst_n    (rst_n),
             .finish   (finish),
             .failures (case_failures[SWEEP_CASES + 3 + group])
+        );
+    end
+
+    // Run slow rings, 15 to 20 MHz at trim 0, as the drawn ring at slow_hot
+    // Their rate follows the trim units to a lower power (0.77 on the drawn ring at slow_hot).
+    for (genvar index = 0; index < SLOW_CASES; index++) begin : slow
+        lazuli_gate_logic_case #(
+            .INDEX         (SWEEP_CASES + 6 + index),
+            .F0_MHZ        (15.0 + index % 6),
+            .TRIM_EXPONENT ((index < 6) ? 0.77 : 0.852),
+            .PRESET        (index % 7)
+        ) check (
+            .clk2x    (clk2x),
+            .rst_n    (rst_n),
+            .finish   (finish),
+            .failures (case_failures[SWEEP_CASES + 6 + index])
         );
     end
 
