@@ -176,6 +176,14 @@ Calibration stop at the band's edge
    calibrated to 44.68 MHz at ff with bcs passives, -40 C and 1.08 V, and to 43.66 MHz at ss
    with wcs passives, 85 C and 1.32 V, ready after 33 and 43 clocks.
 
+Calibration short of the band with the drawn ring
+   The drawn ring at slow_hot runs 15.5 MHz at trim 0 and 46.0 MHz at trim 63, about the
+   trim units to the power 0.77, against 0.852 on the schematic. Its trim-0 count of 17 fell
+   below the start table, which began at 24 and so started it at trim 24, and two steps sized
+   for 0.852 ended at trim 53 and 42.45 MHz (one modulator run). The table now starts at a
+   count of 16, with the same rule for every entry, and the logic bench runs rings of 15 to
+   20 MHz at trim 0 with the powers 0.77 and 0.852, which end between 44.08 and 44.98 MHz.
+
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
    reached ph[6] and the divider never toggled. ngspice's d_cosim maps the first node of a

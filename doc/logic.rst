@@ -129,7 +129,8 @@ Calibration
 
 The calibration starts as soon as the logic leaves reset. It raises ``run``, takes a reference
 sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. A start code
-is taken from a 16-entry table of that count. The logic then counts again, and steps the trim up
+is taken from a 24-entry table of that count, from 16 (the drawn ring at slow_hot reads 17) to
+39 and above. The logic then counts again, and steps the trim up
 by the codes that the missing transitions ask for, at most twice, until a count reaches 50
 transitions in 8 clocks (44.6 MHz). It then drops ``run`` and raises ``ready`` two clocks later.
 Until ``ready`` the DAC alternates between 4 and 3 units, which is mid-code on average. The ring
@@ -193,10 +194,22 @@ in every clock, 1 to 9 ns wide. The run ends at 900 ns, 80 clocks after the rele
      - 0.852
      - 5
      - 1, 2, 3
+   * - 87 to 92
+     - 15 to 20
+     - 0.77
+     - 0
+     - 0 to 5
+   * - 93 to 98
+     - 15 to 20
+     - 0.852
+     - 0
+     - 6, 0 to 4
 
 The exponent 0.852 is the ring's own at tt and on fast silicon, and 0.80 and 0.90 stand for the
 corners. Cases 81 to 83 are the design review's finding 6, a ring at 46 MHz on trim 0 that
-stopped with four phases high. The sweep covers finding 5.
+stopped with four phases high. The sweep covers finding 5. Cases 87 to 98 are slow rings like
+the drawn ring at slow_hot, which runs 15.5 MHz at trim 0 and follows the trim units to about
+the power 0.77.
 
 Each case checks every clock against its own reference. Outputs are read in the middle of the
 clock, and the reference samples the phases on the rising clk as the logic does. A check that
@@ -246,11 +259,11 @@ The figures below come from ``tclsh tests/logic/run.tcl`` with the model's ring.
    * - ``x_outputs``
      - 0
      - 0
-   * - final ring rate, trim-0 rates of 21 to 46 MHz
-     - 43.03 to 45.99 MHz
+   * - final ring rate, trim-0 rates of 15 to 46 MHz
+     - 43.17 to 46.00 MHz
      - 42.9 to 46.9 MHz
    * - highest rate in the search, same cases
-     - 45.99 MHz
+     - 46.00 MHz
      - 50 MHz
    * - ``ready`` after the release, every case
      - 14 to 44 clocks
@@ -271,4 +284,4 @@ Planted fault
 
 ``tests/faults/calibration_window.patch`` closes each count window after 7 clocks instead of 8.
 On a patched copy the bench reports 167 failures. Every case then ends between 49.0 and 55.0 MHz,
-and 80 of the 87 run above 50 MHz in the search.
+and most of them run above 50 MHz in the search.
