@@ -20,17 +20,19 @@ xrc ref vss cap_cmim w=14u l=14u $ 300 fF: absorbs the input pair's kick
 
 * compare vp against tri and ref against vn
 * At a crossing the two pairs see equal and opposite inputs, at most a fifth of the
-* carrier swing, so the degeneration keeps them linear over +-0.17 V.
+* carrier swing (0.16 V on the 0.81 V carrier at fast_cold). The degeneration must keep
+* them linear past that, because a pair that steers its whole tail no longer passes
+* the carrier's slope, and the narrow pulses then come out short.
 xm1 da vp s1 vss sg13_lv_nmos w=3u l=0.5u $ long L: matching and a low floor at 10 % duty
 xm2 db tri s2 vss sg13_lv_nmos w=3u l=0.5u
 xt1 s1 nb vss vss sg13_lv_nmos w=4u l=1u m=4 $ four units, 21 uA
 xt2 s2 nb vss vss sg13_lv_nmos w=4u l=1u m=4
-xrx s1 s2 vss rsil w=0.5u l=407u $ 5.7 kohm
+xrx s1 s2 vss rsil w=0.5u l=607u $ 8.5 kohm, 5.8 kohm at fast_cold
 xm3 da ref s3 vss sg13_lv_nmos w=3u l=0.5u
 xm4 db vn s4 vss sg13_lv_nmos w=3u l=0.5u
 xt3 s3 nb vss vss sg13_lv_nmos w=4u l=1u m=4
 xt4 s4 nb vss vss sg13_lv_nmos w=4u l=1u m=4
-xry s3 s4 vss rsil w=0.5u l=407u
+xry s3 s4 vss rsil w=0.5u l=607u
 
 * lead the carrier
 * The capacitor feeds the carrier's slope into the summing node, so the pulse edges

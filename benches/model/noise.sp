@@ -37,8 +37,9 @@ xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3 trim4 trim5
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
 
 * The stopped ring and the held carrier leave nodes with no DC path; a 1 Tohm
-* shunt on every node gives the operating point one.
-.option rshunt=1e12
+* shunt on every node gives the operating point one. Gmin and source stepping need
+* more iterations here, because the transient fallback can stall at tt.
+.option rshunt=1e12 itl1=1000 gminsteps=50
 
 * DC path of 100 R_in across each C_int, noiseless so it adds nothing
 rdcp xa outp 500k noisy=0
