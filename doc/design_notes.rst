@@ -523,6 +523,35 @@ Lost pulse voided the carrier bench
    clean copy of the whole specification, the modulator included, and that part was stopped
    unfinished, so its own verdict has not been printed yet.
 
+Short pulses at fast_cold
+   The model bench gave 65.37 dB at fast_cold against 66 dB, limited by a second harmonic.
+   In the carrier bench there the comparator's rise delay was 0.57 ns and its fall delay
+   0.27 ns at 10 % duty, against 0.44 and 0.40 ns at 50 %, so the pulse lost width towards
+   both ends of the scale. The carrier swings 0.81 V pp at fast_cold, 1.65 times its swing at
+   tt, because its current follows 1/R and C_tri is at its smallest. The pairs' linear range,
+   set by the tail current times R_x, does not follow it. At 10 and 90 % duty each pair sees
+   0.16 V at the crossing, and with R_x at 3.9 kohm (bcs, -40 C) both pairs had steered almost
+   their whole tails. The carrier's slope then reached the summing node mainly through the lead
+   capacitor, and the edge after the long state came late while the one after the short state
+   came early. R_x is now 8.5 kohm (5.8 kohm at fast_cold), which gives 66.18 dB there.
+
+   Lab runs of the carrier bench's comparator section at fast_cold ruled out the other stages.
+   Four times wider tails, a resistor between the output branches, and a detector or output
+   branches at twice the current all left the spread within 0.03 ns of 0.30 ns or made it
+   worse. R_x at 11.4 kohm cut the width loss at 10 % duty at fast_cold from 0.30 to 0.08 ns,
+   but the rise delay at 90 % duty then exceeded the one at 50 % by 0.20 ns at tt and 0.34 ns
+   at slow_hot, and the model loop with those delays gave 64.5 dB at slow_hot. With R_x at
+   11.4 kohm and a 13.5 fF lead capacitor, the fall delay at 90 % duty at slow_cold grew from
+   0.87 to 1.08 ns and the model bench gave 46.93 dB there. Note that the model's SNDR falls
+   off a cliff once that delay passes about 0.9 ns at slow_cold, because the pulse then runs
+   past the end of its period. The design had 0.03 ns of room there, and it now has 0.1 ns.
+
+Noise fit stalled at its operating point
+   With R_x at 8.5 kohm the model's ``.noise`` run at tt failed its operating point: gmin and
+   source stepping gave up, as they did before, and the transient fallback stopped on a time
+   step too small. The deck now allows 1000 iterations and 50 gmin steps, which converge at
+   every corner.
+
 Crossed corners
 ---------------
 

@@ -124,7 +124,7 @@ Results
 
 The figures below come from one ``signoff sim`` run of the bench at each corner. The window
 offset is where the fitted RZ charge sits after the carrier minimum, the width loss is the
-comparator's fall delay less its rise delay at 10, 50 and 90 % duty, and the ring's INL is that
+comparator's rise delay less its fall delay at 10, 50 and 90 % duty, and the ring's INL is that
 of the fit run's five duties at the trim nearest 44.6 MHz.
 
 .. list-table::
@@ -137,35 +137,35 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
      - slow_cold
      - fast_cold
    * - ``sndr_db`` (dB, at least 66)
-     - 67.73
-     - 68.21
-     - 72.00
-     - 65.37
+     - 67.25
+     - 66.05
+     - 70.68
+     - 66.18
    * - noise, ``vn_uv`` of the fit (uV rms)
      - 25.7
      - 31.7
      - 22.9
      - 19.7
    * - trim chosen by the logic in the model
-     - 20
+     - 19
      - 35
-     - 28
+     - 27
      - 9
    * - mean code per volt of input
      - 9.906
      - 9.931
-     - 9.741
-     - 9.903
+     - 9.742
+     - 9.904
    * - window offset (ns)
      - 0.109
-     - 0.134
-     - 0.105
-     - 0.118
+     - 0.131
+     - 0.104
+     - 0.117
    * - width loss at 10, 50, 90 % (ns)
-     - 0.12, 0.05, 0.14
-     - 0.05, 0.04, 0.10
-     - 0.34, 0.01, 0.01
-     - 0.30, 0.04, 0.13
+     - 0.02, 0.04, 0.18
+     - -0.15, 0.02, 0.23
+     - 0.03, 0.00, 0.04
+     - 0.19, 0.04, 0.12
    * - ring INL at the fit trim (% of full scale)
      - 0.26
      - 0.51
