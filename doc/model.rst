@@ -177,11 +177,12 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
      - 1.07
      - 0.69
 
-The trims agree within one code with those that the transistor modulator's calibration reached
-in CI (19, 35, 27 and 9). Without its noise the model gives 69.5 dB at tt and 65.6 dB at
-fast_cold. The second harmonic from the comparator's width loss, which grows away from
-mid-scale, is the largest term at both corners. The ring's residuals and the window offset
-follow, as the model sweeps document records for the window at tt.
+The trims equal those that the transistor modulator's calibration reached in CI (19, 35, 27
+and 9). Without its noise the model gives 68.0 dB at tt, 67.5 dB at slow_hot, 76.8 dB at
+slow_cold and 66.4 dB at fast_cold. With the comparator's 50 % delays at every level it gives
+71.1 dB at tt, 68.2 dB at slow_hot and 70.1 dB at fast_cold, so the width loss that remains,
+largest at 90 % duty, is still the largest term at those corners. The ring's residuals and the
+window offset follow, as the model sweeps document records for the window at tt.
 
 Running the model
 -----------------

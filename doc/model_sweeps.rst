@@ -16,11 +16,11 @@ the offset in the table is added to it.
 ==================  ==========  ============
 Window offset (ns)  SNDR (dB)   Tone (dBFS)
 ==================  ==========  ============
--0.2                70.15       -3.08
--0.1                69.19       -3.08
-0                   67.73       -3.08
-0.1                 65.64       -3.08
-0.2                 63.85       -3.08
+-0.2                69.08       -3.08
+-0.1                68.81       -3.08
+0                   67.25       -3.08
+0.1                 65.46       -3.08
+0.2                 63.55       -3.08
 ==================  ==========  ============
 
 Clock duty
@@ -32,11 +32,11 @@ bench fitted at that corner and its noise sequence (seed 1).
 ==========  ==========  ============
 clk2x duty  SNDR (dB)   Tone (dBFS)
 ==========  ==========  ============
-0.48        69.51       -3.08
-0.49        68.85       -3.08
-0.50        67.73       -3.08
-0.51        66.63       -3.08
-0.52        65.66       -3.08
+0.48        68.88       -3.08
+0.49        68.17       -3.08
+0.50        67.25       -3.08
+0.51        66.31       -3.08
+0.52        65.42       -3.08
 ==========  ==========  ============
 
 Input level
@@ -48,15 +48,15 @@ bench fitted at that corner and its noise sequence (seed 1).
 ============  ==========  ============
 Input (dBFS)  SNDR (dB)   Tone (dBFS)
 ============  ==========  ============
--60           14.70       -59.98
--50           24.52       -50.06
--40           34.71       -40.07
--30           44.87       -30.08
--20           54.34       -20.08
--10           64.26       -10.08
--6            67.02       -6.08
--3            67.73       -3.08
--2            68.15       -2.08
--1            67.79       -1.08
-0             67.42       -0.08
+-60           14.93       -59.92
+-50           24.29       -50.03
+-40           34.29       -40.07
+-30           44.85       -30.08
+-20           54.48       -20.08
+-10           64.30       -10.08
+-6            66.79       -6.08
+-3            67.25       -3.08
+-2            67.13       -2.08
+-1            66.84       -1.08
+0             66.99       -0.08
 ============  ==========  ============

@@ -96,9 +96,9 @@ which no trim can bring down into the band, and they are printed as listed misse
 gate netlist finds no unknown output. `signoff/pending` lists every open item with its figure.
 
 The real-number model (`doc/model.rst`) is not in the CI run above. Run by `signoff sim` at each
-corner, its bench gives an SNDR of 67.73 dB at tt, 68.21 dB at slow_hot, 72.00 dB at slow_cold
-and 65.37 dB at fast_cold for a -3 dBFS tone, with noise estimated from .noise and the ring's
-jitter estimated, so the row misses at fast_cold. Its fits and loop took 3.5 to 4.2 minutes of
+corner, its bench gives an SNDR of 67.25 dB at tt, 66.05 dB at slow_hot, 70.68 dB at slow_cold
+and 66.18 dB at fast_cold for a -3 dBFS tone, with noise estimated from .noise and the ring's
+jitter estimated, so the row is met at every corner with 0.05 dB to spare at slow_hot. Its fits and loop took 3.5 to 4.2 minutes of
 one core at a corner beside other runs. `make model-levels`, `make model-window` and
 `make model-duty` record its sweeps at tt in `doc/model_sweeps.rst`.
 
