@@ -756,3 +756,10 @@ Second harmonic from the comparator
    puts the window's charge 0.11 ns after the carrier minimum (the DAC's clock-to-charge delay
    of 0.28 ns and the 0.05 ns lag against the carrier's 0.22 ns). Both are circuit changes,
    recorded here for the comparator and the DAC.
+
+Planted fault that voided the row
+   The first planted comparator fault drew xry at a tenth of its length. The reference pair then
+   steered its whole tail within a few tens of millivolts, the carrier fit lost four pulses at
+   slow_hot, and the model bench stopped with no figure, so ``sndr_db`` was not measured rather
+   than failed. The planted fault now leaves xry at its earlier 5.7 kohm beside an 8.5 kohm
+   xrx, which keeps every pulse and gives 59.55 dB at slow_hot.
