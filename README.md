@@ -27,7 +27,10 @@ VREF / R_b and R_b is four R_in units in series.
 The RZ window is clkq, high from T/4 to 3T/4 and centred on the carrier minimum. Inside the
 DAC, clkq passes two inverters, as clk does in the carrier, so the window follows the carrier
 over the corners, and each unit's steering switches break before they make, so that a bit edge
-leaves no charge on the virtual grounds. An rsil
+leaves no charge on the virtual grounds. The window's width is set for the DAC as the
+integrator loads it: the virtual grounds lag the currents by their slope over the OTA's unity
+gain, and each window edge shares the half-cells' tails between them, which alone adds 1.4 %
+to the charge per code. An rsil
 resistor R_z in series with each C_int cancels the integrator's lag, and the OTA's tail copies a
 beta multiplier on rsil, so the loop's unity gain and the R_z C_int zero both follow R C of the
 kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
