@@ -36,10 +36,11 @@ xloop vdd 0 vinp vinn vref clk clkq swap run trim0 trim1 trim2 trim3 trim4 trim5
 + d0 d1 d2 d3 d4 d5 d6 ph0 ph1 ph2 ph3 ph4 ph5 ph6
 + xa xb outp outn cp cn tri pwm lazuli_gate_loop
 
-* The stopped ring and the held carrier leave nodes with no DC path; a 1 Tohm
+* The stopped ring and the held carrier leave nodes with no DC path; a 10 Gohm
 * shunt on every node gives the operating point one. Gmin and source stepping need
-* more iterations here, because the transient fallback can stall at tt.
-.option rshunt=1e12 itl1=1000 gminsteps=50
+* more iterations here, because the transient fallback can stall at tt, and with the
+* drawn ring a 1 Tohm shunt left the operating point unsolved at tt.
+.option rshunt=1e10 itl1=1000 gminsteps=50
 
 * DC path of 100 R_in across each C_int, noiseless so it adds nothing
 rdcp xa outp 500k noisy=0
