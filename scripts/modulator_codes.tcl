@@ -47,9 +47,29 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder [file join $env(SIGNOFF_DIR) model_dc]
 file mkdir $folder
+
+# Take the corner's header from the run's own deck when signoff wrote none for this bench
+# The deck holds the models, options, temperature and parameters above its cells.
+set header $env(SIGNOFF_HEADER)
+if {![file exists $header]} {
+    if {[catch {
+        set lines [split [phase::slurp [file join $env(SIGNOFF_DIR) run.sp]] \n]
+        set end [lsearch -regexp $lines {^\.include\s+cells\.spice}]
+        if {$end < 1} {
+            error "run.sp holds no header above its cells"
+        }
+        set header [file join $folder header.spice]
+        set handle [open $header w]
+        puts $handle [join [lrange $lines 0 [expr {$end - 1}]] \n]
+        close $handle
+    } message]} {
+        puts stderr "modulator_codes: $message"
+        exit 1
+    }
+}
 if {[catch {
-    set parameters [model::fit_lag [model::simulate lag $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]]
-    set loaded [model::simulate loaded $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set parameters [model::fit_lag [model::simulate lag $folder $header $env(SIGNOFF_NETLIST)]]
+    set loaded [model::simulate loaded $folder $header $env(SIGNOFF_NETLIST)]
     dict set parameters INPUT_SLOPE [model::fit_loaded $loaded [dict get $parameters UNIT_STEP_V]]
     set step [dict get $parameters state_step_v]
 
