@@ -130,7 +130,7 @@ plots_test::values spectrum {{sndr_db slow_hot 60.0 dB configured}}
 expect_error datasheet_spectrum_short {plots_test::figure spectrum spectrum spectrum_corner} "*4096 samples, expected 32768*"
 
 # Input level table: the sweeps document, a failed point, a garbled row and no section
-set sweeps [file join $::root doc model_sweeps.rst]
+set sweeps [file join $::root tests cases model_sweeps.rst]
 expect_equal datasheet_levels_corner {plots_test::figure none levels levels_corner --sweeps $sweeps} tt
 expect_equal datasheet_levels_points {plots_test::figure none levels levels_points --sweeps $sweeps} 11
 expect_equal datasheet_levels_best {plots_test::figure none levels levels_best_dbfs --sweeps $sweeps} -2
