@@ -183,6 +183,11 @@ Calibration short of the band with the drawn ring
    for 0.852 ended at trim 53 and 42.45 MHz (one modulator run). The table now starts at a
    count of 16, with the same rule for every entry, and the logic bench runs rings of 15 to
    20 MHz at trim 0 with the powers 0.77 and 0.852, which end between 44.08 and 44.98 MHz.
+   The modulator with the drawn ring then calibrated to 44.85, 42.89, 44.58 and 45.41 MHz at
+   tt, slow_hot, slow_cold and fast_cold (signoff sim). At slow_hot its two steps still stop
+   at trim 55, 0.01 MHz under the band, because they are sized for the power 0.852. A third
+   step does not fit the 48 clocks and a larger step overshoots rings that follow the units
+   more closely, so this is left open.
 
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x

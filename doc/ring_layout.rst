@@ -20,9 +20,8 @@ Build the layout and check it::
 checks DRC and LVS, extracts the block (capacitance only) and runs the ``ring_start`` bench on
 the extracted netlist. LVS compares the layout with ``build/layout/ring_lvs.sp``, which
 ``make layout`` writes from ``analog/ring.sp`` without its wire estimates. The models
-configuration still simulates the ring's schematic, because the calibration does not yet reach
-its band with the drawn ring at slow_hot (see Results). The extracted figures below come from
-``signoff sim`` with the ring's ``layout`` key added to that configuration. Run
+configuration simulates the same extracted ring, matched against the same netlist, so every
+ring figure of ``signoff/lazuli_gate.toml`` is an extracted one. Run
 ``signoff extract signoff/ring.toml ring`` to see the extracted netlist in
 ``build/extracted/ring.spice`` within seconds.
 
@@ -174,8 +173,7 @@ wiring on the stage row's nets:
 The shields add about 2 fF to each ring node. Without them the nodes carried 4.4 to 5.3 fF,
 but the coupling between neighbouring links loaded the stages unequally.
 
-With the ring's ``layout = "build/layout/ring.gds"`` key in the models configuration,
-``signoff sim signoff/lazuli_gate.toml ring --samples 0`` ran the ``ring`` bench on the
+``signoff sim signoff/lazuli_gate.toml ring --samples 0`` runs the ``ring`` bench on the
 extracted ring at each row's corners, with the bench's 200 ns free run:
 
 .. list-table::
@@ -219,15 +217,15 @@ now clears the calibrated band's 42.9 MHz floor, where the earlier stage row rea
 transition the ring stops and moves by about 0.1 % of full scale with small changes of the
 rate. The schematic gives 0.36 % at slow_hot in the same bench.
 
-One run of the modulator at slow_hot with the drawn ring (``signoff sim
-signoff/lazuli_gate.toml modulator --corner slow_hot --samples 0``, 27 minutes) gives an
-error_pct of 0.78 % (within 1.5 %), but the calibration ends at trim 53 with the ring at
-42.45 MHz, under the band's 42.9 MHz. The calibration's steps assume a rate that follows the
-trim units to the power 0.852, as on the schematic, while the drawn ring at slow_hot follows
-about the power 0.77 (15.5 MHz at trim 0, 46.0 MHz at trim 63), so its two steps most likely
-fall short. The other corners were not run with the drawn ring. A start table and step
-size fitted to the drawn ring, or a third step within the 48 clocks, is needed before the
-models configuration takes the drawn ring.
+One run of the modulator at slow_hot with the drawn ring and the first start table gave an
+error_pct of 0.78 % (within 1.5 %), but the calibration ended at trim 53 with the ring at
+42.45 MHz, under the band's 42.9 MHz. The drawn ring at slow_hot follows the trim units to about
+the power 0.77 (15.5 MHz at trim 0, 46.0 MHz at trim 63), while the calibration's table and
+steps assume 0.852, as on the schematic, and its trim-0 count of 17 lay below the table. With
+the table extended down to a count of 16, ``signoff sim signoff/lazuli_gate.toml modulator
+--samples 0`` calibrated the drawn ring to 44.85 MHz at tt (trim 30), 42.89 MHz at slow_hot
+(trim 55), 44.58 MHz at slow_cold (trim 47) and 45.41 MHz at fast_cold (trim 15), so slow_hot
+still stops 0.01 MHz short of the band.
 
 The drawn ring was also run outside CI at the crossed corners, with the bursts of the
 ``ring`` bench and signoff's header (capacitance only). Its INL is 0.24 % on ss silicon with
