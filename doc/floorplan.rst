@@ -69,7 +69,7 @@ loses its own to the extraction.
      - output buffers to the DAC
      - 100
      - 20
-   * - run, trim[3:0]
+   * - run, trim[5:0]
      - output buffers to the ring
      - 60
      - 12
