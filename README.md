@@ -111,7 +111,8 @@ The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with 
 code models and Icarus Verilog's `ivlng` library, Icarus Verilog, Yosys with `read_slang`,
 Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME`
 (for `make flow`),
-Tcl 8.6 and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
+Tcl 8.6, Python 3 with numpy (the model's spectrum) and matplotlib (the datasheet's plots,
+which `.ci/run` installs with pip), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
