@@ -605,7 +605,7 @@ Short pulses at fast_cold
    tt, because its current follows 1/R and C_tri is at its smallest. The pairs' linear range,
    set by the tail current times R_x, does not follow it. At 10 and 90 % duty each pair sees
    0.16 V at the crossing, and with R_x at 3.9 kohm (bcs, -40 C) both pairs had steered almost
-   their whole tails. The carrier's slope then reached the summing node mainly through the lead
+   their whole tails. The carrier's slope then reached the summing node mainly through the phase-lead
    capacitor, and the edge after the long state came late while the one after the short state
    came early. R_x is now 8.5 kohm (5.8 kohm at fast_cold), which gives 66.18 dB there.
 
