@@ -143,19 +143,19 @@ The logic divides clk2x by two. clk rises on the first rising clk2x edge after t
 rst_n and on every second rising edge after it, and clkq follows clk by one clk2x half period.
 The RZ window of the DAC is clkq, so its centre moves by (duty - 50 %) x 5 ns with the duty of
 clk2x, against a budget of 0.1 ns for the window's offset from the carrier minimum. The model
-at tt gives 68.85 dB at 49 % duty and 66.63 dB at 51 %, against 67.73 dB at 50 % and 65.66 dB at
-52 %, so the duty must stay within 49 to 51 %. A clock that is high too long costs about 1 dB
-per percent. The testbenches drive clk2x through 50 ohm with 50 ps edges.
+at tt gives 68.17 dB at 49 % duty and 66.31 dB at 51 %, against 67.25 dB at 50 % and 65.42 dB at
+52 % (run D, made before the DAC's window and the model's loaded fit were last changed), so the
+duty must stay within 49 to 51 %. A clock that is high too long costs about 1 dB per percent. The testbenches drive clk2x through 50 ohm with 50 ps edges.
 
 Reset and calibration
 ~~~~~~~~~~~~~~~~~~~~~
 
-Hold rst_n low while the supply ramps and release it at least 0.4 us after the ramp starts. The
-modulator testbench ramps vdd over 100 ns and releases rst_n at 0.4 us. The bias testbench
+Hold rst_n low while the supply ramps and release it about 0.4 us after the ramp starts. The
+modulator testbench ramps vdd over 100 ns and releases rst_n at 397.5 ns, half a clk2x period
+before the first clk edge at 0.4 us. The bias testbench
 puts the bias current within 1 % of its final value 287 to 558 ns after the ramp, and the OTA
 testbench the OTA current 487 to 763 ns after it. At slow_hot the bias is therefore still
-settling when the modulator testbench releases rst_n, and the calibration there still ends
-within its band (43.28 MHz). While rst_n is low, clk and clkq stand still and the DAC units
+settling when the modulator testbench releases rst_n. While rst_n is low, clk and clkq stand still and the DAC units
 stay split, so the integrator receives no differential current.
 
 After the release the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
@@ -166,7 +166,9 @@ information. The modulator testbench applies its first input level 0.5 us after 
 and each DC figure is the mean code over 64 clocks that start 16 clocks after a level step.
 
 The calibration can only speed the ring up, so it requires a ring below 46.9 MHz at trim 0. The
-schematic ring runs at most 34.1 MHz there (fast_cold at 1.08 V).
+drawn ring runs at most 28.2 MHz there (fast_cold at 1.08 V, extracted). At slow_hot the drawn
+ring calibrates to 42.87 MHz, 0.03 MHz under the band, and in one mismatch sample at tt to
+49.49 MHz (see Open items).
 
 The ring's rate drifts by about 1 % per 3 C and 1 % per 1 % of supply. You must reset the
 converter after a change of 10 C or 2 % of supply.
@@ -187,9 +189,9 @@ and the logic runs as RTL in co-simulation. Noise is an estimate from .noise, be
 ngspice transient is noiseless. The model's SNDR uses that noise estimate and an estimated ring
 jitter of 0.69 to 1.31 ps rms per transition, so it is an estimate as well.
 
-The figures come from the runs below. The final figures will come from a later CI run, whose
-``build/signoff/lazuli_gate/spec/values.csv`` holds every row at every corner, and
-``make datasheet-plots`` redraws the plots from the same build folder.
+The figures come from the runs below. ``build/signoff/lazuli_gate/spec/values.csv`` of run A
+holds every row at every corner, and ``make datasheet-plots`` redraws the plots from the same
+build folder.
 
 .. list-table::
    :header-rows: 1
@@ -199,32 +201,20 @@ The figures come from the runs below. The final figures will come from a later C
      - Command
      - Recorded in
    * - A
-     - ``.ci/run`` on a clean clone of commit 7ef2254: ``signoff run signoff/lazuli_gate.toml``,
-       every bench at the four locked corners and four mismatch samples
+     - ``.ci/run`` on a clean clone of commit edd4067: ``signoff run signoff/lazuli_gate.toml``,
+       every bench at the four locked corners and four mismatch samples, with the ring extracted
+       from its layout
      - README, Results
    * - B
      - the same CI run: ``signoff run signoff/ring.toml`` on the drawn ring
      - README, Results
-   * - C
-     - ``signoff sim signoff/lazuli_gate.toml model --corner CORNER``, once at each corner
-     - Real-number model, Results
    * - D
      - ``make model-levels``, ``make model-window`` and ``make model-duty`` at tt
      - Model sweeps
-   * - E
-     - ``tclsh tests/logic/run.tcl`` (``make logic``)
-     - Converter logic, Results
-   * - F
-     - ``signoff sim signoff/lazuli_gate.toml flow --corner tt``
-     - Logic flow, Results
 
-Runs C to F were made after commit 7ef2254, whose logic did not yet clear its clock divider
-from rst_n. Run A gave 11 violations, a setup slack of 0.814 ns, a hold slack of 0.116 ns and a
-clkq skew of 0.083 ns for the logic before that change.
-
-A dash marks a corner at which the row is not defined, and "not run" a figure that no run has
-made yet. Figures in parentheses are printed at corners at which the row is not judged. The
-flow rows have one figure each, the worst of the slow and fast Liberty corners.
+A dash marks a corner at which the row is not defined. Figures in parentheses are printed at
+corners at which the row is not judged. The flow rows have one figure each, the worst of the
+slow and fast Liberty corners.
 
 .. csv-table:: Rows of the specification
    :header: "Row", "Limit", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run", "Status"
@@ -232,26 +222,25 @@ flow rows have one figure each, the worst of the slow and fast Liberty corners.
 
    "``noise_uv``, input-referred noise, 1 kHz to 1 MHz (uV rms)", "at most 35", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "met"
    "``noise_uv_stretch``, the same, stretch", "at most 25", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "missed at tt and slow_hot, gates nothing"
-   "``dc_error_tt_pct``, DC error at -50, 0 and +50 % of full scale (% of full scale)", "at most 0.75", "schematic", "0.78", "–", "–", "–", "A", "unmet"
-   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic", "0.78", "1.17", "1.17", "0.39", "A", "met"
-   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic", "0.78, 0.78, 0.39, 1.17", "–", "–", "–", "A", "met"
-   "``power_mw``, supply power in conversion (mW)", "at most 3", "schematic", "1.58", "(1.05)", "(1.34)", "(2.53)", "A", "met"
+   "``dc_error_tt_pct``, DC error at -50, 0 and +50 % of full scale (% of full scale)", "at most 0.75", "schematic, ring extracted", "0.39", "–", "–", "–", "A", "met"
+   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic, ring extracted", "0.39", "0.78", "0.78", "0", "A", "met"
+   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic, ring extracted", "0.39, 0.39, 0.39, 0.39", "–", "–", "–", "A", "met"
+   "``power_mw``, supply power in conversion (mW)", "at most 3", "schematic, ring extracted", "1.61", "(1.06)", "(1.36)", "(2.57)", "A", "met"
    "``ota_pm_deg``, OTA loop phase margin with the integrator load (degrees)", "at least 55", "schematic", "73.8", "78.9", "80.9", "68.1", "A", "met"
    "``ota_gain_db``, OTA DC gain with the integrator load (dB)", "at least 50", "schematic", "69.9", "66.2", "72.6", "70.7", "A", "met"
    "``ota_cm_pm_deg``, common-mode loop phase margin (degrees)", "at least 45", "schematic", "67.9", "72.9", "66.5", "63.0", "A", "met"
-   "``ring_inl_pct``, ring phase against duty 10 to 90 %, INL (% of full scale)", "at most 0.5", "schematic", "0.22", "0.36", "0.15", "0.30", "A", "met on the schematic"
-   "``ring_inl_pct``, the same on the drawn ring", "at most 0.5", "extracted", "not run", "not run", "not run", "not run", "–", "open"
+   "``ring_inl_pct``, ring phase against duty 10 to 90 %, INL (% of full scale)", "at most 0.5", "extracted", "0.21", "0.44", "0.25", "0.27", "A", "met"
    "``bias_pm_deg``, V-to-I loop phase margin (degrees)", "at least 45", "schematic", "60.4", "63.9", "60.4", "55.8", "A", "met"
    "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic", "327", "558", "319", "287", "A", "met"
-   "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.9", "65.5", "61.8", "63.4", "A", "met"
-   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "67.73", "68.21", "72.00", "65.37", "C", "unmet at fast_cold"
-   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "67.73", "68.21", "72.00", "65.37", "C", "met at slow_cold only, gates nothing"
-   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "not run", "not run", "not run", "not run", "–", "open"
-   "``logic_failures``, failed checks of the logic testbench (count)", "0", "RTL with the ring model", "0", "–", "–", "–", "E", "met, 4 listed misses"
-   "``logic_x_outputs``, outputs unknown after reset (count)", "0", "gate netlist", "0", "–", "–", "–", "E", "met"
-   "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "12", "–", "–", "–", "F", "unmet"
-   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.703", "–", "–", "–", "F", "met"
-   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.125", "–", "–", "–", "F", "met"
+   "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.7", "65.6", "61.9", "63.3", "A", "met"
+   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met"
+   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met at slow_cold only, gates nothing"
+   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.24", "0.28", "0.06", "0.04", "A", "met"
+   "``logic_failures``, failed checks of the logic testbench (count)", "0", "RTL with the ring model", "0", "–", "–", "–", "A", "met, 4 listed misses"
+   "``logic_x_outputs``, outputs unknown after reset (count)", "0", "gate netlist", "0", "–", "–", "–", "A", "met"
+   "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "11", "–", "–", "–", "A", "unmet"
+   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.805", "–", "–", "–", "A", "met"
+   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.123", "–", "–", "–", "A", "met"
 
 The project adds rows of its own for the blocks, the calibration and the drawn ring. The rows
 at 1.08 and 1.32 V run at the locked corner named in their column with the supply changed.
@@ -260,17 +249,17 @@ at 1.08 and 1.32 V run at the locked corner named in their column with the suppl
    :header: "Row", "Limit", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run", "Status"
    :widths: 26, 11, 11, 8, 8, 8, 8, 5, 15
 
-   "``integrator_lag_ns``, RZ pulse offset at the comparator inputs (ns)", "at most 0.1", "schematic", "0.0001", "0.015", "0.022", "0.004", "A", "met"
-   "``ring_fast_low_supply_mhz``, ring at trim 0 at 1.08 V (MHz)", "at most 50", "schematic", "–", "–", "–", "34.1", "A", "met"
-   "``ring_slow_high_supply_mhz``, ring at trim 63 at 1.32 V (MHz)", "at least 42.9", "schematic", "–", "63.0", "–", "–", "A", "met"
-   "``carrier_low_supply_offset_mv``, carrier mean above vcm at 1.08 V (mV)", "100 to 120", "schematic", "–", "–", "–", "101.5", "A", "met"
+   "``integrator_lag_ns``, RZ pulse offset at the comparator inputs (ns)", "at most 0.1", "schematic", "0.0008", "0.014", "0.021", "0.003", "A", "met"
+   "``ring_fast_low_supply_mhz``, ring at trim 0 at 1.08 V (MHz)", "at most 50", "extracted", "–", "–", "–", "28.2", "A", "met"
+   "``ring_slow_high_supply_mhz``, ring at trim 63 at 1.32 V (MHz)", "at least 42.9", "extracted", "–", "51.8", "–", "–", "A", "met"
+   "``carrier_low_supply_offset_mv``, carrier mean above vcm at 1.08 V (mV)", "100 to 120", "schematic", "–", "–", "–", "101.9", "A", "met"
    "``ota_startup_ns``, supply ramp to OTA current within 1 % (ns)", "at most 1000", "schematic", "627", "763", "588", "487", "A", "met"
-   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic", "44.26", "43.28", "44.09", "44.81", "A", "met"
-   "``dac_dc_error_tt_pct``, DAC share of the offset and gain error (% of full scale)", "at most 0.05", "schematic", "0.035", "–", "–", "–", "A", "met"
-   "``dac_dc_error_pct``, the same at every corner", "at most 0.5", "schematic", "0.035", "0.059", "0.434", "0.026", "A", "met"
+   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.77", "42.87", "44.14", "45.36", "A", "unmet at slow_hot"
+   "``dac_dc_error_tt_pct``, DAC share of the offset and gain error, loaded by the integrator (% of full scale)", "at most 0.05", "schematic", "0.011", "–", "–", "–", "A", "met"
+   "``dac_dc_error_pct``, the same at every corner", "at most 0.5", "schematic", "0.011", "0.146", "0.161", "0.041", "A", "met"
    "``comparator_lost_pulses``, PWM periods without a pulse at 10 to 90 % duty (count)", "0", "schematic", "0", "0", "0", "0", "A", "met"
-   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.063", "–", "–", "–", "F", "met"
-   "``ring_start_mhz``, drawn ring at trim 0 (MHz)", "at most 50", "extracted", "13.6", "10.6", "12.2", "18.5", "B", "met"
+   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.078", "–", "–", "–", "A", "met"
+   "``ring_start_mhz``, drawn ring at trim 0 (MHz)", "at most 50", "extracted", "19.6", "15.5", "18.1", "26.2", "B", "met"
    "DRC and LVS of the drawn ring", "clean, match", "layout", "clean, match", "–", "–", "–", "B", "met"
 
 The following figures are printed by the same runs and carry no limit of their own.
@@ -279,16 +268,15 @@ The following figures are printed by the same runs and carry no limit of their o
    :header: "Figure", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run"
    :widths: 36, 14, 10, 10, 10, 10, 10
 
-   "mean codes at -50, 0 and +50 % of full scale", "schematic", "2.5313, 3.5, 4.4688", "2.5313, 3.5, 4.4531", "2.5156, 3.5156, 4.4531", "2.5156, 3.5156, 4.5", "A"
-   "trim after calibration", "schematic", "19", "35", "27", "9", "A"
-   "ready after the release of rst_n (clocks)", "schematic", "33.8", "43.8", "43.8", "23.8", "A"
-   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.073", "0.104", "0.054", "0.041", "A"
-   "ring at trim 20 (MHz)", "schematic", "45.3", "34.9", "39.5", "60.7", "A"
+   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5, 3.4844, 4.4844", "2.5, 3.4688, 4.5", "2.5156, 3.5156, 4.4688", "2.5, 3.5, 4.5", "A"
+   "state-corrected mean codes", "schematic, ring extracted", "2.4935, 3.4905, 4.4910", "2.4972, 3.4888, 4.4889", "2.5049, 3.4996, 4.4915", "2.4996, 3.5007, 4.5009", "A"
+   "trim after calibration", "schematic, ring extracted", "30", "55", "46", "15", "A"
+   "ready after the release of rst_n (clocks)", "schematic, ring extracted", "33", "43", "43", "23", "A"
+   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.086", "0.120", "0.054", "0.048", "A"
+   "ring at trim 20 (MHz)", "extracted", "37.3", "28.0", "31.6", "51.3", "A"
    "carrier swing (V pp)", "schematic", "0.49", "0.31", "0.44", "0.81", "A"
-   "comparator delay spread over crossing levels (ns)", "schematic", "0.15", "0.11", "0.31", "0.31", "A"
-   "mean code per volt of input", "model", "9.906", "9.931", "9.741", "9.903", "C"
-   "ring jitter per transition (ps rms, an estimate)", "model", "0.92", "1.31", "1.07", "0.69", "C"
-   "ready after the release, trim-0 rates of 21 to 46 MHz (clocks)", "RTL with the ring model", "14 to 44", "–", "–", "–", "E"
+   "comparator delay spread over crossing levels (ns)", "schematic", "0.16", "0.21", "0.09", "0.20", "A"
+   "ring jitter per transition (ps rms, an estimate)", "model", "0.87", "1.26", "1.02", "0.66", "A"
 
 Plots
 -----
@@ -297,13 +285,14 @@ Plots
 (``SIGNOFF_BUILD``, ``build/signoff/lazuli_gate`` by default) and the model sweeps document. The
 plots here were drawn from the build folder of run A and from run D.
 
-The model's output spectrum at its worst corner is drawn from the model bench's code record.
-Run A did not include the model bench, so that plot is not drawn yet.
+.. image:: datasheet_spectrum.png
+
+Output spectrum of the model at its worst corner for a -3 dBFS tone (run A), with noise
+estimated from .noise and an estimated ring jitter.
 
 .. image:: datasheet_levels.png
 
-SNDR of the model against the level of the input tone at tt (run D). The SNDR peaks at
-68.15 dB for -2 dBFS and falls by about 0.7 dB toward 0 dBFS.
+SNDR of the model against the level of the input tone at tt (run D).
 
 .. image:: datasheet_dc.png
 
@@ -313,40 +302,31 @@ corners.
 
 .. image:: datasheet_ring.png
 
-Ring phase per clock against the PWM duty on the schematic at tt (run A), with its best-fit
-line, and the residuals that give the INL.
+Ring phase per clock against the PWM duty on the extracted ring at tt (run A), with its
+best-fit line, and the residuals that give the INL.
 
 .. image:: ring_layout.png
    :width: 100%
 
-Layout of the drawn ring with its phase buffers and trim (134 um by 71 um).
+Layout of the drawn ring with its phase buffers and trim (98 um by 73 um).
 
 Open items
 ----------
 
-These rows and parts are not met or not built yet.
+These rows and parts are not met yet.
 
-- The DC error at tt is 0.78 % of full scale against 0.75 %, two counts in 64. The eight
-  modulator runs show a compression of about 2 % of the span, which most likely came with the
-  DAC's slower window gates, and the 64-cycle window term sits on top of it. Its cause is not
-  proven yet. Every corner and mismatch sample meets its 1.5 %.
-- The SNDR is 65.37 dB at fast_cold against 66 dB (model). The comparator's fall delay there
-  is 0.30 ns shorter than its rise delay at 10 % duty, so the pulse loses a width that grows
-  away from mid-scale and makes a second harmonic. The ring's residuals against duty and its
-  gain at each start cost about 3 dB more. The mend is in the comparator and the DAC.
-- The model's agreement with the transistors has no figure yet. The modulator bench now prints
-  ``agree_pct``, but no run has made it.
-- The routed logic carries 12 DRC markers. Every one is a density or coverage rule that the
+- The calibrated ring runs at 42.87 MHz at slow_hot, 0.03 MHz under the 42.9 MHz floor. The
+  drawn ring there follows the trim units to about the power 0.77, while the calibration's two
+  steps are sized for 0.852, so its last step stops short.
+- In mismatch sample 1 at tt the calibration ended at 49.49 MHz, above the band, because a
+  mismatched ring can follow the trim units more closely than the steps assume. The row is
+  judged at the corners only, so no row shows it.
+- The routed logic carries 11 DRC markers. Every one is a density or coverage rule that the
   KLayout deck applies to a whole chip, and the stock flow places no Activ or GatPoly fill, so
   the block alone cannot reach zero.
-- The drawn ring is too slow for the calibration at the slow corners, because its nodes carry
-  11 to 13 fF of wiring. The models configuration therefore simulates the schematic ring, and
-  the ring INL row is met on the schematic only. The drawn ring with plain phase buffers gave
-  0.171, 0.609, 0.651 and 0.155 % at tt, slow_hot, slow_cold and fast_cold in runs outside CI.
+- The SNDR meets 66 dB at every corner, but the stretch of 70 dB only at slow_cold (model).
 - The clk2x duty limit of 49 to 51 % rests on the model at tt alone.
-- The planted circuit fault that moves a figure of the model is not built yet.
 - Runs outside CI at crossed corners (MOS and resistor corners crossed, at 1.08 and 1.32 V)
-  show two misses at ss with bcs resistors, 1.08 V and -40 C: the comparator loses its five
-  10 % pulses, and the ring INL on the schematic is 0.71 %. The carrier servo's margin is not
-  printed there, because its step response has no overshoot.
-- The output spectrum plot is not drawn yet (see Plots).
+  show that the comparator loses its five 10 % pulses on ss silicon with bcs resistors at 1.08 V
+  and -40 C. The carrier servo's margin is not printed there, because its step response has no
+  overshoot.

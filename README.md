@@ -40,76 +40,77 @@ picks a start code from a table, and steps up at most twice until a count of 50 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7ef2254, which starts
+The figures below come from one run of `.ci/run` on a clean clone of commit edd4067, which starts
 `signoff run signoff/lazuli_gate.toml` (every bench at the four locked corners and four mismatch
 samples, eight modulator runs at a time on eight cores) and `signoff run signoff/ring.toml` at
-once. Unless a row says extracted, every figure is from the schematic with estimated wire loads,
-and the logic runs as RTL in co-simulation. Noise is an estimate from .noise, because ngspice's
-transient is noiseless. The modulator's run time is its own `run_minutes` at tt beside the other
-runs.
+once. The ring is simulated extracted from its layout in every bench; every other analog block
+is the schematic with estimated wire loads, and the logic runs as RTL in co-simulation. Noise is
+an estimate from .noise, because ngspice's transient is noiseless, and the model's SNDR uses that
+estimate and an estimated ring jitter. The modulator's run time is its own `run_minutes` beside
+the other runs.
 
 | Bench | Figure | Source | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct (% of full scale) | schematic | 0.78 | 1.17 | 1.17 | 0.39 | 0.75 at tt, unmet; 1.5 |
-| `modulator` | mean codes at -50, 0, +50 % | schematic | 2.5313, 3.5, 4.4688 | 2.5313, 3.5, 4.4531 | 2.5156, 3.5156, 4.4531 | 2.5156, 3.5156, 4.5 | 2.5, 3.5, 4.5 |
-| `modulator` | error_pct in mismatch samples 1 to 4 | schematic | 0.78, 0.78, 0.39, 1.17 | | | | 1.5 |
-| `modulator` | power_mw | schematic | 1.58 | 1.05 | 1.34 | 2.53 | 3 at tt |
-| `modulator` | cal_mhz (calibrated ring) and trim | schematic | 44.26, 19 | 43.28, 35 | 44.09, 27 | 44.81, 9 | 42.9 to 46.9 |
-| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.073 | 0.104 | 0.054 | 0.041 | 0.1 at tt |
-| `modulator` | run_minutes | | 25.3 | 23.3 | 24.7 | 27.2 | 60 |
+| `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0.39 | 0.78 | 0.78 | 0 | 0.75 at tt, 1.5 |
+| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5, 3.4844, 4.4844 | 2.5, 3.4688, 4.5 | 2.5156, 3.5156, 4.4688 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
+| `modulator` | state-corrected means | schematic, ring extracted | 2.4935, 3.4905, 4.4910 | 2.4972, 3.4888, 4.4889 | 2.5049, 3.4996, 4.4915 | 2.4996, 3.5007, 4.5009 | |
+| `modulator` | agree_pct (model against transistors) | model and schematic | 0.24 | 0.28 | 0.06 | 0.04 | 0.5 |
+| `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.39, 0.39, 0.39, 0.39 | | | | 1.5 |
+| `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.06 | 1.36 | 2.57 | 3 at tt |
+| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.77, 30 | 42.87, 55 | 44.14, 46 | 45.36, 15 | 42.9 to 46.9, unmet at slow_hot |
+| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.086 | 0.120 | 0.054 | 0.048 | 0.1 at tt |
+| `modulator` | run_minutes | | 28.6 | 25.8 | 28.5 | 32.4 | 60 |
+| `model` | sndr_db, -3 dBFS tone | model | 68.65 | 67.55 | 71.73 | 67.91 | 66 |
 | `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
 | `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
 | `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
 | `ota` | cm_pm_deg | schematic | 67.9 | 72.9 | 66.5 | 63.0 | 45 |
-| `ota` | lag_ns at the comparator inputs | schematic | 0.0001 | 0.015 | 0.022 | 0.004 | 0.1 |
+| `ota` | lag_ns at the comparator inputs | schematic | 0.0008 | 0.014 | 0.021 | 0.003 | 0.1 |
 | `ota` | startup_ns | schematic | 627 | 763 | 588 | 487 | 1000 |
-| `ring` | inl_pct | schematic | 0.22 | 0.36 | 0.15 | 0.30 | 0.5, judged extracted |
-| `ring` | freq_mhz at trim 20 | schematic | 45.3 | 34.9 | 39.5 | 60.7 | |
-| `ring_start` | freq_mhz at trim 0 | extracted | 13.6 | 10.6 | 12.2 | 18.5 | 50 |
+| `ring` | inl_pct | extracted | 0.21 | 0.44 | 0.25 | 0.27 | 0.5 |
+| `ring` | freq_mhz at trim 20 | extracted | 37.3 | 28.0 | 31.6 | 51.3 | |
+| `ring_start` | freq_mhz at trim 0 (`signoff/ring.toml`) | extracted | 19.6 | 15.5 | 18.1 | 26.2 | 50 |
 | `bias` | startup_ns | schematic | 327 | 558 | 319 | 287 | 1000 |
 | `bias` | pm_deg | schematic | 60.4 | 63.9 | 60.4 | 55.8 | 45 |
-| `carrier` | pm_deg | schematic | 59.9 | 65.5 | 61.8 | 63.4 | 45 |
+| `carrier` | pm_deg | schematic | 59.7 | 65.6 | 61.9 | 63.3 | 45 |
 | `carrier` | lost_pulses over 10 to 90 % duty | schematic | 0 | 0 | 0 | 0 | 0 |
 | `carrier` | pp_v | schematic | 0.49 | 0.31 | 0.44 | 0.81 | |
-| `carrier` | comparator delay_spread_ns | schematic | 0.15 | 0.11 | 0.31 | 0.31 | |
-| `dac` | dc_error_pct (charge per code and bit edges) | schematic | 0.035 | 0.059 | 0.434 | 0.026 | 0.05 at tt, 0.5 |
+| `carrier` | comparator delay_spread_ns | schematic | 0.16 | 0.21 | 0.09 | 0.20 | |
+| `dac` | dc_error_pct (loaded by the integrator, and bit edges) | schematic | 0.011 | 0.146 | 0.161 | 0.041 | 0.05 at tt, 0.5 |
 
-The crossed-supply rows are met on the schematic: the carrier's mean sits 101.5 mV above vcm on
-fast silicon at -40 C and 1.08 V (100 to 120 mV), the ring at trim 0 there runs 34.1 MHz (at
-most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 63.0 MHz (at least 42.9).
-The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.814 ns, a hold slack of
-0.116 ns and a clk-to-clkq skew of 0.083 ns (at most 0.1) over its slow and fast corners, with
-no router violation but 11 chip density markers from KLayout. The ring's layout
-(`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its planted
-layout fault is caught by LVS. At tt, with the other runs beside them, the benches took 51 s
-(`noise`), 60 s (`ota`), 4.3 min (`ring`), 4 s (`bias`), 2.6 min (`carrier`) and 2.7 min
-(`dac`), and the flow 8.2 min. The whole of CI took 40 minutes and ended in SIGNOFF OPEN for
-the models configuration (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for the
-ring.
+The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on fast silicon at
+-40 C and 1.08 V (100 to 120 mV, schematic), and the drawn ring at trim 0 there runs 28.2 MHz (at
+most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 51.8 MHz (at least 42.9),
+extracted. The logic bench (`doc/logic.rst`) gives 0 failures, with the four rings at
+47 MHz on trim 0 printed as listed misses, and the reset test of the gate netlist 0
+unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.805 ns, a
+hold slack of 0.123 ns and a clk-to-clkq skew of 0.078 ns (at most 0.1) over its slow and fast
+corners, with no router violation but 11 chip density markers from KLayout. The ring's
+layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its
+planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR), the
+carrier servo and the logic are caught. At tt, with the other runs beside them, the benches
+took 70 s (`ota`), 48 s (`noise`), 9.9 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.5 min (`model`) and about 7 min (`dac`), and the flow 9 min. The whole of CI took CI_MIN minutes and ended in SIGNOFF OPEN for the models
+configuration (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for the ring.
 
-The DC transfer now carries no offset from the DAC's bit edges, which used to pull every level
-0.03 to 0.06 code low. Every corner and mismatch sample meets its 1.5 %, but the typical row
-misses by two counts in 64: the eight runs together show a compression near -2 % of the span
-that most likely came with the DAC's slower window gates, and the 64-cycle window term sits on
-top of it. The drawn ring is not yet simulated in the models configuration, because its nodes
-carry 11 to 13 fF of wiring and the calibration cannot reach its band at the slow corners with
-it. The model's agreement with the transistors is not built yet. The logic bench
-(`doc/logic.rst`) passes 83 of its 87 cases. The other four are the rings at 47 MHz on trim 0,
-which no trim can bring down into the band, and they are printed as listed misses. The reset test of the
-gate netlist finds no unknown output. `signoff/pending` lists every open item with its figure.
-
-The real-number model (`doc/model.rst`) is not in the CI run above. Run by `signoff sim` at each
-corner, its bench gives an SNDR of 67.25 dB at tt, 66.05 dB at slow_hot, 70.68 dB at slow_cold
-and 66.18 dB at fast_cold for a -3 dBFS tone, with noise estimated from .noise and the ring's
-jitter estimated, so the row is met at every corner with 0.05 dB to spare at slow_hot. Its fits and loop took 3.5 to 4.2 minutes of
-one core at a corner beside other runs. `make model-levels`, `make model-window` and
-`make model-duty` record its sweeps at tt in `doc/model_sweeps.rst`.
+The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
+systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
+code than the DAC alone, and its window is now set for the loaded case, so the state-corrected
+means span 1.997 codes at tt. What remains is the 64-cycle window term, up to two counts at
+the corners (0.78 %). The drawn ring is simulated extracted in every bench, and its INL row is
+met at every corner. Its calibration at slow_hot stops at 42.87 MHz, 0.03 MHz under the band,
+because the ring there follows the trim units to about the power 0.77 and the calibration's
+steps assume 0.852; in mismatch sample 1 at tt it overshoots to 49.49 MHz, which no row judges.
+The model meets 66 dB at every corner (the stretch of 70 dB only at slow_cold), and its
+state-corrected DC transfer agrees with the transistors within 0.28 % of full scale.
+`make model-levels`, `make model-window` and `make model-duty` record the model's sweeps at tt
+in `doc/model_sweeps.rst`, and `doc/datasheet.rst` gives every figure as a datasheet.
+`signoff/pending` lists every open item with its figure.
 
 ## Set-up
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE
 code models and Icarus Verilog's `ivlng` library, Icarus Verilog, Yosys with `read_slang`,
-Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME`
+Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$0.123OME`
 (for `make flow`),
 Tcl 8.6, Python 3 with numpy (the model's spectrum) and matplotlib (the datasheet's plots,
 which `.ci/run` installs with pip), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
