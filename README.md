@@ -89,8 +89,9 @@ corners, with no router violation but 11 chip density markers from KLayout. The 
 layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its
 planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR), the
 carrier servo and the logic are caught. At tt, with the other runs beside them, the benches
-took 70 s (`ota`), 48 s (`noise`), 9.9 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.5 min (`model`) and about 7 min (`dac`), and the flow 9 min. The whole of CI took CI_MIN minutes and ended in SIGNOFF OPEN for the models
-configuration (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for the ring.
+took 70 s (`ota`), 48 s (`noise`), 9.9 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.5 min (`model`) and about 7 min (`dac`), and the flow 9 min. The models configuration's spec check was OPEN, with only the two rows listed in
+`signoff/pending` failing, and the ring's configuration ended in SIGNOFF PASS. CI prints its own
+wall time at the end of its log; the modulator runs alone took 26 to 32 minutes beside each other.
 
 The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
 systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
