@@ -90,8 +90,10 @@ layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.t
 planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR), the
 carrier servo and the logic are caught. At tt, with the other runs beside them, the benches
 took 70 s (`ota`), 48 s (`noise`), 9.9 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.5 min (`model`) and about 7 min (`dac`), and the flow 9 min. The models configuration's spec check was OPEN, with only the two rows listed in
-`signoff/pending` failing, and the ring's configuration ended in SIGNOFF PASS. CI prints its own
-wall time at the end of its log; the modulator runs alone took 26 to 32 minutes beside each other.
+`signoff/pending` failing, but its fault check failed: on the copy with the planted comparator
+fault the model bench at slow_cold gave no value, so its row was not measured rather than
+failed, and that configuration ended in SIGNOFF FAIL. The ring's configuration ended in
+SIGNOFF PASS. CI took 64 minutes and exited with 1.
 
 The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
 systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
