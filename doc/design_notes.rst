@@ -788,6 +788,13 @@ Shares scaled from the output
 Model
 -----
 
+Comparator fault not measured at slow_cold
+   In the CI run of edd4067 the planted comparator fault (its reference pair's degeneration
+   left at 407 um) did not turn sndr_db from pass to fail: on the patched copy the model bench
+   at slow_cold exited with an error and gave no value, so the row read not measured, and the
+   fault check failed. The patch must leave the model runnable at every corner. It is listed in
+   signoff/pending until that is mended.
+
 Ring model stuck at time zero
    The first ring model waited for its enable with ``if (!enabled)``. At time zero the enable
    is still unknown, so the test passed, the run loop found it false at once and the process
