@@ -152,11 +152,12 @@ Reset and calibration
 
 Hold rst_n low while the supply ramps and release it about 0.4 us after the ramp starts. The
 modulator testbench ramps vdd over 100 ns and releases rst_n at 397.5 ns, half a clk2x period
-before the first clk edge at 0.4 us. The bias testbench
-puts the bias current within 1 % of its final value 287 to 558 ns after the ramp, and the OTA
-testbench the OTA current 487 to 763 ns after it. At slow_hot the bias is therefore still
-settling when the modulator testbench releases rst_n. While rst_n is low, clk and clkq stand still and the DAC units
-stay split, so the integrator receives no differential current.
+before the first clk edge at 0.4 us. The bias testbench, with the bias alone on fixed loads,
+puts the bias current within 1 % of its final value 287 to 558 ns after the ramp. In the
+converter the OTA's start-up moves it out of that band again, so it stays within 1 % only once
+the OTA current has settled (487 to 763 ns, OTA testbench). The bias is therefore still settling
+when the modulator testbench releases rst_n, at every corner. While rst_n is low, clk and clkq
+stand still and the DAC units stay split, so the integrator receives no differential current.
 
 After the release the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
 picks a start trim from a table and steps up at most twice until a count of 50 transitions in
@@ -231,7 +232,7 @@ slow and fast Liberty corners.
    "``ota_cm_pm_deg``, common-mode loop phase margin (degrees)", "at least 45", "schematic", "67.9", "72.9", "66.5", "63.0", "A", "met"
    "``ring_inl_pct``, ring phase against duty 10 to 90 %, INL (% of full scale)", "at most 0.5", "extracted", "0.21", "0.44", "0.25", "0.27", "A", "met"
    "``bias_pm_deg``, V-to-I loop phase margin (degrees)", "at least 45", "schematic", "60.4", "63.9", "60.4", "55.8", "A", "met"
-   "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic", "327", "558", "319", "287", "A", "met"
+   "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic, bias alone", "327", "558", "319", "287", "A", "met"
    "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.7", "65.6", "61.9", "63.3", "A", "met"
    "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met"
    "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met at slow_cold only, gates nothing"

@@ -242,3 +242,9 @@ to B10. Each case below has the change that answers it and the run that covers i
      - The window is now measured where the units' window and rest gates (qt and qb) cross,
        which sets both edges of every unit's window.
      - ``modulator``
+   * - B12
+     - The bias start-up figure holds on fixed mirror loads, and in the converter the OTA's
+       start-up moves the bias out of its 1 % band again.
+     - moderate
+     - The datasheet names the bias alone as its source.
+     - ``bias`` and ``ota`` start-up rows.

@@ -70,7 +70,7 @@ the other runs.
 | `ring` | inl_pct | extracted | 0.21 | 0.44 | 0.25 | 0.27 | 0.5 |
 | `ring` | freq_mhz at trim 20 | extracted | 37.3 | 28.0 | 31.6 | 51.3 | |
 | `ring_start` | freq_mhz at trim 0 (`signoff/ring.toml`) | extracted | 19.6 | 15.5 | 18.1 | 26.2 | 50 |
-| `bias` | startup_ns | schematic | 327 | 558 | 319 | 287 | 1000 |
+| `bias` | startup_ns | schematic, bias alone | 327 | 558 | 319 | 287 | 1000 |
 | `bias` | pm_deg | schematic | 60.4 | 63.9 | 60.4 | 55.8 | 45 |
 | `carrier` | pm_deg | schematic | 59.7 | 65.6 | 61.9 | 63.3 | 45 |
 | `carrier` | lost_pulses over 10 to 90 % duty | schematic | 0 | 0 | 0 | 0 | 0 |
