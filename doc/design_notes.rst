@@ -789,11 +789,11 @@ Model
 -----
 
 Comparator fault not measured at slow_cold
-   In the CI run of edd4067 the planted comparator fault (its reference pair's degeneration
-   left at 407 um) did not turn sndr_db from pass to fail: on the patched copy the model bench
-   at slow_cold exited with an error and gave no value, so the row read not measured, and the
-   fault check failed. The patch must leave the model runnable at every corner. It is listed in
-   signoff/pending until that is mended.
+   With the planted comparator fault's reference-pair degeneration at 407 um, the patched
+   comparator lost two pulses in the model bench's carrier run at slow_cold, so the model could
+   not be fitted, sndr_db read not measured there, and the fault check of CI failed. At 507 um
+   (signoff sim of the patched model bench) no corner loses a pulse, and the model gives
+   69.25, 68.03, 44.42 and 68.26 dB at tt, slow_hot, slow_cold and fast_cold.
 
 Ring model stuck at time zero
    The first ring model waited for its enable with ``if (!enabled)``. At time zero the enable
