@@ -129,13 +129,13 @@ Calibration
 
 The calibration starts as soon as the logic leaves reset. It raises ``run``, takes a reference
 sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. A start code
-is taken from a 24-entry table of that count, from 16 (the drawn ring at slow_hot reads 17) to
-39 and above. The logic then counts again, and steps the trim up
-by the codes that the missing transitions ask for, at most twice, until a count reaches 50
-transitions in 8 clocks (44.6 MHz). It then drops ``run`` and raises ``ready`` two clocks later.
-Until ``ready`` the DAC alternates between 4 and 3 units, which is mid-code on average. The ring
-must run below 46.9 MHz at trim 0, because the trim only speeds it up. You must reset the
-converter after a change of 10 C or 2 % of supply.
+is taken from a 24-entry table of that count, from 16 to 39 and above (the drawn ring reads 18
+at slow_hot in the modulator testbench). The logic then counts again, and steps the trim up by
+the codes that the missing transitions ask for, rounded to the nearest code, at most twice,
+until a count reaches 50 transitions in 8 clocks (44.6 MHz). It then drops ``run`` and raises
+``ready`` two clocks later. Until ``ready`` the DAC alternates between 4 and 3 units, which is
+mid-code on average. The ring must run below 46.9 MHz at trim 0, because the trim only speeds
+it up. You must reset the converter after a change of 10 C or 2 % of supply.
 
 Testbench
 ---------

@@ -122,7 +122,7 @@ module lazuli_gate_logic (
     // Each entry is one code below the code at which a ring in the middle of
     // that count reaches 49 (one to two below 50), with the rate taken as units to the power 0.852
     // (measured from 14 to 26 units at tt and on fast silicon). The drawn ring at slow_hot runs
-    // 15.5 MHz at trim 0 (a count of 17), so the table starts at a count of 16. A ring faster
+    // 15.5 MHz at trim 0 (a count of 17 or 18), so the table starts at a count of 16. A ring faster
     // than the table starts from code 0 and steps up.
     function automatic logic [5:0] start_code(input logic [5:0] count);
         logic [4:0] index;
@@ -136,10 +136,12 @@ module lazuli_gate_logic (
         return table_code[index];
     endfunction
 
-    // Step up by the codes that the missing transitions ask for, rounded down:
+    // Step up by the codes that the missing transitions ask for, rounded to the nearest:
     // one code adds about 0.852 / (BASE + trim) of the rate, and 3/128 stands in for 1 / (0.852 x 50).
+    // The nearest code, not the lower one, keeps rings that follow the units less closely from
+    // ending short of the band after the last step.
     assign deficit = 6'(TARGET) - next_tally;
-    assign step    = 7'((13'(BASE + trim) * 13'(deficit) * 13'd3) >> 7);
+    assign step    = 7'((14'(BASE + trim) * 14'(deficit) * 14'd3 + 14'd64) >> 7);
     assign stepped = 7'(trim) + ((step == 7'd0) ? 7'd1 : step);
 
     // Calibrate the ring, then convert
