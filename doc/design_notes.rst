@@ -185,9 +185,13 @@ Calibration short of the band with the drawn ring
    20 MHz at trim 0 with the powers 0.77 and 0.852, which end between 44.08 and 44.98 MHz.
    The modulator with the drawn ring then calibrated to 44.85, 42.89, 44.58 and 45.41 MHz at
    tt, slow_hot, slow_cold and fast_cold (signoff sim). At slow_hot its two steps still stop
-   at trim 55, 0.01 MHz under the band, because they are sized for the power 0.852. A third
-   step does not fit the 48 clocks and a larger step overshoots rings that follow the units
-   more closely, so this is left open.
+   at trim 55, 0.01 MHz under the band, because they are sized for the power 0.852. The steps
+   are now rounded to the nearest code instead of down, which raised the logic bench's lowest
+   calibrated rate from 43.17 to 43.89 MHz, but the drawn ring at slow_hot still ends at trim 55
+   and 42.87 MHz (lab run of the modulator bench's first 0.9 us: count 18, start code 41, steps
+   to 52 and 55, a count of 48 left). A third step does not fit the 48 clocks, and aiming the
+   last step at 51 transitions takes rings that follow the units to the power 0.852 above
+   46.9 MHz in a behavioural sweep of the search, so this is left open.
 
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
@@ -224,7 +228,9 @@ Density markers of the block
    KLayout's DRC on the routed logic reports the global density rules of a chip (Activ,
    GatPoly and Metal1 to Metal5 density, and their coverage in 800 um windows). The block has
    no spacing or width marker. The flow's metal fill removed four of the fifteen markers. The
-   stock flow places no Activ or GatPoly fill, so the count cannot reach zero on the block alone.
+   stock flow places no Activ or GatPoly fill. The kit's KLayout filler, run on the routed block
+   outside the flow, fills only inside an EdgeSeal frame and added no shape, so the block kept its
+   11 markers. The count cannot reach zero on the block alone.
 
 Unknown clocks in the gate netlist
    The reset test of the gate netlist found ``dac[3]``, clk, clkq and swap unknown after the
@@ -423,10 +429,12 @@ Two shields load the middle link
 
 Calibration short of the band with the drawn ring
    A modulator run at slow_hot with the drawn ring calibrated to 42.45 MHz at trim 53, under
-   the band's 42.9 MHz, with error_pct at 0.78 %. The drawn ring's rate follows the trim units
-   to about the power 0.77 at slow_hot (15.5 MHz at trim 0, 46.0 MHz at trim 63), while the
-   calibration's start table and its two steps assume the power 0.852 of the schematic, so the
-   last step most likely falls short. It is not mended yet and stands as an unmet row.
+   the band's 42.9 MHz. A lab sweep of the drawn ring's free-running rate at slow_hot gives
+   15.53, 25.78, 34.07, 37.60 and 40.80 MHz at trims 0, 16, 32, 40 and 48, and 42.87 MHz at
+   trim 55, so the rate follows the trim units to the power 0.89 at the bottom of the range,
+   0.65 from trim 40 to 48 and about 0.5 from 48 to 55, while the calibration assumes 0.852.
+   The ring's rate stops following its current at the top of the trim range there, and the
+   row stays unmet.
 
 OTA
 ---
