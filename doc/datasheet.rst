@@ -202,7 +202,7 @@ build folder.
      - Command
      - Recorded in
    * - A
-     - ``.ci/run`` on a clean clone of commit edd4067: ``signoff run signoff/lazuli_gate.toml``,
+     - ``.ci/run`` on a clean clone of commit 8bd586f: ``signoff run signoff/lazuli_gate.toml``,
        every bench at the four locked corners and four mismatch samples, with the ring extracted
        from its layout
      - README, Results
@@ -234,13 +234,13 @@ slow and fast Liberty corners.
    "``bias_pm_deg``, V-to-I loop phase margin (degrees)", "at least 45", "schematic", "60.4", "63.9", "60.4", "55.8", "A", "met"
    "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic, bias alone", "327", "558", "319", "287", "A", "met"
    "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.7", "65.6", "61.9", "63.3", "A", "met"
-   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met"
-   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.65", "67.55", "71.73", "67.91", "A", "met at slow_cold only, gates nothing"
+   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.65", "67.38", "71.93", "67.67", "A", "met"
+   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.65", "67.38", "71.93", "67.67", "A", "met at slow_cold only, gates nothing"
    "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.24", "0.28", "0.06", "0.04", "A", "met"
    "``logic_failures``, failed checks of the logic testbench (count)", "0", "RTL with the ring model", "0", "–", "–", "–", "A", "met, 4 listed misses"
    "``logic_x_outputs``, outputs unknown after reset (count)", "0", "gate netlist", "0", "–", "–", "–", "A", "met"
    "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "11", "–", "–", "–", "A", "unmet"
-   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.805", "–", "–", "–", "A", "met"
+   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.736", "–", "–", "–", "A", "met"
    "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.123", "–", "–", "–", "A", "met"
 
 The project adds rows of its own for the blocks, the calibration and the drawn ring. The rows
@@ -255,11 +255,11 @@ at 1.08 and 1.32 V run at the locked corner named in their column with the suppl
    "``ring_slow_high_supply_mhz``, ring at trim 63 at 1.32 V (MHz)", "at least 42.9", "extracted", "–", "51.8", "–", "–", "A", "met"
    "``carrier_low_supply_offset_mv``, carrier mean above vcm at 1.08 V (mV)", "100 to 120", "schematic", "–", "–", "–", "101.9", "A", "met"
    "``ota_startup_ns``, supply ramp to OTA current within 1 % (ns)", "at most 1000", "schematic", "627", "763", "588", "487", "A", "met"
-   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.77", "42.87", "44.14", "45.36", "A", "unmet at slow_hot"
+   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.77", "42.87", "44.22", "45.36", "A", "unmet at slow_hot"
    "``dac_dc_error_tt_pct``, DAC share of the offset and gain error, loaded by the integrator (% of full scale)", "at most 0.05", "schematic", "0.011", "–", "–", "–", "A", "met"
    "``dac_dc_error_pct``, the same at every corner", "at most 0.5", "schematic", "0.011", "0.146", "0.161", "0.041", "A", "met"
    "``comparator_lost_pulses``, PWM periods without a pulse at 10 to 90 % duty (count)", "0", "schematic", "0", "0", "0", "0", "A", "met"
-   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.078", "–", "–", "–", "A", "met"
+   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.065", "–", "–", "–", "A", "met"
    "``ring_start_mhz``, drawn ring at trim 0 (MHz)", "at most 50", "extracted", "19.6", "15.5", "18.1", "26.2", "B", "met"
    "DRC and LVS of the drawn ring", "clean, match", "layout", "clean, match", "–", "–", "–", "B", "met"
 
@@ -269,11 +269,11 @@ The following figures are printed by the same runs and carry no limit of their o
    :header: "Figure", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run"
    :widths: 36, 14, 10, 10, 10, 10, 10
 
-   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5, 3.4844, 4.4844", "2.5, 3.4688, 4.5", "2.5156, 3.5156, 4.4688", "2.5, 3.5, 4.5", "A"
-   "state-corrected mean codes", "schematic, ring extracted", "2.4935, 3.4905, 4.4910", "2.4972, 3.4888, 4.4889", "2.5049, 3.4996, 4.4915", "2.4996, 3.5007, 4.5009", "A"
+   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5, 3.4844, 4.4844", "2.5, 3.4688, 4.5", "2.5, 3.5, 4.4688", "2.5, 3.5, 4.5", "A"
+   "state-corrected mean codes", "schematic, ring extracted", "2.4935, 3.4905, 4.4910", "2.4972, 3.4888, 4.4889", "2.5042, 3.4983, 4.4915", "2.4996, 3.5007, 4.5009", "A"
    "trim after calibration", "schematic, ring extracted", "30", "55", "46", "15", "A"
    "ready after the release of rst_n (clocks)", "schematic, ring extracted", "33", "43", "43", "23", "A"
-   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.086", "0.120", "0.054", "0.048", "A"
+   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.086", "0.120", "0.059", "0.048", "A"
    "ring at trim 20 (MHz)", "extracted", "37.3", "28.0", "31.6", "51.3", "A"
    "carrier swing (V pp)", "schematic", "0.49", "0.31", "0.44", "0.81", "A"
    "comparator delay spread over crossing levels (ns)", "schematic", "0.16", "0.21", "0.09", "0.20", "A"
@@ -317,14 +317,15 @@ Open items
 These rows and parts are not met yet.
 
 - The calibrated ring runs at 42.87 MHz at slow_hot, 0.03 MHz under the 42.9 MHz floor. The
-  drawn ring there follows the trim units to about the power 0.77, while the calibration's two
-  steps are sized for 0.852, so its last step stops short.
+  drawn ring there follows the trim units to only about the power 0.5 between trims 48 and 55
+  (a lab sweep), while the calibration's two steps are sized for 0.852, so its last step stops
+  short.
 - In mismatch sample 1 at tt the calibration ended at 49.49 MHz, above the band, because a
   mismatched ring can follow the trim units more closely than the steps assume. The row is
   judged at the corners only, so no row shows it.
 - The routed logic carries 11 DRC markers. Every one is a density or coverage rule that the
-  KLayout deck applies to a whole chip, and the stock flow places no Activ or GatPoly fill, so
-  the block alone cannot reach zero.
+  KLayout deck applies to a whole chip. The stock flow places no Activ or GatPoly fill, and the
+  kit's KLayout filler fills only inside an EdgeSeal frame, so the block alone cannot reach zero.
 - The SNDR meets 66 dB at every corner, but the stretch of 70 dB only at slow_cold (model).
 - The clk2x duty limit of 49 to 51 % rests on the model at tt alone.
 - Runs outside CI at crossed corners (MOS and resistor corners crossed, at 1.08 and 1.32 V)

@@ -82,6 +82,25 @@ def source_name(netlist):
     return netlist
 
 
+def extracted_blocks(run_folder):
+    """Subcircuits of a run's cells.spice that signoff took from a layout."""
+    path = os.path.join(run_folder, "cells.spice")
+    print(f"datasheet_plots: reading {path}")
+    text = read_text(path)
+    if not re.search(r"^\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
+        raise InputError(f"{path}: no subcircuit")
+    return set(re.findall(r"^\*\s*(\S+), extracted by Magic\s*$", text, re.MULTILINE))
+
+
+# values.csv names the configuration's netlist, which stays "schematic" when a
+# listed block is simulated from its layout, so the run's cells name the drawn ring.
+def run_source(netlist, run_folder):
+    source = source_name(netlist)
+    if source == "schematic" and "ring" in extracted_blocks(run_folder):
+        return "schematic, ring extracted"
+    return source
+
+
 def value_of(values, row, where, path):
     if (row, where) not in values:
         raise InputError(f"{path}: no row {row} at {where}")
@@ -234,7 +253,8 @@ def dc_data(build, values, values_path):
         printed, netlist = value_of(values, "dc_error_pct", corner, values_path)
         if abs(worst - printed) > PERCENT_TOLERANCE:
             raise InputError(f"{path}: the means give {worst:.4f} % at {corner}, but values.csv holds {printed:.4f} %")
-        corners[corner] = {"means": means, "errors": errors, "worst_pct": worst, "source": source_name(netlist)}
+        source = run_source(netlist, os.path.dirname(path))
+        corners[corner] = {"means": means, "errors": errors, "worst_pct": worst, "source": source}
     sources = {entry["source"] for entry in corners.values()}
     if len(sources) != 1:
         raise InputError(f"{values_path}: the corners of dc_error_pct come from {', '.join(sorted(sources))}")
@@ -290,7 +310,7 @@ def ring_data(build, values, values_path):
         "offset": offset,
         "residual_pct": 100.0 * residuals / FULL_SCALE_CODES,
         "inl_pct": inl,
-        "source": source_name(netlist),
+        "source": run_source(netlist, os.path.dirname(path)),
     }
 
 

@@ -24,7 +24,7 @@ proc plots_test::figure {build plot figure args} {
     variable script
     variable scratch
     set output [exec python3 $script [file join $scratch $build] --plots $plot --print-only {*}$args 2>@1]
-    if {![regexp -line "^$figure = (\\S+)$" $output -> value]} {
+    if {![regexp -line "^$figure = (.+)$" $output -> value]} {
         error "no $figure in: $output"
     }
     return $value
@@ -39,10 +39,21 @@ proc plots_test::values {build rows} {
     write [file join $build spec values.csv] "[join $lines \n]\n"
 }
 
+# Cells of a run, with the ring from its layout or from its schematic
+proc plots_test::cells {folder ring} {
+    if {$ring eq "extracted"} {
+        set text "* ring, extracted by Magic\n.subckt ring vdd vss\n.ends\n"
+    } else {
+        set text "* ring\n.subckt ring vdd vss\n.ends\n"
+    }
+    write [file join $folder cells.spice] "* bias\n.subckt bias vdd vss\n.ends\n$text"
+}
+
 # Modulator means at one corner, as the modulator bench prints them
-proc plots_test::means {build corner low middle high} {
+proc plots_test::means {build corner low middle high {ring schematic}} {
     write [file join $build spec modulator $corner post.log] \
         "mean_m50 = $low\nerror_m50_pct = 0\nmean_0 = $middle\nmean_p50 = $high\nrun_minutes = 25.0\n"
+    cells [file join $build spec modulator $corner] $ring
 }
 
 # Ring phases with residuals orthogonal to the line, so the fit is exact
@@ -55,6 +66,7 @@ proc plots_test::ring {build residual printed} {
     }
     lappend lines "inl_pct = $printed"
     write [file join $build spec ring tt post.log] "[join $lines \n]\n"
+    cells [file join $build spec ring tt] extracted
 }
 
 # DC transfer: the worst level is found first, last or in the middle, with either sign
@@ -75,6 +87,17 @@ expect_near datasheet_dc_worst_first {plots_test::figure dc dc dc_error_slow_hot
 expect_near datasheet_dc_worst_last {plots_test::figure dc dc dc_error_slow_cold_pct} 1.171875 0.0001
 expect_near datasheet_dc_worst_middle {plots_test::figure dc dc dc_error_fast_cold_pct} 0.390625 0.0001
 expect_equal datasheet_dc_source {plots_test::figure dc dc dc_source} schematic
+
+# DC transfer: a drawn ring at every corner is named, and at only some corners fails
+foreach corner {tt slow_hot slow_cold fast_cold} {
+    plots_test::means dc_drawn $corner 2.53125 3.5 4.46875 extracted
+}
+plots_test::values dc_drawn [lreplace $dc_rows 0 3 \
+    {dc_error_pct tt 0.7812 "% of full scale" schematic} {dc_error_pct slow_hot 0.7812 "% of full scale" schematic} \
+    {dc_error_pct slow_cold 0.7812 "% of full scale" schematic} {dc_error_pct fast_cold 0.7812 "% of full scale" schematic}]
+expect_equal datasheet_dc_drawn {plots_test::figure dc_drawn dc dc_source} "schematic, ring extracted"
+plots_test::means dc_drawn slow_cold 2.53125 3.5 4.46875 schematic
+expect_error datasheet_dc_drawn_mixed {plots_test::figure dc_drawn dc dc_source} "*come from schematic, schematic, ring extracted*"
 
 # DC transfer: a table that disagrees with the means, a missing corner and a garbled mean fail
 plots_test::values dc_disagree [lreplace $dc_rows 0 0 {dc_error_pct tt 0.3906 "% of full scale" schematic}]
@@ -99,6 +122,15 @@ plots_test::ring ring_disagree 0.01 0.5000
 expect_error datasheet_ring_disagree {plots_test::figure ring_disagree ring ring_inl_pct} "*prints 0.5000*"
 plots_test::values ring_missing $dc_rows
 expect_error datasheet_ring_missing {plots_test::figure ring_missing ring ring_inl_pct} "*cannot read*post.log*"
+
+# Ring: the run's cells name the drawn ring, and missing or empty cells fail
+expect_equal datasheet_ring_drawn {plots_test::figure ring ring ring_source} "schematic, ring extracted"
+plots_test::cells [file join $plots_test::scratch ring spec ring tt] schematic
+expect_equal datasheet_ring_schematic {plots_test::figure ring ring ring_source} schematic
+file delete [file join $plots_test::scratch ring spec ring tt cells.spice]
+expect_error datasheet_ring_no_cells {plots_test::figure ring ring ring_source} "*cannot read*cells.spice*"
+plots_test::write ring/spec/ring/tt/cells.spice "* ring, extracted by Magic\n"
+expect_error datasheet_ring_empty_cells {plots_test::figure ring ring ring_source} "*cells.spice: no subcircuit*"
 
 # Values table: a wrong header and a garbled number fail
 plots_test::write bad_header/spec/values.csv "name,value\nring_inl_pct,0.25\n"

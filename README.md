@@ -40,7 +40,7 @@ picks a start code from a table, and steps up at most twice until a count of 50 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit edd4067, which starts
+The figures below come from one run of `.ci/run` on a clean clone of commit 8bd586f, which starts
 `signoff run signoff/lazuli_gate.toml` (every bench at the four locked corners and four mismatch
 samples, eight modulator runs at a time on eight cores) and `signoff run signoff/ring.toml` at
 once. The ring is simulated extracted from its layout in every bench; every other analog block
@@ -52,15 +52,15 @@ the other runs.
 | Bench | Figure | Source | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
 | `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0.39 | 0.78 | 0.78 | 0 | 0.75 at tt, 1.5 |
-| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5, 3.4844, 4.4844 | 2.5, 3.4688, 4.5 | 2.5156, 3.5156, 4.4688 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
-| `modulator` | state-corrected means | schematic, ring extracted | 2.4935, 3.4905, 4.4910 | 2.4972, 3.4888, 4.4889 | 2.5049, 3.4996, 4.4915 | 2.4996, 3.5007, 4.5009 | |
+| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5, 3.4844, 4.4844 | 2.5, 3.4688, 4.5 | 2.5, 3.5, 4.4688 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
+| `modulator` | state-corrected means | schematic, ring extracted | 2.4935, 3.4905, 4.4910 | 2.4972, 3.4888, 4.4889 | 2.5042, 3.4983, 4.4915 | 2.4996, 3.5007, 4.5009 | |
 | `modulator` | agree_pct (model against transistors) | model and schematic | 0.24 | 0.28 | 0.06 | 0.04 | 0.5 |
 | `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.39, 0.39, 0.39, 0.39 | | | | 1.5 |
 | `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.06 | 1.36 | 2.57 | 3 at tt |
-| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.77, 30 | 42.87, 55 | 44.14, 46 | 45.36, 15 | 42.9 to 46.9, unmet at slow_hot |
-| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.086 | 0.120 | 0.054 | 0.048 | 0.1 at tt |
-| `modulator` | run_minutes | | 28.6 | 25.8 | 28.5 | 32.4 | 60 |
-| `model` | sndr_db, -3 dBFS tone | model | 68.65 | 67.55 | 71.73 | 67.91 | 66 |
+| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.77, 30 | 42.87, 55 | 44.22, 46 | 45.36, 15 | 42.9 to 46.9, unmet at slow_hot |
+| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.086 | 0.120 | 0.059 | 0.048 | 0.1 at tt |
+| `modulator` | run_minutes | | 37.6 | 34.5 | 37.5 | 41.0 | 60 |
+| `model` | sndr_db, -3 dBFS tone | model | 68.65 | 67.38 | 71.93 | 67.67 | 66 |
 | `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
 | `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
 | `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
@@ -83,17 +83,19 @@ The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on f
 most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 51.8 MHz (at least 42.9),
 extracted. The logic bench (`doc/logic.rst`) gives 0 failures, with the four rings at
 47 MHz on trim 0 printed as listed misses, and the reset test of the gate netlist 0
-unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.805 ns, a
-hold slack of 0.123 ns and a clk-to-clkq skew of 0.078 ns (at most 0.1) over its slow and fast
+unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.736 ns, a
+hold slack of 0.123 ns and a clk-to-clkq skew of 0.065 ns (at most 0.1) over its slow and fast
 corners, with no router violation but 11 chip density markers from KLayout. The ring's
 layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its
-planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR), the
-carrier servo and the logic are caught. At tt, with the other runs beside them, the benches
-took 70 s (`ota`), 48 s (`noise`), 9.9 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.5 min (`model`) and about 7 min (`dac`), and the flow 9 min. The models configuration's spec check was OPEN, with only the two rows listed in
-`signoff/pending` failing, but its fault check failed: on the copy with the planted comparator
-fault the model bench at slow_cold gave no value, so its row was not measured rather than
-failed, and that configuration ended in SIGNOFF FAIL. The ring's configuration ended in
-SIGNOFF PASS. CI took 64 minutes and exited with 1.
+planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR 44.4 dB
+at slow_cold in `signoff sim`), the carrier servo and the logic are caught, and the fault check
+passed 3 of 3. At tt, with the other runs beside them, the benches took about 74 s (`ota`), 80 s
+(`noise`), 11 min (`ring`), 4 s (`bias`), 3.2 min (`carrier`), 8.8 min (`model`) and 9.7 min
+(`dac`), and the flow 16.7 min. The models configuration ended in SIGNOFF OPEN: its spec check
+passed 27 of 29 items, and the two that failed (`flow_violations` and `ring_calibrated_mhz`) are
+listed in `signoff/pending`. The ring's configuration ended in SIGNOFF PASS. CI took 86 minutes
+and exited with 0. The modulator runs took 34.5 to 41.0 minutes each, against 25.8 to 32.4 in
+the CI run before with the same analog circuit, eight at a time on eight cores.
 
 The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
 systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
@@ -101,8 +103,8 @@ code than the DAC alone, and its window is now set for the loaded case, so the s
 means span 1.997 codes at tt. What remains is the 64-cycle window term, up to two counts at
 the corners (0.78 %). The drawn ring is simulated extracted in every bench, and its INL row is
 met at every corner. Its calibration at slow_hot stops at 42.87 MHz, 0.03 MHz under the band,
-because the ring there follows the trim units to about the power 0.77 and the calibration's
-steps assume 0.852; in mismatch sample 1 at tt it overshoots to 49.49 MHz, which no row judges.
+because the ring's rate there follows the trim units to only about the power 0.5 between trims
+48 and 55 (a lab sweep) while the calibration's steps assume 0.852; in mismatch sample 1 at tt it overshoots to 49.49 MHz, which no row judges.
 The model meets 66 dB at every corner (the stretch of 70 dB only at slow_cold), and its
 state-corrected DC transfer agrees with the transistors within 0.28 % of full scale.
 `make model-levels`, `make model-window` and `make model-duty` record the model's sweeps at tt
@@ -113,7 +115,7 @@ in `doc/model_sweeps.rst`, and `doc/datasheet.rst` gives every figure as a datas
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its XSPICE
 code models and Icarus Verilog's `ivlng` library, Icarus Verilog, Yosys with `read_slang`,
-Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$0.123OME`
+Magic (for `make layout`), OpenROAD, KLayout and the OpenROAD flow scripts in `$FLOW_HOME`
 (for `make flow`),
 Tcl 8.6, Python 3 with numpy (the model's spectrum) and matplotlib (the datasheet's plots,
 which `.ci/run` installs with pip), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
