@@ -49,7 +49,7 @@ module lazuli_gate_logic (
     logic       first_window;
     logic [5:0] deficit;
     logic [6:0] step;
-    logic [6:0] stepped;
+    logic [7:0] stepped;
 
     // Divide clk2x by two
     // rst_n clears the divider, its copies and swap, because the gate netlist has
@@ -142,7 +142,7 @@ module lazuli_gate_logic (
     // ending short of the band after the last step.
     assign deficit = 6'(TARGET) - next_tally;
     assign step    = 7'((14'(BASE + trim) * 14'(deficit) * 14'd3 + 14'd64) >> 7);
-    assign stepped = 7'(trim) + ((step == 7'd0) ? 7'd1 : step);
+    assign stepped = 8'(trim) + 8'((step == 7'd0) ? 7'd1 : step);
 
     // Calibrate the ring, then convert
     always_ff @(posedge clk_root or negedge reset_done) begin
@@ -187,7 +187,7 @@ module lazuli_gate_logic (
                             wait_count <= 2'(SETTLE);
                             state      <= SETTLING;
                         end else if (steps < 2'(MAX_STEP) && trim != '1) begin
-                            trim       <= (stepped > 7'd63) ? 6'd63 : stepped[5:0];
+                            trim       <= (stepped > 8'd63) ? 6'd63 : stepped[5:0];
                             steps      <= steps + 2'd1;
                             wait_count <= 2'(SETTLE);
                             state      <= SETTLING;
