@@ -94,7 +94,13 @@ passed 3 of 3. At tt, with the other runs beside them, the benches took about 74
 (`dac`), and the flow 16.7 min. The models configuration ended in SIGNOFF OPEN: its spec check
 passed 27 of 29 items, and the two that failed (`flow_violations` and `ring_calibrated_mhz`) are
 listed in `signoff/pending`. The ring's configuration ended in SIGNOFF PASS. CI took 86 minutes
-and exited with 0. The modulator runs took 34.5 to 41.0 minutes each, against 25.8 to 32.4 in
+and exited with 0. A later CI run of 3ce8f50, which holds the stepped trim in eight bits,
+exited with 1 after 97 minutes: its detailed route took 17.5 minutes beside the modulator runs,
+the flow bench was stopped at its 20-minute limit, and the four flow rows had no value. Every
+other row gave the same figure as in the run of 8bd586f, and its fault check passed 3 of 3. The
+flow bench now has 45 minutes, and `signoff sim` of it alone on ecc6906 gives 12 density
+markers (the Metal4 coverage rule as well), a setup slack of 0.747 ns, a hold slack of
+0.123 ns and a skew of 0.066 ns in 17.2 minutes. No CI run has been made of ecc6906. The modulator runs took 34.5 to 41.0 minutes each, against 25.8 to 32.4 in
 the CI run before with the same analog circuit, eight at a time on eight cores.
 
 The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
