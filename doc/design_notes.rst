@@ -232,6 +232,11 @@ Density markers of the block
    outside the flow, fills only inside an EdgeSeal frame and added no shape, so the block kept its
    11 markers. The count cannot reach zero on the block alone.
 
+Flow bench stopped at its limit
+   In the CI run of 3ce8f50 the detailed route took 17.5 minutes beside the eight modulator
+   runs, and signoff stopped the flow bench at its 20-minute limit, so the four flow rows had no
+   value. The bench now has 45 minutes. Run alone, the flow takes 14 to 17 minutes.
+
 Unknown clocks in the gate netlist
    The reset test of the gate netlist found ``dac[3]``, clk, clkq and swap unknown after the
    release, and the logic never left reset. The divider, its copies and swap had no reset and
