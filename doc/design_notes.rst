@@ -232,6 +232,13 @@ Density markers of the block
    outside the flow, fills only inside an EdgeSeal frame and added no shape, so the block kept its
    11 markers. The count cannot reach zero on the block alone.
 
+Stepped trim wrapped past 127
+   With the steps rounded to the nearest code, the seven-bit sum of trim and step passed 127
+   for a ring that had almost stopped at a trim of 50 or more (a count of 2 at trim 50, or 13 at
+   trim 60), and the trim then wrapped to a low code instead of saturating at 63. Found by
+   reading the RTL, not by a failing case. The sum now has eight bits, and the logic bench gives
+   the same 99 results.
+
 Flow bench stopped at its limit
    In the CI run of 3ce8f50 the detailed route took 17.5 minutes beside the eight modulator
    runs, and signoff stopped the flow bench at its 20-minute limit, so the four flow rows had no
@@ -841,6 +848,13 @@ Wound-up integrator in DC runs
    through the calibration, while the DAC held mid-code, to 30 codes of state, and 16 settling
    clocks could not bring it back. The input now starts when ready rises, as the transistor
    bench applies its levels after the calibration.
+
+Drawn ring called a schematic in the plots
+   The datasheet's ring and DC plots took their source from signoff's values.csv, which names
+   the configuration's netlist and says schematic even where the ring is simulated from its
+   layout, so the plots of CI runs with the drawn ring read "schematic". The plot script now
+   reads each run's cells.spice, where signoff marks the extracted ring, and the plots say
+   "schematic, ring extracted".
 
 Spectrum fill-in
    The spectrum first filled the tone's lobe and the DC bins at the band's mean density. A

@@ -147,8 +147,8 @@ RC.
 Results
 -------
 
-The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow --corner tt``,
-with the divider, its copies and swap cleared by ``rst_n``.
+The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow --corner tt``
+on commit ecc6906, which took 17.2 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +158,17 @@ with the divider, its copies and swap cleared by ``rst_n``.
      - fast
      - Printed
    * - setup slack (ns)
-     - 0.703
-     - 1.752
-     - 0.7026
+     - 0.747
+     - 1.817
+     - 0.747
    * - hold slack (ns)
-     - 0.295
-     - 0.125
-     - 0.1247
+     - 0.292
+     - 0.123
+     - 0.1234
    * - clkq skew (ns)
-     - 0.063
-     - 0.028
-     - 0.0632
+     - 0.066
+     - 0.026
+     - 0.0656
    * - router violations
      -
      -
@@ -178,10 +178,11 @@ with the divider, its copies and swap cleared by ``rst_n``.
      -
      - 12
 
-The same script on the logic before that reset gave 0.814 ns of setup slack, 0.116 ns of hold
-slack, 0.083 ns of skew and 11 markers. Yosys and ABC in the flow map the logic differently
-after the change (1018 cells against 970), and the worst setup path, to ``dac[4]`` at the slow
-corner, lost 0.11 ns.
+The same script on the logic before ``rst_n`` cleared the divider, its copies and swap gave
+0.814 ns of setup slack, 0.116 ns of hold slack, 0.083 ns of skew and 11 markers. The CI run of
+8bd586f, with the calibration's steps rounded to the nearest code but still summed in seven
+bits, gave 0.736 ns, 0.123 ns, 0.065 ns and 11 markers. The twelfth marker of the later run is
+the Metal4 coverage rule in 800 um windows.
 
 Every DRC marker is one of the deck's global density rules of a chip: Activ, GatPoly and
 Metal1 to Metal5 density over the whole layout, and Metal1 to Metal4 coverage in 800 um
