@@ -96,6 +96,10 @@ Registers
      - rising clk
      - ``reset_done``
      - the last two phase samples
+   * - ``middle``
+     - falling clk
+     - ``reset_done``
+     - phase sample between two rising clks, for the calibration's count
    * - ``state``, ``run``, ``trim``, ``wait_count``, ``window_count``, ``tally``, ``steps``,
        ``first_window``, ``valid``
      - rising clk
@@ -128,14 +132,22 @@ Calibration
 -----------
 
 The calibration starts as soon as the logic leaves reset. It raises ``run``, takes a reference
-sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. A start code
+sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. The count
+compares the phases at both clk edges, because the phase buffers keep a phase high about 2 ns
+longer than low, and near 48 MHz a low phase can fall and rise again between two rising clks.
+A start code
 is taken from a 24-entry table of that count, from 16 to 39 and above (the drawn ring reads 18
-at slow_hot in the modulator testbench). The logic then counts again, and steps the trim up by
-the codes that the missing transitions ask for, rounded to the nearest code, at most twice,
-until a count reaches 50 transitions in 8 clocks (44.6 MHz). It then drops ``run`` and raises
-``ready`` two clocks later. Until ``ready`` the DAC alternates between 4 and 3 units, which is
-mid-code on average. The ring must run below 46.9 MHz at trim 0, because the trim only speeds
-it up. You must reset the converter after a change of 10 C or 2 % of supply.
+at slow_hot in the modulator testbench). The logic then counts again. A count of 50 or 51
+transitions in 8 clocks (44.6 to 45.5 MHz) ends the search, because it lies in the band at any
+sampling phase. Otherwise the trim steps by the codes that the count's distance from 50 asks
+for, rounded to the nearest code, at most twice. A count below 50 steps up and a count above 51
+steps down, because a ring whose rate follows its current more closely than the start table
+assumes overshoots. A step up from trim 44 or more is a third larger, because the drawn ring
+follows the trim units to only about the power 0.64 there. Each count is registered for one
+clock before the step is taken from it. After the last step the search ends wherever the
+count lies. The logic then drops ``run`` and raises ``ready`` two clocks later. Until ``ready``
+the DAC alternates between 4 and 3 units, which is mid-code on average. The ring must run
+below 46.9 MHz at trim 0, because no code is lower. You must reset the converter after a change of 10 C or 2 % of supply.
 
 Testbench
 ---------
@@ -153,7 +165,9 @@ with a non-zero exit.
 The ring around the logic is ``lazuli_gate_ring_model`` from the project's model
 (``model/lazuli_gate_ring_model.sv``, included by ``model/lazuli_gate_model.sv``). At trim k the ring
 runs at F0 x ((20 + k)/20) to the power of the trim exponent, its seven phases change one after
-another every 1/(14 f), and it stands still while neither ``gate`` nor ``run`` is high.
+another every 1/(14 f), and it stands still while neither ``gate`` nor ``run`` is high. Above an
+optional knee trim the rate follows the units to a second, lower exponent, and an optional
+delay holds back every falling phase edge.
 
 Every case is its own copy of the logic and the ring, and all cases run side by side on one
 clk2x. Reset is held from power-up and released at 101.25 ns, between clk2x edges. Before the
@@ -204,12 +218,31 @@ in every clock, 1 to 9 ns wide. The run ends at 900 ns, 80 clocks after the rele
      - 0.852
      - 0
      - 6, 0 to 4
+   * - 99 to 104
+     - 15.5, 16, 16.5, two cases each
+     - 0.80 or 0.77, then 0.50 or 0.55 above trim 40
+     - 0
+     - 0 to 5
+   * - 105 to 112
+     - 15 to 22
+     - 1.0
+     - 0
+     - 0 to 6, 0
+   * - 113 to 120
+     - 22, 23, 26, 27, 28, 29, 32, 40, falling edges 1.5 ns late
+     - 0.852
+     - 0
+     - 0 to 6, 0
 
 The exponent 0.852 is the ring's own at tt and on fast silicon, and 0.80 and 0.90 stand for the
 corners. Cases 81 to 83 are the design review's finding 6, a ring at 46 MHz on trim 0 that
 stopped with four phases high. The sweep covers finding 5. Cases 87 to 98 are slow rings like
 the drawn ring at slow_hot, which runs 15.5 MHz at trim 0 and follows the trim units to about
-the power 0.77.
+the power 0.77. Cases 99 to 104 bend over at trim 40 as that ring does, which follows the units
+to 0.65 from trim 40 to 48 and to 0.5 from 48 to 55. Cases 105 to 112 are rings whose rate is
+proportional to their current, the steepest a starved ring can follow, for which the start
+code overshoots the band. Cases 113 to 120 keep each phase high 3 ns longer than low, against
+1.9 ns for the drawn ring at tt and 2.5 ns in one of its mismatch samples.
 
 Each case checks every clock against its own reference. Outputs are read in the middle of the
 clock, and the reference samples the phases on the rising clk as the logic does. A check that
@@ -260,17 +293,17 @@ The figures below come from ``tclsh tests/logic/run.tcl`` with the model's ring.
      - 0
      - 0
    * - final ring rate, trim-0 rates of 15 to 46 MHz
-     - 43.17 to 46.00 MHz
+     - 43.64 to 46.54 MHz
      - 42.9 to 46.9 MHz
    * - highest rate in the search, same cases
-     - 46.00 MHz
+     - 48.80 MHz
      - 50 MHz
    * - ``ready`` after the release, every case
-     - 14 to 44 clocks
+     - 15 to 48 clocks
      - 48 clocks
 
-Four cases fail: the rings at 47 MHz on trim 0 (cases 26, 53, 80 and 86). The trim can only
-raise the rate, so these rings stay at 46.98 to 46.99 MHz, above the band. They stay in the
+Four cases fail: the rings at 47 MHz on trim 0 (cases 26, 53, 80 and 86). Trim 0 is the lowest
+code, so these rings stay at 46.98 to 46.99 MHz, above the band. They stay in the
 bench and are listed in ``tests/logic/known_misses``. The bench prints them as
 ``listed_misses`` and counts every other failure in ``failures``. Every other check passes in
 every case.
@@ -283,5 +316,5 @@ Planted fault
 -------------
 
 ``tests/faults/calibration_window.patch`` closes each count window after 7 clocks instead of 8.
-On a patched copy the bench reports 167 failures. Every case then ends between 49.0 and 55.0 MHz,
-and most of them run above 50 MHz in the search.
+On a patched copy the bench reports 227 failures, and 113 of the 121 cases run above 50 MHz
+in the search.

@@ -4,9 +4,12 @@
 module lazuli_gate_ring_model #(
     parameter real    F0_MHZ        = 30.0,
     parameter real    TRIM_EXPONENT = 0.852,
+    parameter integer KNEE_TRIM     = 63,
+    parameter real    KNEE_EXPONENT = 0.852,
     parameter real    JITTER_PS     = 0.0,
     parameter integer SEED          = 1,
     parameter real    GATED_GAIN    = 1.0,
+    parameter real    FALL_DELAY_NS = 0.0,
     parameter real    START_LOSS_PS = 0.0
 ) (
     input  logic       gate,
@@ -26,13 +29,26 @@ module lazuli_gate_ring_model #(
     real    started;
     real    floor_progress;
     logic   fired;
+    logic [6:0] node;
 
     assign enabled = (gate === 1'b1) || (run === 1'b1);
 
+    // Pass each stage node to its phase, the falling edges FALL_DELAY_NS late
+    // Each bit has its own delay, because a delayed vector waits for all its bits to settle.
+    for (genvar bit_index = 0; bit_index < STAGES; bit_index++) begin : phases
+        assign #(0.0, FALL_DELAY_NS) ph[bit_index] = node[bit_index];
+    end
+
     // Transitions per ns at a trim code, free running or gated
+    // Above KNEE_TRIM the rate follows the units to KNEE_EXPONENT instead.
     function automatic real rate(input logic [5:0] code, input logic gated);
         real free;
-        free = 14.0e-3 * F0_MHZ * ((BASE + real'(code)) / BASE) ** TRIM_EXPONENT;
+        real lower;
+        real upper;
+        lower = (code > KNEE_TRIM) ? real'(KNEE_TRIM) : real'(code);
+        upper = (code > KNEE_TRIM) ? real'(code) : real'(KNEE_TRIM);
+        free  = 14.0e-3 * F0_MHZ * ((BASE + lower) / BASE) ** TRIM_EXPONENT
+              * ((BASE + upper) / (BASE + real'(KNEE_TRIM))) ** KNEE_EXPONENT;
         return gated ? free * GATED_GAIN : free;
     endfunction
 
@@ -46,7 +62,7 @@ module lazuli_gate_ring_model #(
 
     // Move on to the next stage
     task automatic advance();
-        ph[stage] = ~ph[stage];
+        node[stage] = ~node[stage];
         stage     = (stage + 1) % STAGES;
         progress  = progress - 1.0;
         interval  = next_interval();
@@ -59,7 +75,7 @@ module lazuli_gate_ring_model #(
         seed     = SEED;
         stage    = 0;
         progress = 0.0;
-        ph       = 7'b0101010;
+        node     = 7'b0101010;
         interval = 1.0 / rate(6'd0, 1'b0);
         forever begin
             wait (enabled === 1'b1);

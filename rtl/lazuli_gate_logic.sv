@@ -15,7 +15,7 @@ module lazuli_gate_logic (
 );
 
     // Calibration: 50 transitions in 8 clocks is 44.6 MHz, the ring's base is 20 units
-    // A count of 50 can come from 43.75 to 45.5 MHz, which keeps the stop inside 42.9 to 46.9 MHz.
+    // A count of 50 or 51 can come from 43.75 to 46.4 MHz, which keeps the stop inside 42.9 to 46.9 MHz.
     localparam int unsigned TARGET   = 50;
     localparam int unsigned BASE     = 20;
     localparam int unsigned WINDOW   = 8;
@@ -26,6 +26,7 @@ module lazuli_gate_logic (
         START,
         SETTLING,
         COUNTING,
+        DECIDING,
         CONVERTING
     } state_t;
 
@@ -36,20 +37,24 @@ module lazuli_gate_logic (
     logic [1:0] reset_sync;
     logic       reset_done;
     logic [6:0] sample;
+    logic [6:0] middle;
     logic [6:0] previous;
     logic [1:0] valid;
     logic [6:0] transitions;
-    logic [2:0] new_transitions;
+    logic [3:0] new_transitions;
     state_t     state;
     logic [1:0] wait_count;
     logic [2:0] window_count;
-    logic [5:0] tally;
-    logic [5:0] next_tally;
+    logic [6:0] tally;
+    logic [6:0] next_tally;
     logic [1:0] steps;
     logic       first_window;
-    logic [5:0] deficit;
-    logic [6:0] step;
-    logic [7:0] stepped;
+    logic       rising;
+    logic       in_band;
+    logic [6:0] distance;
+    logic [2:0] factor;
+    logic [7:0] step;
+    logic [8:0] raised;
 
     // Divide clk2x by two
     // rst_n clears the divider, its copies and swap, because the gate netlist has
@@ -112,11 +117,24 @@ module lazuli_gate_logic (
         end
     end
 
-    // Count the phases that moved since the last sample
-    assign new_transitions = 3'(ph[0] ^ sample[0]) + 3'(ph[1] ^ sample[1]) + 3'(ph[2] ^ sample[2])
-                           + 3'(ph[3] ^ sample[3]) + 3'(ph[4] ^ sample[4]) + 3'(ph[5] ^ sample[5])
-                           + 3'(ph[6] ^ sample[6]);
-    assign next_tally = tally + 6'(new_transitions);
+    // Sample the phases again at the falling clk for the count
+    // The phase buffers keep a phase high about 2 ns longer than low, so near 48 MHz a low
+    // phase can fall and rise between two rising clks and the count misses both edges.
+    always_ff @(negedge clk_root or negedge reset_done) begin
+        if (!reset_done) middle <= '0;
+        else             middle <= ph;
+    end
+
+    // Count the phases that moved in each half clock since the last sample
+    function automatic logic [2:0] moved(input logic [6:0] earlier, input logic [6:0] later);
+        logic [6:0] changed;
+        changed = earlier ^ later;
+        return 3'(changed[0]) + 3'(changed[1]) + 3'(changed[2]) + 3'(changed[3])
+             + 3'(changed[4]) + 3'(changed[5]) + 3'(changed[6]);
+    endfunction
+
+    assign new_transitions = 4'(moved(sample, middle)) + 4'(moved(middle, ph));
+    assign next_tally      = tally + 7'(new_transitions);
 
     // Start code from the trim-0 count
     // Each entry is one code below the code at which a ring in the middle of
@@ -124,25 +142,30 @@ module lazuli_gate_logic (
     // (measured from 14 to 26 units at tt and on fast silicon). The drawn ring at slow_hot runs
     // 15.5 MHz at trim 0 (a count of 17 or 18), so the table starts at a count of 16. A ring faster
     // than the table starts from code 0 and steps up.
-    function automatic logic [5:0] start_code(input logic [5:0] count);
+    function automatic logic [5:0] start_code(input logic [6:0] count);
         logic [4:0] index;
         logic [5:0] table_code [24];
         table_code = '{6'd50, 6'd45, 6'd41, 6'd37, 6'd34, 6'd31, 6'd28, 6'd26,
                        6'd24, 6'd22, 6'd20, 6'd18, 6'd16, 6'd15, 6'd13, 6'd12,
                        6'd11, 6'd10, 6'd9,  6'd8,  6'd7,  6'd6,  6'd5,  6'd0};
-        if (count < 6'd16)      index = 5'd0;
-        else if (count > 6'd38) index = 5'd23;
-        else                    index = 5'(count - 6'd16);
+        if (count < 7'd16)      index = 5'd0;
+        else if (count > 7'd38) index = 5'd23;
+        else                    index = 5'(count - 7'd16);
         return table_code[index];
     endfunction
 
-    // Step up by the codes that the missing transitions ask for, rounded to the nearest:
-    // one code adds about 0.852 / (BASE + trim) of the rate, and 3/128 stands in for 1 / (0.852 x 50).
-    // The nearest code, not the lower one, keeps rings that follow the units less closely from
-    // ending short of the band after the last step.
-    assign deficit = 6'(TARGET) - next_tally;
-    assign step    = 7'((14'(BASE + trim) * 14'(deficit) * 14'd3 + 14'd64) >> 7);
-    assign stepped = 8'(trim) + 8'((step == 7'd0) ? 7'd1 : step);
+    // Step by the codes that the count's distance from the target asks for, rounded to the nearest
+    // One code moves the rate by about 0.852 / (BASE + trim), and 3/128 stands in for
+    // 1 / (0.852 x 50). Above trim 44 the drawn ring's rate follows the units to only about 0.64
+    // (0.65 from trim 40 to 48 and 0.5 from 48 to 55 at slow_hot), so a step up from there takes
+    // 4/128. A count of 50 or 51 is in the band whatever the sampling phase, and a count over 51
+    // steps down, because a ring that follows the units more closely than the table overshoots.
+    assign rising   = tally < 7'(TARGET);
+    assign in_band  = tally >= 7'(TARGET) && tally <= 7'(TARGET + 1);
+    assign distance = rising ? 7'(TARGET) - tally : tally - 7'(TARGET);
+    assign factor   = (rising && trim >= 6'd44) ? 3'd4 : 3'd3;
+    assign step     = 8'((16'(BASE + trim) * 16'(distance) * 16'(factor) + 16'd64) >> 7);
+    assign raised   = 9'(trim) + 9'((step == 8'd0) ? 8'd1 : step);
 
     // Calibrate the ring, then convert
     always_ff @(posedge clk_root or negedge reset_done) begin
@@ -178,23 +201,31 @@ module lazuli_gate_logic (
                     tally        <= next_tally;
                     window_count <= window_count + 3'd1;
                     if (window_count == 3'(WINDOW - 1)) begin
-                        first_window <= 1'b0;
-                        if (next_tally >= 6'(TARGET)) begin
-                            run   <= 1'b0;
-                            state <= CONVERTING;
-                        end else if (first_window) begin
-                            trim       <= start_code(next_tally);
-                            wait_count <= 2'(SETTLE);
-                            state      <= SETTLING;
-                        end else if (steps < 2'(MAX_STEP) && trim != '1) begin
-                            trim       <= (stepped > 8'd63) ? 6'd63 : stepped[5:0];
-                            steps      <= steps + 2'd1;
-                            wait_count <= 2'(SETTLE);
-                            state      <= SETTLING;
-                        end else begin
-                            run   <= 1'b0;
-                            state <= CONVERTING;
-                        end
+                        state <= DECIDING;
+                    end
+                end
+
+                // The whole count is in tally, so the step is taken from a register
+                DECIDING: begin
+                    first_window <= 1'b0;
+                    if (in_band || (first_window && !rising)) begin
+                        run   <= 1'b0;
+                        state <= CONVERTING;
+                    end else if (first_window) begin
+                        trim       <= start_code(tally);
+                        wait_count <= 2'(SETTLE);
+                        state      <= SETTLING;
+                    end else if (steps < 2'(MAX_STEP) && trim != (rising ? 6'd63 : 6'd0)) begin
+                        if (rising)
+                            trim <= (raised > 9'd63) ? 6'd63 : raised[5:0];
+                        else
+                            trim <= (step > 8'(trim)) ? 6'd0 : trim - step[5:0];
+                        steps      <= steps + 2'd1;
+                        wait_count <= 2'(SETTLE);
+                        state      <= SETTLING;
+                    end else begin
+                        run   <= 1'b0;
+                        state <= CONVERTING;
                     end
                 end
 

@@ -6,7 +6,10 @@ module lazuli_gate_logic_case #(
     parameter integer INDEX         = 0,
     parameter real    F0_MHZ        = 30.0,
     parameter real    TRIM_EXPONENT = 0.852,
+    parameter integer KNEE_TRIM     = 63,
+    parameter real    KNEE_EXPONENT = 0.852,
     parameter real    JITTER_PS     = 0.0,
+    parameter real    FALL_DELAY_NS = 0.0,
     parameter integer SEED          = 1,
     parameter integer PRESET        = 0
 ) (
@@ -71,7 +74,10 @@ module lazuli_gate_logic_case #(
     lazuli_gate_ring_model #(
         .F0_MHZ        (F0_MHZ),
         .TRIM_EXPONENT (TRIM_EXPONENT),
+        .KNEE_TRIM     (KNEE_TRIM),
+        .KNEE_EXPONENT (KNEE_EXPONENT),
         .JITTER_PS     (JITTER_PS),
+        .FALL_DELAY_NS (FALL_DELAY_NS),
         .SEED          (SEED)
     ) ring (
         .gate (gate),
@@ -202,8 +208,8 @@ module lazuli_gate_logic_case #(
             fail($sformatf("ring calibrated to %0.2f MHz", final_mhz));
         if (search_max_mhz > SEARCH_MAX_MHZ)
             fail($sformatf("ring ran at %0.2f MHz in the search", search_max_mhz));
-        $display("case %0d: %0.1f MHz at trim 0, exponent %0.3f, jitter %0.1f ps, %0d phases preset: trim %0d, %0.2f MHz, at most %0.2f MHz in the search, ready after %0d clocks, %0d failures",
-                 INDEX, F0_MHZ, TRIM_EXPONENT, JITTER_PS, PRESET, trim, final_mhz, search_max_mhz,
+        $display("case %0d: %0.1f MHz at trim 0, exponent %0.3f (%0.3f above trim %0d), jitter %0.1f ps, falls %0.2f ns late, %0d phases preset: trim %0d, %0.2f MHz, at most %0.2f MHz in the search, ready after %0d clocks, %0d failures",
+                 INDEX, F0_MHZ, TRIM_EXPONENT, KNEE_EXPONENT, KNEE_TRIM, JITTER_PS, FALL_DELAY_NS, PRESET, trim, final_mhz, search_max_mhz,
                  ready_clock, failures);
     end
 
@@ -214,7 +220,11 @@ module lazuli_gate_logic_bench;
     localparam integer SWEEP_RATES  = 27;
     localparam integer SWEEP_CASES  = 3 * SWEEP_RATES;
     localparam integer SLOW_CASES   = 12;
-    localparam integer CASES        = SWEEP_CASES + 6 + SLOW_CASES;
+    localparam integer KNEE_CASES   = 6;
+    localparam integer STEEP_CASES  = 8;
+    localparam integer SKEW_CASES   = 8;
+    localparam integer CASES        = SWEEP_CASES + 6 + SLOW_CASES + KNEE_CASES + STEEP_CASES
+                                    + SKEW_CASES;
     localparam real    RELEASE_NS   = 101.2505;
     localparam real    RUN_NS       = 900.0;
 
@@ -227,6 +237,20 @@ module lazuli_gate_logic_bench;
     // Pick a trim exponent, typical first
     function automatic real exponent_of(input integer group);
         return (group == 0) ? 0.852 : (group == 1) ? 0.80 : 0.90;
+    endfunction
+
+    // Pick a skewed ring's trim-0 rate
+    function automatic real rate_of_skewed(input integer index);
+        case (index)
+            0: return 22.0;
+            1: return 23.0;
+            2: return 26.0;
+            3: return 27.0;
+            4: return 28.0;
+            5: return 29.0;
+            6: return 32.0;
+            default: return 40.0;
+        endcase
     endfunction
 
     // Sweep the trim-0 rate from 21 to 47 MHz at each exponent
@@ -289,6 +313,61 @@ module lazuli_gate_logic_bench;
             .rst_n    (rst_n),
             .finish   (finish),
             .failures (case_failures[SWEEP_CASES + 6 + index])
+        );
+    end
+
+    // Run slow rings whose rate bends over at trim 40, as the drawn ring at slow_hot
+    // That ring follows the units to 0.65 from trim 40 to 48 and to 0.5 from 48 to 55.
+    for (genvar index = 0; index < KNEE_CASES; index++) begin : knee
+        localparam integer FIRST = SWEEP_CASES + 6 + SLOW_CASES;
+        lazuli_gate_logic_case #(
+            .INDEX         (FIRST + index),
+            .F0_MHZ        (15.5 + 0.5 * (index / 2)),
+            .TRIM_EXPONENT ((index < 2) ? 0.80 : 0.77),
+            .KNEE_TRIM     (40),
+            .KNEE_EXPONENT ((index % 2 == 0) ? 0.50 : 0.55),
+            .PRESET        (index % 7)
+        ) check (
+            .clk2x    (clk2x),
+            .rst_n    (rst_n),
+            .finish   (finish),
+            .failures (case_failures[FIRST + index])
+        );
+    end
+
+    // Run slow rings whose rate is proportional to their current
+    // No ring follows its units more closely, and the start table overshoots for these.
+    for (genvar index = 0; index < STEEP_CASES; index++) begin : steep
+        localparam integer FIRST = SWEEP_CASES + 6 + SLOW_CASES + KNEE_CASES;
+        lazuli_gate_logic_case #(
+            .INDEX         (FIRST + index),
+            .F0_MHZ        (15.0 + index),
+            .TRIM_EXPONENT (1.0),
+            .PRESET        (index % 7)
+        ) check (
+            .clk2x    (clk2x),
+            .rst_n    (rst_n),
+            .finish   (finish),
+            .failures (case_failures[FIRST + index])
+        );
+    end
+
+    // Run rings whose phases stay high 3 ns longer than low
+    // The drawn ring's phase buffers keep a phase high 1.9 ns longer than low at tt, and 2.5 ns
+    // in one mismatch sample, so a low phase can pass between two rising clks near 48 MHz.
+    for (genvar index = 0; index < SKEW_CASES; index++) begin : skewed
+        localparam integer FIRST = SWEEP_CASES + 6 + SLOW_CASES + KNEE_CASES + STEEP_CASES;
+        lazuli_gate_logic_case #(
+            .INDEX         (FIRST + index),
+            .F0_MHZ        (rate_of_skewed(index)),
+            .TRIM_EXPONENT (0.852),
+            .FALL_DELAY_NS (1.5),
+            .PRESET        (index % 7)
+        ) check (
+            .clk2x    (clk2x),
+            .rst_n    (rst_n),
+            .finish   (finish),
+            .failures (case_failures[FIRST + index])
         );
     end
 
