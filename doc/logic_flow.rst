@@ -16,11 +16,12 @@ Run the whole flow from the project's root:
     make flow
 
 ``make flow`` runs ``tclsh scripts/flow.tcl``. The script deletes ``build/flow`` and runs the flow's
-stages (synth, floorplan, place, cts, route, finish and drc) one at a time on one thread, with
-the settings in ``flow/config.mk``. It then opens the routed logic once at each Liberty corner
-and writes the timing reports. It prints each stage as it starts and the figures at the end.
-Set ``FLOW_WORK`` to build somewhere else. The run takes about 9.5 minutes of one core, of
-which detailed routing takes 7.
+stages (synth, floorplan, place, cts, route and finish) one at a time on one thread, with
+the settings in ``flow/config.mk``. It then fills the block (``scripts/block_fill.py``, see
+below) and runs the flow's drc stage on the filled GDS. It opens the routed logic once at each
+Liberty corner and writes the timing reports. It prints each stage as it starts and the figures
+at the end. Set ``FLOW_WORK`` to build somewhere else. The run takes about 9.5 minutes of one
+core, of which detailed routing takes 7, and the block fill adds about 1.5 minutes.
 
 Every figure is read from the reports of the same run. A missing, empty or unreadable report
 stops the script with a non-zero exit, and no figure is printed.
@@ -126,7 +127,8 @@ The flow's settings follow the platform's known traps.
   built tree.
 - The tracks sit on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5), with a
   routing layer adjustment of 0.3.
-- Filling uses no decap cells.
+- The rows are filled with decap cells (sg13g2_decap_8 and sg13g2_decap_4) before fill cells,
+  for their Activ and GatPoly (see Block fill).
 
 The divided clock's generated clock sits on the output of a kit buffer (``clock_root``) after the
 divider, because the tree builder stops on a generated clock at a register's own output. The clk
@@ -144,11 +146,95 @@ window alone and the window is judged in the one-corner timing at the end.
 Both corners use the same parasitics, extracted once with the platform's OpenRCX rules at nominal
 RC.
 
+Block fill
+----------
+
+The flow's KLayout deck applies the density rules of a whole chip to the block, over the
+block's extent (216.4 um square). The stock flow fills only the metals, so the block fill adds
+the rest between the finish and drc stages. It reads ``6_1_merged.gds``, writes
+``6_final.gds`` (a rerun starts from the unfilled GDS) and logs to ``6_block_fill.log``.
+The fill shapes sit in a cell of their own, ``lazuli_gate_logic_BLOCK_FILL``, on the filler
+datatype 22.
+
+- Activ and GatPoly. Activ:filler squares, each crossed by one GatPoly:filler stripe 1.0 um
+  wide with a 0.18 um end cap (GFil.j). The square keeps 1.1 um from drawn Activ, GatPoly,
+  Cont, pSD, nSD:block and SalBlock, and from the edges of NWell and nBuLay (the larger of
+  AFil.c, AFil.c1, AFil.d and GFil.d, GFil.e), 1.1 um from TRANS and the block's edge, and
+  1.5 um from PWell:block edges (AFil.i). Squares are 0.42 um apart in y (AFil.b), and stripes
+  0.8 um apart (GFil.c). Smaller squares with a stripe (2.0 um) and without (1.2 um) go into
+  what the first size leaves.
+- Metal1 to Metal5. The flow's filler on these metals is replaced, because its 1.2 um
+  spacing cannot reach the middle of the range. Squares of 1.6 to 4.8 um sit 0.42, 0.84 or
+  1.26 um apart (MFil.b) and 1.0 um from drawn metal, or the rule's 0.42 um (MFil.c) where 1.0
+  um cannot reach the target, with 1.0 to 4.8 um shapes in what is left (MFil.a1, MFil.a2).
+- TopMetal1 and TopMetal2 keep the flow's filler.
+
+For each layer the script tries every size and spacing and keeps the fill closest above the
+middle of the range (Activ 45 %, metals 47.5 %). The GatPoly rule has only a floor and follows
+the Activ fill. Every corner sits on the 5 nm grid. The script stops with a non-zero exit if a
+shape leaves its room, if two fill shapes are closer than their rule, or if any density ends
+outside its limits, and it checks global density only, so it stops on a block larger than one
+800 um window. The rules are those of the SG13G2 Layout Rules (Rev. 0.4), sections 5.6, 5.9,
+5.16 to 5.18, 5.22 and 5.25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Limits (%)
+     - Before fill (%)
+     - After fill (%)
+   * - Activ
+     - 35 to 55
+     - 28.4
+     - 45.6
+   * - GatPoly
+     - at least 15
+     - 18.7
+     - 24.0
+   * - Metal1
+     - 35 to 60
+     - 29.6
+     - 47.6
+   * - Metal2
+     - 35 to 60
+     - 14.3
+     - 45.4
+   * - Metal3
+     - 35 to 60
+     - 15.9
+     - 48.2
+   * - Metal4
+     - 35 to 60
+     - 23.9
+     - 48.5
+   * - Metal5
+     - 35 to 60
+     - 31.0
+     - 48.7
+   * - TopMetal1
+     - 25 to 70
+     - 33.1
+     - 33.1
+   * - TopMetal2
+     - 25 to 70
+     - 34.8
+     - 34.8
+
+"Before fill" is the routed block with decap cells and the flow's metal fill. Without decap
+cells Activ was 21.6 % and GatPoly 13.4 %. The kit's full KLayout deck (its ``run_drc.py``,
+density, main and maximal rule sets, antenna left out) gives no marker on the filled block,
+and on the unfilled one only the density markers, so the fill adds none. That deck is known
+to flag rule M1.b on decap cells, and on this block it flagged none. The timing reports
+read the routed database and its extracted parasitics, not the GDS, so they do not see the
+fill's coupling. The metal fill keeps 1.0 um from Metal4 and Metal5 and 0.42 um from Metal1 to
+Metal3.
+
 Results
 -------
 
 The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow --corner tt``
-on commit ecc6906, which took 17.2 minutes.
+on d36a172 with the block fill and the decap cells added, which took 17.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -176,15 +262,13 @@ on commit ecc6906, which took 17.2 minutes.
    * - DRC markers
      -
      -
-     - 12
+     - 0
 
-The same script on the logic before ``rst_n`` cleared the divider, its copies and swap gave
-0.814 ns of setup slack, 0.116 ns of hold slack, 0.083 ns of skew and 11 markers. The CI run of
-8bd586f, with the calibration's steps rounded to the nearest code but still summed in seven
-bits, gave 0.736 ns, 0.123 ns, 0.065 ns and 11 markers. The twelfth marker of the later run is
-the Metal4 coverage rule in 800 um windows.
-
-Every DRC marker is one of the deck's global density rules of a chip: Activ, GatPoly and
-Metal1 to Metal5 density over the whole layout, and Metal1 to Metal4 coverage in 800 um
-windows. There is no spacing or width marker. The stock flow places no Activ or GatPoly fill,
-so the ``violations`` row stays open in ``signoff/pending``.
+The same bench on d36a172 without the fill gave the same slacks and skew and 12 DRC markers,
+all of them density rules (Activ, GatPoly and Metal1 to Metal5 density over the whole layout,
+and Metal1 to Metal4 coverage in 800 um windows). The decap cells go in after routing and the
+fill only into the GDS, so neither moves the timing. The same script on the logic before
+``rst_n`` cleared the divider, its copies and swap gave 0.814 ns of setup slack, 0.116 ns of
+hold slack, 0.083 ns of skew and 11 markers. The CI run of 8bd586f, with the calibration's
+steps rounded to the nearest code but still summed in seven bits, gave 0.736 ns, 0.123 ns,
+0.065 ns and 11 markers. No CI run has been made with the block fill.

@@ -30,6 +30,8 @@ export POST_CTS_TCL           = $(LAZULI_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS   = $(LAZULI_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LAZULI_ROOT)/flow/fastroute.tcl
 
-# Fill without decap cells, and fill the metals to their density
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL   = 1
+# Fill the rows with decap cells first, for their Activ and GatPoly
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
+
+# Fill the metals, of which scripts/block_fill.py redraws Metal1 to Metal5 denser
+export USE_FILL = 1

@@ -29,13 +29,35 @@ file mkdir $work
 set make_log [file join $work make.log]
 set make_args [list DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work LAZULI_ROOT=$root NUM_CORES=1]
 
-# Run each stage of the flow
+# Fill from the flow's merged GDS into the final one, so that a rerun starts unfilled
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set merged_gds [file join $results 6_1_merged.gds]
+set final_gds [file join $results 6_final.gds]
+set fill_log [file join $logs 6_block_fill.log]
+
+# Run each stage of the flow, with the block fill before the DRC
 set start [clock seconds]
-foreach stage {synth floorplan place cts route finish drc} {
+foreach stage {synth floorplan place cts route finish block_fill drc} {
     puts "flow: $stage ([expr {[clock seconds] - $start}] s)"
     flush stdout
-    if {[catch {exec make -C $flow_home {*}$make_args $stage >>& $make_log} message]} {
-        fail "stage $stage failed, see $make_log"
+    switch $stage {
+        block_fill {
+            set command [list $python [file join $root scripts block_fill.py] $merged_gds $final_gds]
+            set log $fill_log
+        }
+        drc {
+            # Hold the final GDS as old, because the flow's merge rule hangs on a phony target
+            # and would otherwise write the GDS again without the block fill
+            set command [list make -C $flow_home {*}$make_args -o $final_gds drc]
+            set log $make_log
+        }
+        default {
+            set command [list make -C $flow_home {*}$make_args $stage]
+            set log $make_log
+        }
+    }
+    if {[catch {exec {*}$command >>& $log} message]} {
+        fail "stage $stage failed, see $log"
     }
 }
 
