@@ -191,7 +191,34 @@ Calibration short of the band with the drawn ring
    and 42.87 MHz (lab run of the modulator bench's first 0.9 us: count 18, start code 41, steps
    to 52 and 55, a count of 48 left). A third step does not fit the 48 clocks, and aiming the
    last step at 51 transitions takes rings that follow the units to the power 0.852 above
-   46.9 MHz in a behavioural sweep of the search, so this is left open.
+   46.9 MHz in a behavioural sweep of the search. A step up from trim 44 or more is now a
+   third larger (4/128 in place of 3/128, for the power 0.64), which the same sweep shows
+   safe for rings that follow the units to 0.77 to 0.95 and brings rings that bend over at
+   trim 40 into the band. The logic bench's rings that bend over (cases 99 to 104) end at
+   43.64 to 44.32 MHz, where two of them ended at 42.78 and 42.83 MHz before. The modulator at
+   slow_hot then calibrated to 43.84 MHz (``signoff sim`` of the modulator bench, ready after
+   47 clocks).
+
+Calibration overshoot with no way back
+   In mismatch sample 1 at tt the calibration ended at 49.49 MHz (trim 42), above the band,
+   because the search only stepped up and stopped at any count of 50 or more. The search now
+   stops only at 50 or 51, which lie in the band at any sampling phase, and a count over 51
+   steps down. Each count is registered for a clock before the step is taken from it, which
+   costs four clocks (ready within 48) and keeps the step's arithmetic off the count's path.
+   The logic bench's rings whose rate is proportional to their current (cases 105 to 112)
+   overshoot the band from the start table, and six of them ended at 48.0 to 48.8 MHz before.
+
+Count misses short low phases
+   With the downward step in place, mismatch sample 1 at tt still calibrated to 48.19 MHz,
+   ready after 25 clocks, so its count had read 50 or 51 at a ring rate that gives 54. A lab
+   run of the modulator bench's first 0.7 us with that sample showed each phase high for 11
+   to 12 ns and low for 8.5 to 10 ns at 48.3 MHz (12.6 and 10.7 ns at tt without mismatch), so
+   a low phase that fell and rose between two rising clks went uncounted, four transitions in
+   eight clocks. The phases are now also sampled at the falling clk, and the count adds the
+   phases that moved in each half clock. The logic bench's rings whose phases fall 1.5 ns late
+   (cases 113 to 120) end in the band, where four of them ended above it with the count on
+   rising clks alone. The half-clock path from the falling-clk sample to the tally leaves
+   0.63 ns of setup slack at the slow corner (flow bench).
 
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
@@ -225,12 +252,19 @@ Forwarded clock in the repair session
    the window in its own session at each corner.
 
 Density markers of the block
-   KLayout's DRC on the routed logic reports the global density rules of a chip (Activ,
-   GatPoly and Metal1 to Metal5 density, and their coverage in 800 um windows). The block has
-   no spacing or width marker. The flow's metal fill removed four of the fifteen markers. The
-   stock flow places no Activ or GatPoly fill. The kit's KLayout filler, run on the routed block
-   outside the flow, fills only inside an EdgeSeal frame and added no shape, so the block kept its
-   11 markers. The count cannot reach zero on the block alone.
+   KLayout's DRC on the routed logic reported the global density rules of a chip (Activ,
+   GatPoly and Metal1 to Metal5 density, and their coverage in 800 um windows), 11 or 12
+   markers and no spacing or width marker. The flow's metal fill removed four of the fifteen
+   markers. The stock flow places no Activ or GatPoly fill, and the kit's KLayout filler fills
+   only inside an EdgeSeal frame and added no shape. A first fill of the block's own fell short
+   in two ways. The rows, filled with fill cells, leave no room for Activ filler between their
+   wells and taps, so Activ filler in the margin around the core took Activ only to 36.6 %,
+   against a floor of 35 %. And the flow's metal fill keeps 1.2 um between its shapes, too
+   little for another shape, so squares added between them took Metal2 only to 34 %. The rows
+   now take decap cells before fill cells (Activ 21.6 to 28.4 %, GatPoly 13.4 to 18.7 %), and
+   ``scripts/block_fill.py`` fills the block between the flow's finish and its DRC, redrawing
+   the flow's Metal1 to Metal5 filler at the rules' 0.42 um spacing (``doc/logic_flow.rst``).
+   The DRC now gives no marker.
 
 Stepped trim wrapped past 127
    With the steps rounded to the nearest code, the seven-bit sum of trim and step passed 127
@@ -445,8 +479,11 @@ Calibration short of the band with the drawn ring
    15.53, 25.78, 34.07, 37.60 and 40.80 MHz at trims 0, 16, 32, 40 and 48, and 42.87 MHz at
    trim 55, so the rate follows the trim units to the power 0.89 at the bottom of the range,
    0.65 from trim 40 to 48 and about 0.5 from 48 to 55, while the calibration assumes 0.852.
-   The ring's rate stops following its current at the top of the trim range there, and the
-   row stays unmet.
+   The ring's rate stops following its current at the top of the trim range there. A lab
+   sweep of the schematic ring at slow_hot gives the power 0.60 from trim 40 to 63, 0.66 with
+   the starving devices or the gating switches twice as wide, and 0.73 with both, so the
+   stage's own delay holds the rate back and a wider stage would not restore 0.852. The
+   calibration now takes larger steps from trim 44 up (Logic).
 
 OTA
 ---
