@@ -160,16 +160,17 @@ when the modulator testbench releases rst_n, at every corner. While rst_n is low
 stand still and the DAC units stay split, so the integrator receives no differential current.
 
 After the release the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
-picks a start trim from a table and steps up at most twice until a count of 50 transitions in
-8 clocks (44.6 MHz) is reached. ready rises within 48 clocks of the release and never falls
+picks a start trim from a table and steps the trim up or down at most twice until a count of 50
+or 51 transitions in 8 clocks (44.6 to 45.5 MHz) is reached. The count compares the phases at
+both clk edges, because a phase stays high about 2 ns longer than low. ready rises within 48 clocks of the release and never falls
 until the next reset. Until ready, the DAC holds mid-code and the code carries no input
 information. The modulator testbench applies its first input level 0.5 us after the release,
 and each DC figure is the mean code over 64 clocks that start 16 clocks after a level step.
 
-The calibration can only speed the ring up, so it requires a ring below 46.9 MHz at trim 0. The
-drawn ring runs at most 28.2 MHz there (fast_cold at 1.08 V, extracted). At slow_hot the drawn
-ring calibrates to 42.87 MHz, 0.03 MHz under the band, and in one mismatch sample at tt to
-49.49 MHz (see Open items).
+Trim 0 is the lowest code, so the calibration requires a ring below 46.9 MHz at trim 0. The
+drawn ring runs at most 28.2 MHz there (fast_cold at 1.08 V, extracted). It calibrates to
+43.84 to 45.45 MHz at the corners, ready after 25 to 47 clocks, and to 43.72 to 44.80 MHz in
+four mismatch samples at tt (run A).
 
 The ring's rate drifts by about 1 % per 3 C and 1 % per 1 % of supply. You must reset the
 converter after a change of 10 C or 2 % of supply.
@@ -188,7 +189,7 @@ Each figure below says whether it comes from the model, the schematic or an extr
 Unless a row says otherwise, analog figures come from the schematic with estimated wire loads,
 and the logic runs as RTL in co-simulation. Noise is an estimate from .noise, because the
 ngspice transient is noiseless. The model's SNDR uses that noise estimate and an estimated ring
-jitter of 0.69 to 1.31 ps rms per transition, so it is an estimate as well.
+jitter of 0.66 to 1.26 ps rms per transition, so it is an estimate as well.
 
 The figures come from the runs below. ``build/signoff/lazuli_gate/spec/values.csv`` of run A
 holds every row at every corner, and ``make datasheet-plots`` redraws the plots from the same
@@ -202,7 +203,7 @@ build folder.
      - Command
      - Recorded in
    * - A
-     - ``.ci/run`` on a clean clone of commit 8bd586f: ``signoff run signoff/lazuli_gate.toml``,
+     - ``.ci/run`` on a clean clone of commit 3316426: ``signoff run signoff/lazuli_gate.toml``,
        every bench at the four locked corners and four mismatch samples, with the ring extracted
        from its layout
      - README, Results
@@ -224,8 +225,8 @@ slow and fast Liberty corners.
    "``noise_uv``, input-referred noise, 1 kHz to 1 MHz (uV rms)", "at most 35", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "met"
    "``noise_uv_stretch``, the same, stretch", "at most 25", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "missed at tt and slow_hot, gates nothing"
    "``dc_error_tt_pct``, DC error at -50, 0 and +50 % of full scale (% of full scale)", "at most 0.75", "schematic, ring extracted", "0.39", "–", "–", "–", "A", "met"
-   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic, ring extracted", "0.39", "0.78", "0.78", "0", "A", "met"
-   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic, ring extracted", "0.39, 0.39, 0.39, 0.39", "–", "–", "–", "A", "met"
+   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic, ring extracted", "0.39", "0.78", "0.39", "0", "A", "met"
+   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic, ring extracted", "0.78, 0.39, 0.39, 0", "–", "–", "–", "A", "met"
    "``power_mw``, supply power in conversion (mW)", "at most 3", "schematic, ring extracted", "1.61", "(1.06)", "(1.36)", "(2.57)", "A", "met"
    "``ota_pm_deg``, OTA loop phase margin with the integrator load (degrees)", "at least 55", "schematic", "73.8", "78.9", "80.9", "68.1", "A", "met"
    "``ota_gain_db``, OTA DC gain with the integrator load (dB)", "at least 50", "schematic", "69.9", "66.2", "72.6", "70.7", "A", "met"
@@ -234,14 +235,14 @@ slow and fast Liberty corners.
    "``bias_pm_deg``, V-to-I loop phase margin (degrees)", "at least 45", "schematic", "60.4", "63.9", "60.4", "55.8", "A", "met"
    "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic, bias alone", "327", "558", "319", "287", "A", "met"
    "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.7", "65.6", "61.9", "63.3", "A", "met"
-   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.65", "67.38", "71.93", "67.67", "A", "met"
-   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.65", "67.38", "71.93", "67.67", "A", "met at slow_cold only, gates nothing"
-   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.24", "0.28", "0.06", "0.04", "A", "met"
+   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.94", "67.49", "71.46", "67.74", "A", "met"
+   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.94", "67.49", "71.46", "67.74", "A", "met at slow_cold only, gates nothing"
+   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.25", "0.26", "0.03", "0.04", "A", "met"
    "``logic_failures``, failed checks of the logic testbench (count)", "0", "RTL with the ring model", "0", "–", "–", "–", "A", "met, 4 listed misses"
    "``logic_x_outputs``, outputs unknown after reset (count)", "0", "gate netlist", "0", "–", "–", "–", "A", "met"
-   "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "11", "–", "–", "–", "A", "unmet"
-   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.736", "–", "–", "–", "A", "met"
-   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.123", "–", "–", "–", "A", "met"
+   "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "0", "–", "–", "–", "A", "met"
+   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.627", "–", "–", "–", "A", "met"
+   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.124", "–", "–", "–", "A", "met"
 
 The project adds rows of its own for the blocks, the calibration and the drawn ring. The rows
 at 1.08 and 1.32 V run at the locked corner named in their column with the supply changed.
@@ -255,11 +256,11 @@ at 1.08 and 1.32 V run at the locked corner named in their column with the suppl
    "``ring_slow_high_supply_mhz``, ring at trim 63 at 1.32 V (MHz)", "at least 42.9", "extracted", "–", "51.8", "–", "–", "A", "met"
    "``carrier_low_supply_offset_mv``, carrier mean above vcm at 1.08 V (mV)", "100 to 120", "schematic", "–", "–", "–", "101.9", "A", "met"
    "``ota_startup_ns``, supply ramp to OTA current within 1 % (ns)", "at most 1000", "schematic", "627", "763", "588", "487", "A", "met"
-   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.77", "42.87", "44.22", "45.36", "A", "unmet at slow_hot"
+   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.75", "43.84", "45.02", "45.45", "A", "met"
    "``dac_dc_error_tt_pct``, DAC share of the offset and gain error, loaded by the integrator (% of full scale)", "at most 0.05", "schematic", "0.011", "–", "–", "–", "A", "met"
    "``dac_dc_error_pct``, the same at every corner", "at most 0.5", "schematic", "0.011", "0.146", "0.161", "0.041", "A", "met"
    "``comparator_lost_pulses``, PWM periods without a pulse at 10 to 90 % duty (count)", "0", "schematic", "0", "0", "0", "0", "A", "met"
-   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.065", "–", "–", "–", "A", "met"
+   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.081", "–", "–", "–", "A", "met"
    "``ring_start_mhz``, drawn ring at trim 0 (MHz)", "at most 50", "extracted", "19.6", "15.5", "18.1", "26.2", "B", "met"
    "DRC and LVS of the drawn ring", "clean, match", "layout", "clean, match", "–", "–", "–", "B", "met"
 
@@ -269,11 +270,12 @@ The following figures are printed by the same runs and carry no limit of their o
    :header: "Figure", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run"
    :widths: 36, 14, 10, 10, 10, 10, 10
 
-   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5, 3.4844, 4.4844", "2.5, 3.4688, 4.5", "2.5, 3.5, 4.4688", "2.5, 3.5, 4.5", "A"
-   "state-corrected mean codes", "schematic, ring extracted", "2.4935, 3.4905, 4.4910", "2.4972, 3.4888, 4.4889", "2.5042, 3.4983, 4.4915", "2.4996, 3.5007, 4.5009", "A"
-   "trim after calibration", "schematic, ring extracted", "30", "55", "46", "15", "A"
-   "ready after the release of rst_n (clocks)", "schematic, ring extracted", "33", "43", "43", "23", "A"
-   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.086", "0.120", "0.059", "0.048", "A"
+   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5156, 3.4844, 4.5", "2.4844, 3.4688, 4.4844", "2.5156, 3.5, 4.5156", "2.5, 3.5, 4.5", "A"
+   "state-corrected mean codes", "schematic, ring extracted", "2.4952, 3.4899, 4.4932", "2.4966, 3.4897, 4.4859", "2.5050, 3.4987, 4.4944", "2.5001, 3.5010, 4.5007", "A"
+   "trim after calibration", "schematic, ring extracted", "30", "57", "48", "15", "A"
+   "ring after calibration in mismatch samples 1 to 4 at tt (MHz)", "schematic, ring extracted", "43.72, 44.05, 44.64, 44.80", "–", "–", "–", "A"
+   "ready after the release of rst_n (clocks)", "schematic, ring extracted", "36", "47", "47", "25", "A"
+   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.084", "0.120", "0.053", "0.047", "A"
    "ring at trim 20 (MHz)", "extracted", "37.3", "28.0", "31.6", "51.3", "A"
    "carrier swing (V pp)", "schematic", "0.49", "0.31", "0.44", "0.81", "A"
    "comparator delay spread over crossing levels (ns)", "schematic", "0.16", "0.21", "0.09", "0.20", "A"
@@ -316,16 +318,6 @@ Open items
 
 These rows and parts are not met yet.
 
-- The calibrated ring runs at 42.87 MHz at slow_hot, 0.03 MHz under the 42.9 MHz floor. The
-  drawn ring there follows the trim units to only about the power 0.5 between trims 48 and 55
-  (a lab sweep), while the calibration's two steps are sized for 0.852, so its last step stops
-  short.
-- In mismatch sample 1 at tt the calibration ended at 49.49 MHz, above the band, because a
-  mismatched ring can follow the trim units more closely than the steps assume. The row is
-  judged at the corners only, so no row shows it.
-- The routed logic carries 11 DRC markers. Every one is a density or coverage rule that the
-  KLayout deck applies to a whole chip. The stock flow places no Activ or GatPoly fill, and the
-  kit's KLayout filler fills only inside an EdgeSeal frame, so the block alone cannot reach zero.
 - The SNDR meets 66 dB at every corner, but the stretch of 70 dB only at slow_cold (model).
 - The clk2x duty limit of 49 to 51 % rests on the model at tt alone.
 - Runs outside CI at crossed corners (MOS and resistor corners crossed, at 1.08 and 1.32 V)

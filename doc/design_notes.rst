@@ -196,8 +196,8 @@ Calibration short of the band with the drawn ring
    safe for rings that follow the units to 0.77 to 0.95 and brings rings that bend over at
    trim 40 into the band. The logic bench's rings that bend over (cases 99 to 104) end at
    43.64 to 44.32 MHz, where two of them ended at 42.78 and 42.83 MHz before. The modulator at
-   slow_hot then calibrated to 43.84 MHz (``signoff sim`` of the modulator bench, ready after
-   47 clocks).
+   slow_hot then calibrated to 43.84 MHz at trim 57, ready after 47 clocks (``signoff sim`` of
+   the modulator bench, and the CI run of 3316426).
 
 Calibration overshoot with no way back
    In mismatch sample 1 at tt the calibration ended at 49.49 MHz (trim 42), above the band,
@@ -218,7 +218,8 @@ Count misses short low phases
    phases that moved in each half clock. The logic bench's rings whose phases fall 1.5 ns late
    (cases 113 to 120) end in the band, where four of them ended above it with the count on
    rising clks alone. The half-clock path from the falling-clk sample to the tally leaves
-   0.63 ns of setup slack at the slow corner (flow bench).
+   0.63 ns of setup slack at the slow corner (flow bench). In the CI run of 3316426 the four
+   mismatch samples at tt calibrated to 43.72, 44.05, 44.64 and 44.80 MHz.
 
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x

@@ -316,5 +316,6 @@ Planted fault
 -------------
 
 ``tests/faults/calibration_window.patch`` closes each count window after 7 clocks instead of 8.
-On a patched copy the bench reports 227 failures, and 113 of the 121 cases run above 50 MHz
-in the search.
+On a patched copy the bench counts 227 failures, of which 219 fall outside the listed misses
+and make ``failures`` in CI's fault check, and 113 of the 121 cases run above 50 MHz in the
+search.

@@ -186,55 +186,57 @@ outside its limits, and it checks global density only, so it stops on a block la
      - After fill (%)
    * - Activ
      - 35 to 55
-     - 28.4
-     - 45.6
+     - 29.5
+     - 46.3
    * - GatPoly
      - at least 15
-     - 18.7
-     - 24.0
+     - 20.2
+     - 24.9
    * - Metal1
      - 35 to 60
-     - 29.6
-     - 47.6
+     - 30.9
+     - 48.0
    * - Metal2
      - 35 to 60
-     - 14.3
-     - 45.4
+     - 15.5
+     - 44.1
    * - Metal3
      - 35 to 60
-     - 15.9
-     - 48.2
+     - 16.5
+     - 47.8
    * - Metal4
      - 35 to 60
-     - 23.9
-     - 48.5
+     - 26.6
+     - 48.6
    * - Metal5
      - 35 to 60
-     - 31.0
-     - 48.7
+     - 31.8
+     - 48.6
    * - TopMetal1
      - 25 to 70
-     - 33.1
-     - 33.1
+     - 35.7
+     - 35.7
    * - TopMetal2
      - 25 to 70
-     - 34.8
-     - 34.8
+     - 35.8
+     - 35.8
 
-"Before fill" is the routed block with decap cells and the flow's metal fill. Without decap
-cells Activ was 21.6 % and GatPoly 13.4 %. The kit's full KLayout deck (its ``run_drc.py``,
-density, main and maximal rule sets, antenna left out) gives no marker on the filled block,
-and on the unfilled one only the density markers, so the fill adds none. That deck is known
-to flag rule M1.b on decap cells, and on this block it flagged none. The timing reports
-read the routed database and its extracted parasitics, not the GDS, so they do not see the
-fill's coupling. The metal fill keeps 1.0 um from Metal4 and Metal5 and 0.42 um from Metal1 to
-Metal3.
+The densities come from the fill's log in the CI run of commit 3316426. "Before fill" is the
+routed block with decap cells and the flow's metal fill. Without decap cells, in a flow bench
+run on d36a172, Activ was 21.6 % and GatPoly 13.4 %. The kit's full KLayout deck (its
+``run_drc.py``, density, main and maximal rule sets, antenna left out) was run on the filled
+and the unfilled block of a flow bench run on d36a172 with decap cells. It gave no marker on
+the filled block and only the density markers on the unfilled one, so the fill added none.
+That deck is known to flag rule M1.b on decap cells, and on this block it flagged none. The
+timing reports read the routed database and its extracted parasitics, not the GDS, so they do
+not see the fill's coupling. The metal fill keeps 1.0 um from Metal4 and Metal5 and 0.42 um
+from Metal1 to Metal3.
 
 Results
 -------
 
-The figures below come from one run of ``signoff sim signoff/lazuli_gate.toml flow --corner tt``
-on d36a172 with the block fill and the decap cells added, which took 17.5 minutes.
+The figures below come from the flow bench of the CI run of commit 3316426, which took
+16.8 minutes beside the modulator runs.
 
 .. list-table::
    :header-rows: 1
@@ -244,17 +246,17 @@ on d36a172 with the block fill and the decap cells added, which took 17.5 minute
      - fast
      - Printed
    * - setup slack (ns)
-     - 0.747
-     - 1.817
-     - 0.747
+     - 0.627
+     - 1.779
+     - 0.6269
    * - hold slack (ns)
-     - 0.292
-     - 0.123
-     - 0.1234
+     - 0.293
+     - 0.124
+     - 0.1238
    * - clkq skew (ns)
-     - 0.066
-     - 0.026
-     - 0.0656
+     - 0.081
+     - 0.036
+     - 0.0813
    * - router violations
      -
      -
@@ -264,11 +266,12 @@ on d36a172 with the block fill and the decap cells added, which took 17.5 minute
      -
      - 0
 
-The same bench on d36a172 without the fill gave the same slacks and skew and 12 DRC markers,
-all of them density rules (Activ, GatPoly and Metal1 to Metal5 density over the whole layout,
-and Metal1 to Metal4 coverage in 800 um windows). The decap cells go in after routing and the
-fill only into the GDS, so neither moves the timing. The same script on the logic before
-``rst_n`` cleared the divider, its copies and swap gave 0.814 ns of setup slack, 0.116 ns of
-hold slack, 0.083 ns of skew and 11 markers. The CI run of 8bd586f, with the calibration's
-steps rounded to the nearest code but still summed in seven bits, gave 0.736 ns, 0.123 ns,
-0.065 ns and 11 markers. No CI run has been made with the block fill.
+The worst setup path runs from the falling-clk phase sample ``middle`` to ``tally`` in half a
+clock. A ``signoff sim`` run of the flow bench on d36a172, before the count on both clk edges,
+gave 0.747 ns of setup slack, 0.123 ns of hold slack and 0.066 ns of skew with the block fill
+and 0 DRC markers, and the same slacks and skew and 12 markers without the fill, all of them
+density rules (Activ, GatPoly and Metal1 to Metal5 density over the whole layout, and Metal1 to
+Metal4 coverage in 800 um windows). The decap cells go in after routing and the fill only into
+the GDS, so neither moves the timing. The same script on the logic before ``rst_n`` cleared
+the divider, its copies and swap gave 0.814 ns of setup slack, 0.116 ns of hold slack,
+0.083 ns of skew and 11 markers.

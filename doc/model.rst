@@ -122,7 +122,9 @@ reads a few percent above the trapezoids over the spectrum's points.
 Results
 -------
 
-The figures below come from one ``signoff sim`` run of the bench at each corner. The window
+The figures below come from the model bench of the CI run of commit 3316426, except the mean
+code per volt and the window offset, which come from an earlier ``signoff sim`` run of the
+bench with a calibration that stepped only up (its trims were 19, 35, 27 and 9). The window
 offset is where the fitted RZ charge sits after the carrier minimum, the width loss is the
 comparator's rise delay less its fall delay at 10, 50 and 90 % duty, and the ring's INL is that
 of the fit run's five duties at the trim nearest 44.6 MHz.
@@ -137,20 +139,20 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
      - slow_cold
      - fast_cold
    * - ``sndr_db`` (dB, at least 66)
-     - 67.25
-     - 66.05
-     - 70.68
-     - 66.18
+     - 68.94
+     - 67.49
+     - 71.46
+     - 67.74
    * - noise, ``vn_uv`` of the fit (uV rms)
      - 25.7
      - 31.7
      - 22.9
      - 19.7
    * - trim chosen by the logic in the model
-     - 19
-     - 35
-     - 27
-     - 9
+     - 30
+     - 57
+     - 44
+     - 15
    * - mean code per volt of input
      - 9.906
      - 9.931
@@ -167,19 +169,19 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
      - 0.03, 0.00, 0.04
      - 0.19, 0.04, 0.12
    * - ring INL at the fit trim (% of full scale)
-     - 0.26
-     - 0.51
-     - 0.47
-     - 0.48
+     - 0.12
+     - 0.29
+     - 0.23
+     - 0.25
    * - jitter per transition (ps, an estimate)
-     - 0.92
-     - 1.31
-     - 1.07
-     - 0.69
+     - 0.87
+     - 1.26
+     - 1.02
+     - 0.66
 
-The trims equal those that the transistor modulator's calibration reached in CI (19, 35, 27
-and 9). Without its noise the model gives 68.0 dB at tt, 67.5 dB at slow_hot, 76.8 dB at
-slow_cold and 66.4 dB at fast_cold. With the comparator's 50 % delays at every level it gives
+The transistor modulator's calibration in the same CI run reached trims 30, 57, 48 and 15. In
+the earlier run, without its noise the model gave 68.0 dB at tt, 67.5 dB at slow_hot, 76.8 dB at
+slow_cold and 66.4 dB at fast_cold, and with the comparator's 50 % delays at every level
 71.1 dB at tt, 68.2 dB at slow_hot and 70.1 dB at fast_cold, so the width loss that remains,
 largest at 90 % duty, is still the largest term at those corners. The ring's residuals and the
 window offset follow, as the model sweeps document records for the window at tt.

@@ -33,14 +33,14 @@ gain, and each window edge shares the half-cells' tails between them, which alon
 to the charge per code. An rsil
 resistor R_z in series with each C_int cancels the integrator's lag, and the OTA's tail copies a
 beta multiplier on rsil, so the loop's unity gain and the R_z C_int zero both follow R C of the
-kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0,
-picks a start code from a table, and steps up at most twice until a count of 50 in 8 clocks
-(44.6 MHz) is reached. The ring then runs between 42.9 and 46.9 MHz, and ready rises within
-48 clocks. You must reset the converter after a change of 10 C or 2 % of supply.
+kit. After reset the logic runs the ring free, counts its transitions over 8 clocks at trim 0
+on both clk edges, picks a start code from a table, and then steps the trim up or down at most
+twice until a count of 50 or 51 in 8 clocks (44.6 to 45.5 MHz) is reached. The ring then runs
+between 42.9 and 46.9 MHz, and ready rises within 48 clocks. You must reset the converter after a change of 10 C or 2 % of supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8bd586f, which starts
+The figures below come from one run of `.ci/run` on a clean clone of commit 3316426, which starts
 `signoff run signoff/lazuli_gate.toml` (every bench at the four locked corners and four mismatch
 samples, eight modulator runs at a time on eight cores) and `signoff run signoff/ring.toml` at
 once. The ring is simulated extracted from its layout in every bench; every other analog block
@@ -51,16 +51,17 @@ the other runs.
 
 | Bench | Figure | Source | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0.39 | 0.78 | 0.78 | 0 | 0.75 at tt, 1.5 |
-| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5, 3.4844, 4.4844 | 2.5, 3.4688, 4.5 | 2.5, 3.5, 4.4688 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
-| `modulator` | state-corrected means | schematic, ring extracted | 2.4935, 3.4905, 4.4910 | 2.4972, 3.4888, 4.4889 | 2.5042, 3.4983, 4.4915 | 2.4996, 3.5007, 4.5009 | |
-| `modulator` | agree_pct (model against transistors) | model and schematic | 0.24 | 0.28 | 0.06 | 0.04 | 0.5 |
-| `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.39, 0.39, 0.39, 0.39 | | | | 1.5 |
+| `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0.39 | 0.78 | 0.39 | 0 | 0.75 at tt, 1.5 |
+| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5156, 3.4844, 4.5 | 2.4844, 3.4688, 4.4844 | 2.5156, 3.5, 4.5156 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
+| `modulator` | state-corrected means | schematic, ring extracted | 2.4952, 3.4899, 4.4932 | 2.4966, 3.4897, 4.4859 | 2.5050, 3.4987, 4.4944 | 2.5001, 3.5010, 4.5007 | |
+| `modulator` | agree_pct (model against transistors) | model and schematic | 0.25 | 0.26 | 0.03 | 0.04 | 0.5 |
+| `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.78, 0.39, 0.39, 0 | | | | 1.5 |
+| `modulator` | cal_mhz in mismatch samples 1 to 4 | schematic, ring extracted | 43.72, 44.05, 44.64, 44.80 | | | | 42.9 to 46.9 |
 | `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.06 | 1.36 | 2.57 | 3 at tt |
-| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.77, 30 | 42.87, 55 | 44.22, 46 | 45.36, 15 | 42.9 to 46.9, unmet at slow_hot |
-| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.086 | 0.120 | 0.059 | 0.048 | 0.1 at tt |
-| `modulator` | run_minutes | | 37.6 | 34.5 | 37.5 | 41.0 | 60 |
-| `model` | sndr_db, -3 dBFS tone | model | 68.65 | 67.38 | 71.93 | 67.67 | 66 |
+| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.75, 30 | 43.84, 57 | 45.02, 48 | 45.45, 15 | 42.9 to 46.9 |
+| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.084 | 0.120 | 0.053 | 0.047 | 0.1 at tt |
+| `modulator` | run_minutes | | 36.9 | 33.8 | 36.6 | 39.1 | 60 |
+| `model` | sndr_db, -3 dBFS tone | model | 68.94 | 67.49 | 71.46 | 67.74 | 66 |
 | `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
 | `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
 | `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
@@ -83,36 +84,29 @@ The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on f
 most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 51.8 MHz (at least 42.9),
 extracted. The logic bench (`doc/logic.rst`) gives 0 failures, with the four rings at
 47 MHz on trim 0 printed as listed misses, and the reset test of the gate netlist 0
-unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.736 ns, a
-hold slack of 0.123 ns and a clk-to-clkq skew of 0.065 ns (at most 0.1) over its slow and fast
-corners, with no router violation but 11 chip density markers from KLayout. The ring's
-layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in `signoff/ring.toml`, and its
-planted layout fault is caught by LVS. The planted faults of the comparator (model SNDR 44.4 dB
-at slow_cold in `signoff sim`), the carrier servo and the logic are caught, and the fault check
-passed 3 of 3. At tt, with the other runs beside them, the benches took about 74 s (`ota`), 80 s
-(`noise`), 11 min (`ring`), 4 s (`bias`), 3.2 min (`carrier`), 8.8 min (`model`) and 9.7 min
-(`dac`), and the flow 16.7 min. The models configuration ended in SIGNOFF OPEN: its spec check
-passed 27 of 29 items, and the two that failed (`flow_violations` and `ring_calibrated_mhz`) are
-listed in `signoff/pending`. The ring's configuration ended in SIGNOFF PASS. CI took 86 minutes
-and exited with 0. A later CI run of 3ce8f50, which holds the stepped trim in eight bits,
-exited with 1 after 97 minutes: its detailed route took 17.5 minutes beside the modulator runs,
-the flow bench was stopped at its 20-minute limit, and the four flow rows had no value. Every
-other row gave the same figure as in the run of 8bd586f, and its fault check passed 3 of 3. The
-flow bench now has 45 minutes, and `signoff sim` of it alone on ecc6906 gives 12 density
-markers (the Metal4 coverage rule as well), a setup slack of 0.747 ns, a hold slack of
-0.123 ns and a skew of 0.066 ns in 17.2 minutes. No CI run has been made of ecc6906. The modulator runs took 34.5 to 41.0 minutes each, against 25.8 to 32.4 in
-the CI run before with the same analog circuit, eight at a time on eight cores.
+unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.627 ns, a
+hold slack of 0.124 ns and a clk-to-clkq skew of 0.081 ns (at most 0.1) over its slow and fast
+corners, with no router violation and no DRC marker, now that the block is filled to the kit's
+density rules. The ring's layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in
+`signoff/ring.toml`, and its planted layout fault is caught by LVS. The planted faults of the
+comparator, the carrier servo and the logic are caught, and the fault check passed 3 of 3. At
+tt, with the other runs beside them, the benches took about 68 s (`ota`), 94 s (`noise`),
+9.7 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.8 min (`model`) and 10.4 min (`dac`),
+and the flow 16.8 min. The models configuration ended in SIGNOFF PASS, with its spec check at
+29 of 29 items, and so did the ring's configuration. CI took 82 minutes and exited with 0. The
+modulator runs took 33.8 to 39.1 minutes each, eight at a time on eight cores, against 25.8 to
+32.4 minutes in an earlier CI run with the same analog circuit. The cause of that growth has
+not been looked into.
 
-The typical DC row is met (0.39 %, two levels exact and one count off at +50 %). Its
+The typical DC row is met (0.39 %, one count in 64 off at -50 % and at 0, and exact at +50 %). Its
 systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
 code than the DAC alone, and its window is now set for the loaded case, so the state-corrected
-means span 1.997 codes at tt. What remains is the 64-cycle window term, up to two counts at
+means span 1.998 codes at tt. What remains is the 64-cycle window term, up to two counts at
 the corners (0.78 %). The drawn ring is simulated extracted in every bench, and its INL row is
-met at every corner. Its calibration at slow_hot stops at 42.87 MHz, 0.03 MHz under the band,
-because the ring's rate there follows the trim units to only about the power 0.5 between trims
-48 and 55 (a lab sweep) while the calibration's steps assume 0.852; in mismatch sample 1 at tt it overshoots to 49.49 MHz, which no row judges.
-The model meets 66 dB at every corner (the stretch of 70 dB only at slow_cold), and its
-state-corrected DC transfer agrees with the transistors within 0.28 % of full scale.
+met at every corner. Its calibration ends between 43.84 and 45.45 MHz at the corners and
+between 43.72 and 44.80 MHz in the four mismatch samples at tt. The model meets 66 dB at every
+corner (the stretch of 70 dB only at slow_cold), and its state-corrected DC transfer agrees
+with the transistors within 0.26 % of full scale.
 `make model-levels`, `make model-window` and `make model-duty` record the model's sweeps at tt
 in `doc/model_sweeps.rst`, and `doc/datasheet.rst` gives every figure as a datasheet.
 `signoff/pending` lists every open item with its figure.
