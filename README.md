@@ -56,7 +56,7 @@ the other runs.
 | `modulator` | state-corrected means | schematic, ring extracted | 2.4952, 3.4899, 4.4932 | 2.4966, 3.4897, 4.4859 | 2.5050, 3.4987, 4.4944 | 2.5001, 3.5010, 4.5007 | |
 | `modulator` | agree_pct (model against transistors) | model and schematic | 0.25 | 0.26 | 0.03 | 0.04 | 0.5 |
 | `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.78, 0.39, 0.39, 0 | | | | 1.5 |
-| `modulator` | cal_mhz in mismatch samples 1 to 4 | schematic, ring extracted | 43.72, 44.05, 44.64, 44.80 | | | | 42.9 to 46.9 |
+| `modulator` | cal_mhz in mismatch samples 1 to 4 | schematic, ring extracted | 43.72, 44.05, 44.64, 44.80 | | | | no row (band 42.9 to 46.9) |
 | `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.06 | 1.36 | 2.57 | 3 at tt |
 | `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.75, 30 | 43.84, 57 | 45.02, 48 | 45.45, 15 | 42.9 to 46.9 |
 | `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.084 | 0.120 | 0.053 | 0.047 | 0.1 at tt |
