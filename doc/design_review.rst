@@ -248,3 +248,63 @@ to B10. Each case below has the change that answers it and the run that covers i
      - moderate
      - The datasheet names the bias alone as its source.
      - ``bias`` and ``ota`` start-up rows.
+
+Review of the calibration
+-------------------------
+
+The calibration was changed to step both ways, to step further from trim 44 up and to count
+phase edges on both clk edges. It was then reviewed by a reviewer who had no part in it and was
+given the requirement, the logic, its description and its testbench. The reviewer worked the
+cases below by hand, in the project's logic bench with a delay added on the count's path, in a
+bench of 154 rings proportional to their current, and in a behavioural model of the search.
+None of the fixes is in the logic yet, so each case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The unsynchronised phases reach ``tally`` through XOR, count and two adders, while
+       ``sample`` takes them directly. An edge that arrives within that path's extra delay
+       before a rising clk lands in ``sample`` but not in ``tally`` and is lost for good, and
+       an edge inside the adders' delay spread can leave ``tally`` with a mix of two counts.
+       With 0.6 ns of extra delay the search settles about 6 % fast. The count on rising clks
+       alone had the same path.
+     - blocker
+     - Count from registered samples only: keep a rising-clk copy of ``middle`` and add the
+       phases that moved from it to ``sample`` and from ``sample`` to ``middle``. The window
+       then starts half a clock earlier, with 15 ns of settling instead of 20.
+     - The logic bench with a delay on the count's path only: 22 failures at 0.3 ns, 105 at
+       0.6 ns and 162 at 1.0 ns (4 without), and back to 4 with the fix. The bench cannot show
+       it otherwise, because its phase edges never come near a clock edge and the RTL has no
+       delay.
+   * - C2
+     - A ring of 15 MHz at trim 0 whose rate is proportional to its current can read a count of
+       16, which starts it at trim 50 and 52.5 MHz, above the 50 MHz that the search must not
+       pass. The bench's case at 15 MHz reads 17 and passes.
+     - moderate
+     - Cap the first table entries so that such a ring at the top of its count's range stays
+       at or under 49.5 MHz (45, 41, 38, 35, 32 and 30, then the present entries).
+     - The reviewer's bench of 154 such rings (52.50 MHz at 15.0 MHz and 52.92 MHz at
+       15.1 MHz) and the behavioural sweep, which peaks at 49.2 MHz with the capped table.
+   * - C3
+     - A step down rounds to the nearest code and no count follows the last step. A ring of
+       27.6 MHz at trim 0 whose rate is proportional to its current goes from trim 12 to 13,
+       reads 52 where it runs 51.1 transitions, and steps down 2 codes to trim 11 and
+       42.86 MHz, under the band.
+     - moderate
+     - Round a step down toward zero, with one code at least.
+     - The reviewer's bench (42.86 MHz), and the behavioural sweep, which gives no failure
+       with the fixes of C2 and C3 (43.4 to 46.4 MHz).
+   * - C4
+     - A ring at 47 MHz on trim 0 ends above the band because no code is lower, and a dead
+       ring (a count of 0) or one above 50 MHz at trim 0 still raises ready with no flag.
+     - minor
+     - The drawn ring runs at most 28.2 MHz at trim 0 (``ring_fast_low_supply_mhz``). A flag
+       for a failed calibration is not planned.
+     - The four 47 MHz cases of the logic bench, listed as misses.
