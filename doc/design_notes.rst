@@ -221,6 +221,20 @@ Count misses short low phases
    0.63 ns of setup slack at the slow corner (flow bench). In the CI run of 3316426 the four
    mismatch samples at tt calibrated to 43.72, 44.05, 44.64 and 44.80 MHz.
 
+Count read the unsynchronised phases
+   The count added the phases that moved from the falling-clk sample to the phase inputs
+   themselves, through XOR, count and two adders, while ``sample`` took the inputs directly,
+   as the first count on rising clks alone had done. An edge that came within the adders'
+   extra delay before a rising clk reached ``sample`` but not ``tally`` and was lost, so the
+   search settled about 6 % fast with 0.6 ns of delay (review of the calibration, C1). No
+   simulation showed it, because the RTL has no delay. The count now compares registered
+   samples only (``middle_held``, ``sample`` and ``middle``), half a clock later.
+
+Last step down under the band
+   A step down was rounded to the nearest code like a step up, and no count follows the last
+   step, so a ring that read 52 at 51.1 transitions stepped down two codes to 42.86 MHz
+   (review of the calibration, C3). A step down is now rounded toward zero, one code at least.
+
 Bit order of d_cosim
    The first top cell listed the co-simulated vectors least significant bit first, so clk2x
    reached ph[6] and the divider never toggled. ngspice's d_cosim maps the first node of a

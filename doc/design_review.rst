@@ -257,7 +257,7 @@ phase edges on both clk edges. It was then reviewed by a reviewer who had no par
 given the requirement, the logic, its description and its testbench. The reviewer worked the
 cases below by hand, in the project's logic bench with a delay added on the count's path, in a
 bench of 154 rings proportional to their current, and in a behavioural model of the search.
-None of the fixes is in the logic yet, so each case is listed in ``signoff/pending``.
+The logic carries the fixes of C1 and C3. C2 is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +280,9 @@ None of the fixes is in the logic yet, so each case is listed in ``signoff/pendi
        phases that moved from it to ``sample`` and from ``sample`` to ``middle``. The window
        then starts half a clock earlier, with 15 ns of settling instead of 20.
      - The logic bench with a delay on the count's path only: 22 failures at 0.3 ns, 105 at
-       0.6 ns and 162 at 1.0 ns (4 without), and back to 4 with the fix. The bench cannot show
-       it otherwise, because its phase edges never come near a clock edge and the RTL has no
-       delay.
+       0.6 ns and 162 at 1.0 ns (4 without), and back to 4 with the fix, in which no
+       unsynchronised phase reaches the count. The bench cannot show it otherwise, because its
+       phase edges never come near a clock edge and the RTL has no delay.
    * - C2
      - A ring of 15 MHz at trim 0 whose rate is proportional to its current can read a count of
        16, which starts it at trim 50 and 52.5 MHz, above the 50 MHz that the search must not
@@ -299,8 +299,8 @@ None of the fixes is in the logic yet, so each case is listed in ``signoff/pendi
        42.86 MHz, under the band.
      - moderate
      - Round a step down toward zero, with one code at least.
-     - The reviewer's bench (42.86 MHz), and the behavioural sweep, which gives no failure
-       with the fixes of C2 and C3 (43.4 to 46.4 MHz).
+     - The reviewer's bench of 154 rings proportional to their current, which with the fixes
+       of C1 and C3 ends every ring between 44.0 and 46.4 MHz, and the behavioural sweep.
    * - C4
      - A ring at 47 MHz on trim 0 ends above the band because no code is lower, and a dead
        ring (a count of 0) or one above 50 MHz at trim 0 still raises ready with no flag.

@@ -100,6 +100,10 @@ Registers
      - falling clk
      - ``reset_done``
      - phase sample between two rising clks, for the calibration's count
+   * - ``middle_held``
+     - rising clk
+     - ``reset_done``
+     - ``middle`` one clock later, for the calibration's count
    * - ``state``, ``run``, ``trim``, ``wait_count``, ``window_count``, ``tally``, ``steps``,
        ``first_window``, ``valid``
      - rising clk
@@ -133,21 +137,24 @@ Calibration
 
 The calibration starts as soon as the logic leaves reset. It raises ``run``, takes a reference
 sample on the next clk, and counts the ring's transitions over 8 clocks at trim 0. The count
-compares the phases at both clk edges, because the phase buffers keep a phase high about 2 ns
-longer than low, and near 48 MHz a low phase can fall and rise again between two rising clks.
-A start code
-is taken from a 24-entry table of that count, from 16 to 39 and above (the drawn ring reads 18
-at slow_hot in the modulator testbench). The logic then counts again. A count of 50 or 51
-transitions in 8 clocks (44.6 to 45.5 MHz) ends the search, because it lies in the band at any
-sampling phase. Otherwise the trim steps by the codes that the count's distance from 50 asks
-for, rounded to the nearest code, at most twice. A count below 50 steps up and a count above 51
-steps down, because a ring whose rate follows its current more closely than the start table
-assumes overshoots. A step up from trim 44 or more is a third larger, because the drawn ring
-follows the trim units to only about the power 0.64 there. Each count is registered for one
-clock before the step is taken from it. After the last step the search ends wherever the
-count lies. The logic then drops ``run`` and raises ``ready`` two clocks later. Until ``ready``
-the DAC alternates between 4 and 3 units, which is mid-code on average. The ring must run
-below 46.9 MHz at trim 0, because no code is lower. You must reset the converter after a change of 10 C or 2 % of supply.
+compares registered phase samples from both clk edges, because the phase buffers keep a phase
+high about 2 ns longer than low, and near 48 MHz a low phase can fall and rise again between
+two rising clks. It never reads the unsynchronised phases, so an edge close to a clock edge
+lands in one sample or the next and is counted once. Each window therefore ends half a clock
+before the clk edge that closes it, and the ring settles for 15 ns after a trim change. A start
+code is taken from a 24-entry table of that count, from 16 to 39 and above (the drawn ring
+reads 18 at slow_hot in the modulator testbench). The logic then counts again. A
+count of 50 or 51 transitions in 8 clocks (44.6 to 45.5 MHz) ends the search, because it lies
+in the band at any sampling phase. Otherwise the trim steps by the codes that the count's
+distance from 50 asks for, at most twice. A count below 50 steps up, rounded to the nearest
+code, and a count above 51 steps down, rounded toward zero and by one code at least, because a
+ring whose rate follows its current more closely than the start table assumes overshoots and
+no count follows the last step. A step up from trim 44 or more is a third larger, because the
+drawn ring follows the trim units to only about the power 0.64 there. Each count is registered
+for one clock before the step is taken from it. After the last step the search ends wherever
+the count lies. The logic then drops ``run`` and raises ``ready`` two clocks later. Until
+``ready`` the DAC alternates between 4 and 3 units, which is mid-code on average. The ring must
+run below 46.9 MHz at trim 0, because no code is lower. You must reset the converter after a change of 10 C or 2 % of supply.
 
 Testbench
 ---------
@@ -293,7 +300,7 @@ The figures below come from ``tclsh tests/logic/run.tcl`` with the model's ring.
      - 0
      - 0
    * - final ring rate, trim-0 rates of 15 to 46 MHz
-     - 43.64 to 46.54 MHz
+     - 43.32 to 46.58 MHz
      - 42.9 to 46.9 MHz
    * - highest rate in the search, same cases
      - 48.80 MHz

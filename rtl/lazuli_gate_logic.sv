@@ -38,6 +38,7 @@ module lazuli_gate_logic (
     logic       reset_done;
     logic [6:0] sample;
     logic [6:0] middle;
+    logic [6:0] middle_held;
     logic [6:0] previous;
     logic [1:0] valid;
     logic [6:0] transitions;
@@ -54,6 +55,7 @@ module lazuli_gate_logic (
     logic [6:0] distance;
     logic [2:0] factor;
     logic [7:0] step;
+    logic [7:0] nudge;
     logic [8:0] raised;
 
     // Divide clk2x by two
@@ -109,11 +111,13 @@ module lazuli_gate_logic (
     // Sample the ring phases every clock
     always_ff @(posedge clk_root or negedge reset_done) begin
         if (!reset_done) begin
-            sample   <= '0;
-            previous <= '0;
+            sample      <= '0;
+            previous    <= '0;
+            middle_held <= '0;
         end else begin
-            sample   <= ph;
-            previous <= sample;
+            sample      <= ph;
+            previous    <= sample;
+            middle_held <= middle;
         end
     end
 
@@ -133,7 +137,7 @@ module lazuli_gate_logic (
              + 3'(changed[4]) + 3'(changed[5]) + 3'(changed[6]);
     endfunction
 
-    assign new_transitions = 4'(moved(sample, middle)) + 4'(moved(middle, ph));
+    assign new_transitions = 4'(moved(middle_held, sample)) + 4'(moved(sample, middle));
     assign next_tally      = tally + 7'(new_transitions);
 
     // Start code from the trim-0 count
@@ -164,8 +168,9 @@ module lazuli_gate_logic (
     assign in_band  = tally >= 7'(TARGET) && tally <= 7'(TARGET + 1);
     assign distance = rising ? 7'(TARGET) - tally : tally - 7'(TARGET);
     assign factor   = (rising && trim >= 6'd44) ? 3'd4 : 3'd3;
-    assign step     = 8'((16'(BASE + trim) * 16'(distance) * 16'(factor) + 16'd64) >> 7);
-    assign raised   = 9'(trim) + 9'((step == 8'd0) ? 8'd1 : step);
+    assign step     = 8'((16'(BASE + trim) * 16'(distance) * 16'(factor) + (rising ? 16'd64 : 16'd0)) >> 7);
+    assign nudge    = (step == 8'd0) ? 8'd1 : step;
+    assign raised   = 9'(trim) + 9'(nudge);
 
     // Calibrate the ring, then convert
     always_ff @(posedge clk_root or negedge reset_done) begin
@@ -219,7 +224,7 @@ module lazuli_gate_logic (
                         if (rising)
                             trim <= (raised > 9'd63) ? 6'd63 : raised[5:0];
                         else
-                            trim <= (step > 8'(trim)) ? 6'd0 : trim - step[5:0];
+                            trim <= (nudge > 8'(trim)) ? 6'd0 : trim - nudge[5:0];
                         steps      <= steps + 2'd1;
                         wait_count <= 2'(SETTLE);
                         state      <= SETTLING;
