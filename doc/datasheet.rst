@@ -169,7 +169,7 @@ and each DC figure is the mean code over 64 clocks that start 16 clocks after a 
 
 Trim 0 is the lowest code, so the calibration requires a ring below 46.9 MHz at trim 0. The
 drawn ring runs at most 28.2 MHz there (fast_cold at 1.08 V, extracted). It calibrates to
-43.84 to 45.45 MHz at the corners, ready after 25 to 47 clocks, and to 43.72 to 44.80 MHz in
+44.25 to 45.44 MHz at the corners, ready after 36 to 47 clocks, and to 43.59 to 45.10 MHz in
 four mismatch samples at tt (run A).
 
 The ring's rate drifts by about 1 % per 3 C and 1 % per 1 % of supply. You must reset the
@@ -203,7 +203,7 @@ build folder.
      - Command
      - Recorded in
    * - A
-     - ``.ci/run`` on a clean clone of commit 3316426: ``signoff run signoff/lazuli_gate.toml``,
+     - ``.ci/run`` on a clean clone of commit 1e1615b: ``signoff run signoff/lazuli_gate.toml``,
        every bench at the four locked corners and four mismatch samples, with the ring extracted
        from its layout
      - README, Results
@@ -224,10 +224,10 @@ slow and fast Liberty corners.
 
    "``noise_uv``, input-referred noise, 1 kHz to 1 MHz (uV rms)", "at most 35", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "met"
    "``noise_uv_stretch``, the same, stretch", "at most 25", "schematic, .noise estimate", "25.7", "31.7", "22.9", "19.7", "A", "missed at tt and slow_hot, gates nothing"
-   "``dc_error_tt_pct``, DC error at -50, 0 and +50 % of full scale (% of full scale)", "at most 0.75", "schematic, ring extracted", "0.39", "–", "–", "–", "A", "met"
-   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic, ring extracted", "0.39", "0.78", "0.39", "0", "A", "met"
-   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic, ring extracted", "0.78, 0.39, 0.39, 0", "–", "–", "–", "A", "met"
-   "``power_mw``, supply power in conversion (mW)", "at most 3", "schematic, ring extracted", "1.61", "(1.06)", "(1.36)", "(2.57)", "A", "met"
+   "``dc_error_tt_pct``, DC error at -50, 0 and +50 % of full scale (% of full scale)", "at most 0.75", "schematic, ring extracted", "0", "–", "–", "–", "A", "met"
+   "``dc_error_pct``, the same at every corner", "at most 1.5", "schematic, ring extracted", "0", "0.78", "0.39", "0.39", "A", "met"
+   "``dc_error_mismatch_pct``, the same in mismatch samples 1 to 4 at tt", "at most 1.5", "schematic, ring extracted", "0.39, 0.39, 0, 0", "–", "–", "–", "A", "met"
+   "``power_mw``, supply power in conversion (mW)", "at most 3", "schematic, ring extracted", "1.61", "(1.07)", "(1.36)", "(2.57)", "A", "met"
    "``ota_pm_deg``, OTA loop phase margin with the integrator load (degrees)", "at least 55", "schematic", "73.8", "78.9", "80.9", "68.1", "A", "met"
    "``ota_gain_db``, OTA DC gain with the integrator load (dB)", "at least 50", "schematic", "69.9", "66.2", "72.6", "70.7", "A", "met"
    "``ota_cm_pm_deg``, common-mode loop phase margin (degrees)", "at least 45", "schematic", "67.9", "72.9", "66.5", "63.0", "A", "met"
@@ -235,14 +235,14 @@ slow and fast Liberty corners.
    "``bias_pm_deg``, V-to-I loop phase margin (degrees)", "at least 45", "schematic", "60.4", "63.9", "60.4", "55.8", "A", "met"
    "``bias_startup_ns``, supply ramp to bias current within 1 % (ns)", "at most 1000", "schematic, bias alone", "327", "558", "319", "287", "A", "met"
    "``carrier_pm_deg``, carrier level servo phase margin (degrees)", "at least 45", "schematic", "59.7", "65.6", "61.9", "63.3", "A", "met"
-   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.94", "67.49", "71.46", "67.74", "A", "met"
-   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.94", "67.49", "71.46", "67.74", "A", "met at slow_cold only, gates nothing"
-   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.25", "0.26", "0.03", "0.04", "A", "met"
+   "``sndr_db``, SNDR in 1 MHz for a -3 dBFS tone (dB)", "at least 66", "model, noise and jitter estimated", "68.94", "67.49", "71.93", "67.82", "A", "met"
+   "``sndr_db_stretch``, the same, stretch", "at least 70", "model, noise and jitter estimated", "68.94", "67.49", "71.93", "67.82", "A", "met at slow_cold only, gates nothing"
+   "``model_agree_pct``, model DC transfer against the transistors (% of full scale)", "at most 0.5", "model and schematic", "0.24", "0.27", "0.06", "0.06", "A", "met"
    "``logic_failures``, failed checks of the logic testbench (count)", "0", "RTL with the ring model", "0", "–", "–", "–", "A", "met, 4 listed misses"
    "``logic_x_outputs``, outputs unknown after reset (count)", "0", "gate netlist", "0", "–", "–", "–", "A", "met"
    "``flow_violations``, router and DRC violations of the routed logic (count)", "0", "routed logic", "0", "–", "–", "–", "A", "met"
-   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.627", "–", "–", "–", "A", "met"
-   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.124", "–", "–", "–", "A", "met"
+   "``flow_setup_slack_ns``, worst setup slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.618", "–", "–", "–", "A", "met"
+   "``flow_hold_slack_ns``, worst hold slack with a 5 % derate (ns)", "at least 0", "routed logic, extracted parasitics", "0.113", "–", "–", "–", "A", "met"
 
 The project adds rows of its own for the blocks, the calibration and the drawn ring. The rows
 at 1.08 and 1.32 V run at the locked corner named in their column with the supply changed.
@@ -256,11 +256,11 @@ at 1.08 and 1.32 V run at the locked corner named in their column with the suppl
    "``ring_slow_high_supply_mhz``, ring at trim 63 at 1.32 V (MHz)", "at least 42.9", "extracted", "–", "51.8", "–", "–", "A", "met"
    "``carrier_low_supply_offset_mv``, carrier mean above vcm at 1.08 V (mV)", "100 to 120", "schematic", "–", "–", "–", "101.9", "A", "met"
    "``ota_startup_ns``, supply ramp to OTA current within 1 % (ns)", "at most 1000", "schematic", "627", "763", "588", "487", "A", "met"
-   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "44.75", "43.84", "45.02", "45.45", "A", "met"
+   "``ring_calibrated_mhz``, ring after calibration from reset (MHz)", "42.9 to 46.9", "schematic, ring extracted", "45.44", "44.94", "44.25", "45.35", "A", "met"
    "``dac_dc_error_tt_pct``, DAC share of the offset and gain error, loaded by the integrator (% of full scale)", "at most 0.05", "schematic", "0.011", "–", "–", "–", "A", "met"
    "``dac_dc_error_pct``, the same at every corner", "at most 0.5", "schematic", "0.011", "0.146", "0.161", "0.041", "A", "met"
    "``comparator_lost_pulses``, PWM periods without a pulse at 10 to 90 % duty (count)", "0", "schematic", "0", "0", "0", "0", "A", "met"
-   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.081", "–", "–", "–", "A", "met"
+   "``flow_clkq_skew_ns``, clkq edge offset from 2.5 ns after clk (ns)", "at most 0.1", "routed logic, extracted parasitics", "0.074", "–", "–", "–", "A", "met"
    "``ring_start_mhz``, drawn ring at trim 0 (MHz)", "at most 50", "extracted", "19.6", "15.5", "18.1", "26.2", "B", "met"
    "DRC and LVS of the drawn ring", "clean, match", "layout", "clean, match", "–", "–", "–", "B", "met"
 
@@ -270,12 +270,12 @@ The following figures are printed by the same runs and carry no limit of their o
    :header: "Figure", "Source", "tt", "slow_hot", "slow_cold", "fast_cold", "Run"
    :widths: 36, 14, 10, 10, 10, 10, 10
 
-   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5156, 3.4844, 4.5", "2.4844, 3.4688, 4.4844", "2.5156, 3.5, 4.5156", "2.5, 3.5, 4.5", "A"
-   "state-corrected mean codes", "schematic, ring extracted", "2.4952, 3.4899, 4.4932", "2.4966, 3.4897, 4.4859", "2.5050, 3.4987, 4.4944", "2.5001, 3.5010, 4.5007", "A"
-   "trim after calibration", "schematic, ring extracted", "30", "57", "48", "15", "A"
-   "ring after calibration in mismatch samples 1 to 4 at tt (MHz)", "schematic, ring extracted", "43.72, 44.05, 44.64, 44.80", "–", "–", "–", "A"
-   "ready after the release of rst_n (clocks)", "schematic, ring extracted", "36", "47", "47", "25", "A"
-   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.084", "0.120", "0.053", "0.047", "A"
+   "mean codes at -50, 0 and +50 % of full scale", "schematic, ring extracted", "2.5, 3.5, 4.5", "2.5, 3.4688, 4.4688", "2.5156, 3.4844, 4.5", "2.5, 3.5156, 4.5", "A"
+   "state-corrected mean codes", "schematic, ring extracted", "2.4942, 3.4904, 4.4934", "2.4975, 3.4891, 4.4851", "2.5049, 3.4976, 4.4928", "2.4995, 3.5025, 4.5006", "A"
+   "trim after calibration", "schematic, ring extracted", "31", "61", "46", "15", "A"
+   "ring after calibration in mismatch samples 1 to 4 at tt (MHz)", "schematic, ring extracted", "43.59, 44.34, 44.89, 45.10", "–", "–", "–", "A"
+   "ready after the release of rst_n (clocks)", "schematic, ring extracted", "36", "36", "47", "36", "A"
+   "offset of the RZ window centre from the carrier minimum (ns)", "schematic", "0.086", "0.120", "0.059", "0.048", "A"
    "ring at trim 20 (MHz)", "extracted", "37.3", "28.0", "31.6", "51.3", "A"
    "carrier swing (V pp)", "schematic", "0.49", "0.31", "0.44", "0.81", "A"
    "comparator delay spread over crossing levels (ns)", "schematic", "0.16", "0.21", "0.09", "0.20", "A"

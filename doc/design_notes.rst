@@ -197,7 +197,8 @@ Calibration short of the band with the drawn ring
    trim 40 into the band. The logic bench's rings that bend over (cases 99 to 104) end at
    43.64 to 44.32 MHz, where two of them ended at 42.78 and 42.83 MHz before. The modulator at
    slow_hot then calibrated to 43.84 MHz at trim 57, ready after 47 clocks (``signoff sim`` of
-   the modulator bench, and the CI run of 3316426).
+   the modulator bench, and the CI run of 3316426), and to 44.94 MHz at trim 61 once the count
+   read registered samples only (CI run of 1e1615b).
 
 Calibration overshoot with no way back
    In mismatch sample 1 at tt the calibration ended at 49.49 MHz (trim 42), above the band,
@@ -219,7 +220,8 @@ Count misses short low phases
    (cases 113 to 120) end in the band, where four of them ended above it with the count on
    rising clks alone. The half-clock path from the falling-clk sample to the tally leaves
    0.63 ns of setup slack at the slow corner (flow bench). In the CI run of 3316426 the four
-   mismatch samples at tt calibrated to 43.72, 44.05, 44.64 and 44.80 MHz.
+   mismatch samples at tt calibrated to 43.72, 44.05, 44.64 and 44.80 MHz, and in that of
+   1e1615b to 43.59, 44.34, 44.89 and 45.10 MHz.
 
 Count read the unsynchronised phases
    The count added the phases that moved from the falling-clk sample to the phase inputs

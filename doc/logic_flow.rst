@@ -186,42 +186,42 @@ outside its limits, and it checks global density only, so it stops on a block la
      - After fill (%)
    * - Activ
      - 35 to 55
-     - 29.5
-     - 46.3
+     - 29.1
+     - 45.3
    * - GatPoly
      - at least 15
-     - 20.2
+     - 20.1
      - 24.9
    * - Metal1
      - 35 to 60
-     - 30.9
-     - 48.0
+     - 30.6
+     - 48.1
    * - Metal2
      - 35 to 60
-     - 15.5
-     - 44.1
+     - 15.4
+     - 46.6
    * - Metal3
      - 35 to 60
-     - 16.5
-     - 47.8
+     - 15.9
+     - 48.9
    * - Metal4
      - 35 to 60
-     - 26.6
-     - 48.6
+     - 25.7
+     - 49.4
    * - Metal5
      - 35 to 60
-     - 31.8
-     - 48.6
+     - 32.3
+     - 48.7
    * - TopMetal1
      - 25 to 70
-     - 35.7
-     - 35.7
+     - 33.4
+     - 33.4
    * - TopMetal2
      - 25 to 70
-     - 35.8
-     - 35.8
+     - 35.0
+     - 35.0
 
-The densities come from the fill's log in the CI run of commit 3316426. "Before fill" is the
+The densities come from the fill's log in the CI run of commit 1e1615b. "Before fill" is the
 routed block with decap cells and the flow's metal fill. Without decap cells, in a flow bench
 run on d36a172, Activ was 21.6 % and GatPoly 13.4 %. The kit's full KLayout deck (its
 ``run_drc.py``, density, main and maximal rule sets, antenna left out) was run on the filled
@@ -235,8 +235,8 @@ from Metal1 to Metal3.
 Results
 -------
 
-The figures below come from the flow bench of the CI run of commit 3316426, which took
-16.8 minutes beside the modulator runs.
+The figures below come from the flow bench of the CI run of commit 1e1615b, which took
+13.8 minutes beside the modulator runs.
 
 .. list-table::
    :header-rows: 1
@@ -246,17 +246,17 @@ The figures below come from the flow bench of the CI run of commit 3316426, whic
      - fast
      - Printed
    * - setup slack (ns)
-     - 0.627
-     - 1.779
-     - 0.6269
+     - 0.618
+     - 1.726
+     - 0.6175
    * - hold slack (ns)
-     - 0.293
-     - 0.124
-     - 0.1238
+     - 0.273
+     - 0.113
+     - 0.1134
    * - clkq skew (ns)
-     - 0.081
-     - 0.036
-     - 0.0813
+     - 0.074
+     - 0.032
+     - 0.0737
    * - router violations
      -
      -
@@ -267,7 +267,8 @@ The figures below come from the flow bench of the CI run of commit 3316426, whic
      - 0
 
 The worst setup path runs from the falling-clk phase sample ``middle`` to ``tally`` in half a
-clock. A ``signoff sim`` run of the flow bench on d36a172, before the count on both clk edges,
+clock. The CI run of 3316426, which still counted from the unsynchronised phases, gave
+0.627 ns, 0.124 ns and 0.081 ns. A ``signoff sim`` run of the flow bench on d36a172, before the count on both clk edges,
 gave 0.747 ns of setup slack, 0.123 ns of hold slack and 0.066 ns of skew with the block fill
 and 0 DRC markers, and the same slacks and skew and 12 markers without the fill, all of them
 density rules (Activ, GatPoly and Metal1 to Metal5 density over the whole layout, and Metal1 to

@@ -122,7 +122,7 @@ reads a few percent above the trapezoids over the spectrum's points.
 Results
 -------
 
-The figures below come from the model bench of the CI run of commit 3316426, except the mean
+The figures below come from the model bench of the CI run of commit 1e1615b, except the mean
 code per volt and the window offset, which come from an earlier ``signoff sim`` run of the
 bench with a calibration that stepped only up (its trims were 19, 35, 27 and 9). The window
 offset is where the fitted RZ charge sits after the carrier minimum, the width loss is the
@@ -141,8 +141,8 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
    * - ``sndr_db`` (dB, at least 66)
      - 68.94
      - 67.49
-     - 71.46
-     - 67.74
+     - 71.93
+     - 67.82
    * - noise, ``vn_uv`` of the fit (uV rms)
      - 25.7
      - 31.7
@@ -151,7 +151,7 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
    * - trim chosen by the logic in the model
      - 30
      - 57
-     - 44
+     - 45
      - 15
    * - mean code per volt of input
      - 9.906
@@ -179,7 +179,7 @@ of the fit run's five duties at the trim nearest 44.6 MHz.
      - 1.02
      - 0.66
 
-The transistor modulator's calibration in the same CI run reached trims 30, 57, 48 and 15. In
+The transistor modulator's calibration in the same CI run reached trims 31, 61, 46 and 15. In
 the earlier run, without its noise the model gave 68.0 dB at tt, 67.5 dB at slow_hot, 76.8 dB at
 slow_cold and 66.4 dB at fast_cold, and with the comparator's 50 % delays at every level
 71.1 dB at tt, 68.2 dB at slow_hot and 70.1 dB at fast_cold, so the width loss that remains,

@@ -40,7 +40,7 @@ between 42.9 and 46.9 MHz, and ready rises within 48 clocks. You must reset the 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3316426, which starts
+The figures below come from one run of `.ci/run` on a clean clone of commit 1e1615b, which starts
 `signoff run signoff/lazuli_gate.toml` (every bench at the four locked corners and four mismatch
 samples, eight modulator runs at a time on eight cores) and `signoff run signoff/ring.toml` at
 once. The ring is simulated extracted from its layout in every bench; every other analog block
@@ -51,17 +51,17 @@ the other runs.
 
 | Bench | Figure | Source | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0.39 | 0.78 | 0.39 | 0 | 0.75 at tt, 1.5 |
-| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5156, 3.4844, 4.5 | 2.4844, 3.4688, 4.4844 | 2.5156, 3.5, 4.5156 | 2.5, 3.5, 4.5 | 2.5, 3.5, 4.5 |
-| `modulator` | state-corrected means | schematic, ring extracted | 2.4952, 3.4899, 4.4932 | 2.4966, 3.4897, 4.4859 | 2.5050, 3.4987, 4.4944 | 2.5001, 3.5010, 4.5007 | |
-| `modulator` | agree_pct (model against transistors) | model and schematic | 0.25 | 0.26 | 0.03 | 0.04 | 0.5 |
-| `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.78, 0.39, 0.39, 0 | | | | 1.5 |
-| `modulator` | cal_mhz in mismatch samples 1 to 4 | schematic, ring extracted | 43.72, 44.05, 44.64, 44.80 | | | | no row (band 42.9 to 46.9) |
-| `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.06 | 1.36 | 2.57 | 3 at tt |
-| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 44.75, 30 | 43.84, 57 | 45.02, 48 | 45.45, 15 | 42.9 to 46.9 |
-| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.084 | 0.120 | 0.053 | 0.047 | 0.1 at tt |
-| `modulator` | run_minutes | | 36.9 | 33.8 | 36.6 | 39.1 | 60 |
-| `model` | sndr_db, -3 dBFS tone | model | 68.94 | 67.49 | 71.46 | 67.74 | 66 |
+| `modulator` | error_pct (% of full scale) | schematic, ring extracted | 0 | 0.78 | 0.39 | 0.39 | 0.75 at tt, 1.5 |
+| `modulator` | mean codes at -50, 0, +50 % | schematic, ring extracted | 2.5, 3.5, 4.5 | 2.5, 3.4688, 4.4688 | 2.5156, 3.4844, 4.5 | 2.5, 3.5156, 4.5 | 2.5, 3.5, 4.5 |
+| `modulator` | state-corrected means | schematic, ring extracted | 2.4942, 3.4904, 4.4934 | 2.4975, 3.4891, 4.4851 | 2.5049, 3.4976, 4.4928 | 2.4995, 3.5025, 4.5006 |  |
+| `modulator` | agree_pct (model against transistors) | model and schematic | 0.24 | 0.27 | 0.06 | 0.06 | 0.5 |
+| `modulator` | error_pct in mismatch samples 1 to 4 | schematic, ring extracted | 0.39, 0.39, 0, 0 |  |  |  | 1.5 |
+| `modulator` | cal_mhz in mismatch samples 1 to 4 | schematic, ring extracted | 43.59, 44.34, 44.89, 45.10 |  |  |  | no row (band 42.9 to 46.9) |
+| `modulator` | power_mw | schematic, ring extracted | 1.61 | 1.07 | 1.36 | 2.57 | 3 at tt |
+| `modulator` | cal_mhz (calibrated ring) and trim | schematic, ring extracted | 45.44, 31 | 44.94, 61 | 44.25, 46 | 45.35, 15 | 42.9 to 46.9 |
+| `modulator` | window_offset_ns (window centre to carrier minimum) | schematic | 0.086 | 0.120 | 0.059 | 0.048 | 0.1 at tt |
+| `modulator` | run_minutes | | 36.9 | 32.4 | 36.5 | 40.1 | 60 |
+| `model` | sndr_db, -3 dBFS tone | model | 68.94 | 67.49 | 71.93 | 67.82 | 66 |
 | `noise` | vn_uv (uV rms) | schematic | 25.7 | 31.7 | 22.9 | 19.7 | 35 |
 | `ota` | pm_deg | schematic | 73.8 | 78.9 | 80.9 | 68.1 | 55 |
 | `ota` | gain_db | schematic | 69.9 | 66.2 | 72.6 | 70.7 | 50 |
@@ -84,29 +84,31 @@ The crossed-supply rows are met: the carrier's mean sits 101.9 mV above vcm on f
 most 50), and at trim 63 on slow silicon at 85 C and 1.32 V it runs 51.8 MHz (at least 42.9),
 extracted. The logic bench (`doc/logic.rst`) gives 0 failures, with the four rings at
 47 MHz on trim 0 printed as listed misses, and the reset test of the gate netlist 0
-unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.627 ns, a
-hold slack of 0.124 ns and a clk-to-clkq skew of 0.081 ns (at most 0.1) over its slow and fast
+unknown outputs. The logic's flow (`doc/logic_flow.rst`) gives a setup slack of 0.618 ns, a
+hold slack of 0.113 ns and a clk-to-clkq skew of 0.074 ns (at most 0.1) over its slow and fast
 corners, with no router violation and no DRC marker, now that the block is filled to the kit's
 density rules. The ring's layout (`doc/ring_layout.rst`) passes DRC, LVS and extraction in
 `signoff/ring.toml`, and its planted layout fault is caught by LVS. The planted faults of the
 comparator, the carrier servo and the logic are caught, and the fault check passed 3 of 3. At
-tt, with the other runs beside them, the benches took about 68 s (`ota`), 94 s (`noise`),
-9.7 min (`ring`), 4 s (`bias`), 3.0 min (`carrier`), 7.8 min (`model`) and 10.4 min (`dac`),
-and the flow 16.8 min. The models configuration ended in SIGNOFF PASS, with its spec check at
-29 of 29 items, and so did the ring's configuration. CI took 82 minutes and exited with 0. The
-modulator runs took 33.8 to 39.1 minutes each, eight at a time on eight cores, against 25.8 to
+tt, with the other runs beside them, the benches took about 94 s (`ota`), 87 s (`noise`),
+11.6 min (`ring`), 4 s (`bias`), 3.5 min (`carrier`), 8.7 min (`model`) and 8.5 min (`dac`),
+and the flow 13.8 min. The models configuration ended in SIGNOFF PASS, with its spec check at
+29 of 29 items, and so did the ring's configuration. CI took 81 minutes and exited with 0. The
+modulator runs took 32.4 to 40.1 minutes each, eight at a time on eight cores, against 25.8 to
 32.4 minutes in an earlier CI run with the same analog circuit. The cause of that growth has
-not been looked into.
+not been looked into. The CI run of 3316426, before the calibration counted from registered
+samples only and rounded a step down toward zero, also ended in SIGNOFF PASS for both
+configurations, with the ring calibrated to 43.84 MHz at slow_hot.
 
-The typical DC row is met (0.39 %, one count in 64 off at -50 % and at 0, and exact at +50 %). Its
+The typical DC row is met (0 %, all three levels exact). Its
 systematic error is removed: the DAC, loaded by the integrator, delivered 1.4 % more charge per
 code than the DAC alone, and its window is now set for the loaded case, so the state-corrected
-means span 1.998 codes at tt. What remains is the 64-cycle window term, up to two counts at
+means span 1.999 codes at tt. What remains is the 64-cycle window term, up to two counts at
 the corners (0.78 %). The drawn ring is simulated extracted in every bench, and its INL row is
-met at every corner. Its calibration ends between 43.84 and 45.45 MHz at the corners and
-between 43.72 and 44.80 MHz in the four mismatch samples at tt. The model meets 66 dB at every
+met at every corner. Its calibration ends between 44.25 and 45.44 MHz at the corners and
+between 43.59 and 45.10 MHz in the four mismatch samples at tt. The model meets 66 dB at every
 corner (the stretch of 70 dB only at slow_cold), and its state-corrected DC transfer agrees
-with the transistors within 0.26 % of full scale.
+with the transistors within 0.27 % of full scale.
 `make model-levels`, `make model-window` and `make model-duty` record the model's sweeps at tt
 in `doc/model_sweeps.rst`, and `doc/datasheet.rst` gives every figure as a datasheet.
 `signoff/pending` lists every open item with its figure.
