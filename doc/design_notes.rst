@@ -232,6 +232,12 @@ Count read the unsynchronised phases
    simulation showed it, because the RTL has no delay. The count now compares registered
    samples only (``middle_held``, ``sample`` and ``middle``), half a clock later.
 
+Delayed phases froze in the ring model
+   The ring model's falling-edge delay, first written as one delayed assignment of the
+   seven-bit phase vector, froze the phases of a ring above 48 MHz, because every bit's change
+   restarted the delay of the whole vector and transitions came every 1.47 ns against a 1.5 ns
+   delay. Each phase now has its own delayed assignment.
+
 Last step down under the band
    A step down was rounded to the nearest code like a step up, and no count follows the last
    step, so a ring that read 52 at 51.1 transitions stepped down two codes to 42.86 MHz

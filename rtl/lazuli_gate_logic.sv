@@ -129,7 +129,8 @@ module lazuli_gate_logic (
         else             middle <= ph;
     end
 
-    // Count the phases that moved in each half clock since the last sample
+    // Count the phases that moved in each half of the last clock
+    // Only registered samples enter the count, so an edge near a clock edge is counted once.
     function automatic logic [2:0] moved(input logic [6:0] earlier, input logic [6:0] later);
         logic [6:0] changed;
         changed = earlier ^ later;
@@ -158,8 +159,9 @@ module lazuli_gate_logic (
         return table_code[index];
     endfunction
 
-    // Step by the codes that the count's distance from the target asks for, rounded to the nearest
-    // One code moves the rate by about 0.852 / (BASE + trim), and 3/128 stands in for
+    // Step by the codes that the count's distance from the target asks for
+    // A step up is rounded to the nearest code and a step down toward zero, one code at least,
+    // because no count follows the last step. One code moves the rate by about 0.852 / (BASE + trim), and 3/128 stands in for
     // 1 / (0.852 x 50). Above trim 44 the drawn ring's rate follows the units to only about 0.64
     // (0.65 from trim 40 to 48 and 0.5 from 48 to 55 at slow_hot), so a step up from there takes
     // 4/128. A count of 50 or 51 is in the band whatever the sampling phase, and a count over 51
